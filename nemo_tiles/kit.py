@@ -1,0 +1,148 @@
+"""SKY130 layers, the rules that the placer, router and rings use, and device names."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GRID = 0.005
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvtp": (78, 44),
+    "lvtn": (125, 44),
+}
+
+ROUTING_LAYERS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str       # name in the kit's periodic table
+    value: float    # um, or um2 for an area
+    text: str
+
+
+def _rules(*rows):
+    return {key: Rule(name, value, text) for key, name, value, text in rows}
+
+
+# RULES
+RULES = _rules(
+    ("poly_space", "poly.2", 0.21, "poly spacing"),
+    ("diff_space", "difftap.3", 0.27, "diffusion and tap spacing"),
+    ("tap_width", "difftap.1", 0.15, "tap width"),
+    ("licon_size", "licon.1", 0.17, "licon size"),
+    ("licon_space", "licon.2", 0.17, "licon spacing"),
+    ("tap_licon_enclosure", "licon.7", 0.12, "tap enclosure of licon"),
+    ("li_width", "li.1", 0.17, "li width"),
+    ("li_licon_enclosure", "li.5", 0.08, "li enclosure of licon on two adjacent edges"),
+    ("mcon_size", "ct.1", 0.17, "mcon size"),
+    ("mcon_space", "ct.2", 0.19, "mcon spacing"),
+    ("met1_mcon_enclosure", "m1.5", 0.06, "met1 enclosure of mcon on two adjacent edges"),
+    ("met1_width", "m1.1", 0.14, "met1 width"),
+    ("met1_space", "m1.2", 0.14, "met1 spacing"),
+    ("met1_area", "m1.6", 0.083, "met1 area"),
+    ("via1_size", "via.1a", 0.15, "via size"),
+    ("via1_space", "via.2", 0.17, "via spacing"),
+    ("met1_via1_enclosure", "via.5a", 0.085, "met1 enclosure of via on two adjacent edges"),
+    ("met2_via1_enclosure", "m2.5", 0.085, "met2 enclosure of via on two adjacent edges"),
+    ("met2_width", "m2.1", 0.14, "met2 width"),
+    ("met2_space", "m2.2", 0.14, "met2 spacing"),
+    ("met2_area", "m2.6", 0.0676, "met2 area"),
+    ("via2_size", "via2.1a", 0.2, "via2 size"),
+    ("via2_space", "via2.2", 0.2, "via2 spacing"),
+    ("met2_via2_enclosure", "via2.5", 0.085, "met2 enclosure of via2 on two adjacent edges"),
+    ("met3_via2_enclosure", "m3.4", 0.065, "met3 enclosure of via2"),
+    ("met3_width", "m3.1", 0.3, "met3 width"),
+    ("met3_space", "m3.2", 0.3, "met3 spacing"),
+    ("implant_tap_enclosure", "psd.5a", 0.125, "implant enclosure of tap"),
+    ("implant_width", "psd.1", 0.38, "implant width"),
+    ("implant_space", "psd.2", 0.38, "implant spacing"),
+    ("nwell_width", "nwell.1", 0.84, "n-well width"),
+    ("nwell_tap_enclosure", "difftap.10", 0.18, "n-well enclosure of n-tap"),
+    ("nwell_pdiff_enclosure", "difftap.8", 0.18, "n-well enclosure of p-diffusion"),
+    ("ndiff_nwell_space", "difftap.9", 0.34, "n-diffusion to n-well spacing"),
+)
+
+
+def rule(key):
+    return RULES[key].value
+
+
+# DEVICES
+@dataclass(frozen=True)
+class Mosfet:
+    name: str            # sky130_fd_pr model name
+    polarity: str        # "n" or "p"
+    w_min: float         # least width with a model in the kit
+    l_min: float         # least length that Magic's generator draws for this flavour
+    w_rule: str
+    l_rule: str
+
+
+MOSFETS = {
+    "nfet_01v8": Mosfet("sky130_fd_pr__nfet_01v8", "n", 0.42, 0.15, "difftap.2", "poly.1a"),
+    "pfet_01v8": Mosfet("sky130_fd_pr__pfet_01v8", "p", 0.42, 0.15, "difftap.2", "poly.1a"),
+    "nfet_01v8_lvt": Mosfet("sky130_fd_pr__nfet_01v8_lvt", "n", 0.42, 0.15, "difftap.2", "poly.1a"),
+    "pfet_01v8_lvt": Mosfet("sky130_fd_pr__pfet_01v8_lvt", "p", 0.42, 0.35, "difftap.2", "poly.1b"),
+}
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path
+    layers: dict = field(default_factory=lambda: dict(LAYERS))
+
+    @property
+    def magicrc(self):
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    @property
+    def generator_sources(self):
+        magic = self.root / "libs.tech" / "magic"
+        return [magic / f"{self.name}.tcl", magic / f"{self.name}.tech"]
+
+
+class KitError(ValueError):
+    pass
+
+
+def load(name="sky130A"):
+    """The kit named, from PDK_ROOT; only sky130A is supported."""
+    if name != "sky130A":
+        raise KitError(f"kit: '{name}' is not a kit of this library (only sky130A is)")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("kit: PDK_ROOT is not set")
+    root = Path(pdk_root) / name
+    if not (root / "libs.tech" / "magic" / f"{name}.magicrc").is_file():
+        raise KitError(f"kit: {root} holds no Magic set-up for {name}")
+    return Kit(name, root)
+
+
+def mosfet(flavour):
+    if flavour not in MOSFETS:
+        known = ", ".join(sorted(MOSFETS))
+        raise KitError(f"device: '{flavour}' is not a device of the kit that this library draws ({known})")
+    return MOSFETS[flavour]

@@ -1,0 +1,244 @@
+"""Devices drawn by Magic's generators in batch Tcl, cached, with terminals taken from Magic's extraction."""
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit as kitmod
+
+TIMEOUT_S = 600
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Request:
+    device: str       # kit model name, such as sky130_fd_pr__nfet_01v8
+    params: tuple     # ((name, value), ...) merged over the generator's defaults
+
+    @classmethod
+    def make(cls, device, **params):
+        return cls(device, tuple(sorted((k, _tcl_value(v)) for k, v in params.items())))
+
+
+def _tcl_value(value):
+    if isinstance(value, float):
+        text = f"{value:.4f}".rstrip("0").rstrip(".")
+        return text or "0"
+    return str(value)
+
+
+@dataclass
+class Device:
+    """One drawn device: its GDS, its top cell and the nodes and devices that Magic extracted."""
+    request: Request
+    cell: str
+    gds: Path
+    nodes: dict       # name -> {"layer": magic type, "x": um, "y": um}
+    devices: list     # [{"model", "w", "l", "x", "y", "gate", "terminals"}]
+
+
+# TOOL VERSIONS
+def _file_digest(path, digest):
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+
+
+def tool_versions(kit):
+    """A digest of Magic's executable and the kit's generator and technology files."""
+    digest = hashlib.sha256()
+    magic = shutil.which("magic")
+    if magic is None:
+        raise MagicError("magic: not found on PATH")
+    magic = Path(os.path.realpath(magic))
+    _file_digest(magic, digest)
+    library = magic.parent.parent / "lib" / "magic" / "tcl" / "tclmagic.so"
+    if library.is_file():
+        _file_digest(library, digest)
+    for source in kit.generator_sources:
+        _file_digest(source, digest)
+    return digest.hexdigest()
+
+
+def request_key(request, versions):
+    text = json.dumps([request.device, list(request.params), versions])
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+# BATCH SCRIPT
+def _script(jobs):
+    lines = ["drc off", "snap internal"]
+    for key, request, folder in jobs:
+        params = " ".join(f"{name} {value}" for name, value in request.params)
+        cell = f"dev_{key}"
+        lines += [
+            f"if {{[catch {{",
+            f"  cd {{{folder}}}",
+            f"  load {cell} -silent",
+            "  box values 0 0 0 0",
+            f"  set merged [dict merge [sky130::{request.device}_defaults] {{{params}}}]",
+            f"  sky130::{request.device}_draw $merged",
+            f"  gds write {{{folder}/{cell}.gds}}",
+            "  extract all",
+            f"}} message]}} {{ puts \"NEMO_FAILED {key} $message\" }} else {{ puts \"NEMO_DRAWN {key}\" }}",
+        ]
+    lines.append("quit -noprompt")
+    return "\n".join(lines) + "\n"
+
+
+def _run_magic(kit, jobs, workdir):
+    script = Path(workdir) / "draw.tcl"
+    script.write_text(_script(jobs))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
+    try:
+        result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise MagicError(f"magic: cannot start ({error})") from error
+    except subprocess.TimeoutExpired as error:
+        raise MagicError(f"magic: no answer in {TIMEOUT_S} s") from error
+    (Path(workdir) / "magic.out").write_text(result.stdout + result.stderr)
+    failed = re.findall(r"^NEMO_FAILED (\S+) (.*)$", result.stdout, re.M)
+    if failed:
+        key, message = failed[0]
+        raise MagicError(f"magic: the generator failed on device {key}: {message}")
+    drawn = set(re.findall(r"^NEMO_DRAWN (\S+)$", result.stdout, re.M))
+    for key, request, folder in jobs:
+        if key not in drawn:
+            raise MagicError(f"magic: exit {result.returncode}, device {key} ({request.device}) was not drawn")
+
+
+# EXTRACTION
+def parse_ext(path):
+    """Nodes and devices of a Magic .ext file, in um."""
+    text = Path(path).read_text()
+    scale = re.search(r"^scale (\S+) (\S+) (\S+)$", text, re.M)
+    if not scale:
+        raise MagicError(f"extraction: {path} has no scale line")
+    unit = float(scale.group(3)) * 1e-8
+    nodes = {}
+    devices = []
+    for line in text.splitlines():
+        if line.startswith("node ") or line.startswith("substrate "):
+            fields = _split(line)
+            nodes[fields[1]] = {"layer": fields[6], "x": int(fields[4]) * unit, "y": int(fields[5]) * unit}
+        elif line.startswith("device "):
+            fields = _split(line)
+            params = {}
+            index = 7
+            while "=" in fields[index]:
+                name, value = fields[index].split("=", 1)
+                params[name] = value
+                index += 1
+            substrate = fields[index]
+            terminals = fields[index + 1::3]
+            if len(terminals) < 3:
+                raise MagicError(f"extraction: device line with {len(terminals)} terminals in {path}")
+            devices.append({
+                "model": fields[2],
+                "x": int(fields[3]) * unit,
+                "y": int(fields[4]) * unit,
+                "l": int(params["l"]) * unit,
+                "w": int(params["w"]) * unit,
+                "substrate": substrate,
+                "gate": terminals[0],
+                "terminals": terminals[1:3],
+            })
+    if not devices:
+        raise MagicError(f"extraction: {path} holds no device")
+    return {"nodes": nodes, "devices": devices}
+
+
+def _split(line):
+    return [field.strip('"') for field in re.findall(r'"[^"]*"|\S+', line)]
+
+
+# CACHE
+def draw(kit, requests, cache_dir):
+    """Each request drawn once: cached devices are read back, the rest drawn in one Magic run."""
+    cache_dir = Path(cache_dir).resolve()
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    versions = tool_versions(kit)
+    keyed = {request: request_key(request, versions) for request in dict.fromkeys(requests)}
+    missing = [(key, request, cache_dir / key) for request, key in keyed.items()
+               if not (cache_dir / key / "view.json").is_file()]
+    if missing:
+        with tempfile.TemporaryDirectory(dir=cache_dir, prefix="run.") as workdir:
+            jobs = []
+            for key, request, final in missing:
+                folder = Path(workdir) / key
+                folder.mkdir()
+                jobs.append((key, request, folder))
+            _run_magic(kit, jobs, workdir)
+            for key, request, folder in jobs:
+                _store(key, request, folder, cache_dir / key)
+    return {request: _load(request, key, cache_dir / key) for request, key in keyed.items()}
+
+
+def _store(key, request, folder, final):
+    cell = f"dev_{key}"
+    gds = folder / f"{cell}.gds"
+    ext = folder / f"{cell}.ext"
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise MagicError(f"magic: no GDS written for {request.device} {dict(request.params)}")
+    if not ext.is_file():
+        raise MagicError(f"magic: no extraction written for {request.device} {dict(request.params)}")
+    view = parse_ext(ext)
+    view.update({"device": request.device, "params": dict(request.params), "cell": cell})
+    final.mkdir(parents=True, exist_ok=True)
+    shutil.copy(gds, final / f"{cell}.gds")
+    shutil.copy(ext, final / f"{cell}.ext")
+    (final / "view.json").write_text(json.dumps(view, indent=1))
+
+
+def _load(request, key, folder):
+    view = json.loads((folder / "view.json").read_text())
+    return Device(request, view["cell"], folder / f"{view['cell']}.gds", view["nodes"], view["devices"])
+
+
+# TERMINAL SHAPES
+_START_LAYER = {"ndif": "diff", "pdif": "diff", "ndiff": "diff", "pdiff": "diff", "p": "poly", "poly": "poly"}
+_STACK = [("licon", "li"), ("mcon", "met1")]
+
+
+def terminal_shapes(device, layout=None):
+    """For each extracted node of a device, the met1 boxes that reach it through licon, li and mcon."""
+    layout = layout or db.Layout()
+    if layout.cell(device.cell) is None:
+        layout.read(str(device.gds))
+    cell = layout.cell(device.cell)
+    dbu = layout.dbu
+
+    def region(name):
+        index = layout.find_layer(*kitmod.LAYERS[name])
+        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    poly = region("poly").merged()
+    diff = region("diff").merged()
+    starts = {"poly": poly, "diff": (diff - poly).merged()}
+    cuts = {name: region(name) for name in ("licon", "li", "mcon", "met1")}
+    shapes = {}
+    for name, node in device.nodes.items():
+        start = _START_LAYER.get(node["layer"])
+        if start is None:
+            continue
+        probe = db.Region(db.Box(round(node["x"] / dbu), round(node["y"] / dbu),
+                                 round(node["x"] / dbu) + 1, round(node["y"] / dbu) + 1))
+        reached = starts[start].interacting(probe)
+        if reached.is_empty():
+            raise MagicError(f"extraction: node {name} of {device.cell} lies on no {start} shape")
+        for cut, metal in _STACK:
+            reached = cuts[metal].interacting(cuts[cut].interacting(reached))
+        shapes[name] = [polygon.bbox().to_dtype(dbu) for polygon in reached.merged().each()]
+    return layout, shapes

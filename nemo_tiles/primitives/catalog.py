@@ -1,0 +1,15 @@
+"""The primitive cells that the project builds and signs off."""
+
+from .pair import PairSpec
+
+UNIT_WIDTH = 4.0        # um, drawn as two fingers of 2 um
+PAIRS = [
+    PairSpec("pair_nfet_f2", "nfet_01v8", 2, UNIT_WIDTH, 0.15),
+    PairSpec("pair_nfet_f4", "nfet_01v8", 4, UNIT_WIDTH, 0.15),
+    PairSpec("pair_nfet_f8", "nfet_01v8", 8, UNIT_WIDTH, 0.15),
+    PairSpec("pair_pfet_f2", "pfet_01v8", 2, UNIT_WIDTH, 0.15),
+    PairSpec("pair_pfet_f4", "pfet_01v8", 4, UNIT_WIDTH, 0.15),
+    PairSpec("pair_pfet_f8", "pfet_01v8", 8, UNIT_WIDTH, 0.15),
+    PairSpec("pair_nfet_lvt_f4", "nfet_01v8_lvt", 4, UNIT_WIDTH, 0.15),
+    PairSpec("pair_pfet_lvt_f4", "pfet_01v8_lvt", 4, UNIT_WIDTH, 0.35),
+]

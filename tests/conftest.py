@@ -1,0 +1,39 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nemo_tiles import build
+from nemo_tiles.primitives.catalog import PAIRS
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every catalogue cell built once into a folder of the session, reusing the project's device cache."""
+    out = tmp_path_factory.mktemp("built")
+    cache = ROOT / "build" / "devices"
+    if cache.is_dir():
+        shutil.copytree(cache, out / "devices", ignore=shutil.ignore_patterns("run.*"))
+    paths = build.build_all(PAIRS, out)
+    return out, paths
+
+
+def real_magic():
+    path = shutil.which("magic")
+    if path is None:
+        pytest.fail("magic is not on PATH; the library cannot draw a device without it")
+    return path
+
+
+def shim_path(tmp_path, script):
+    """A PATH whose first folder holds a stand-in for magic, from tests/cases/magic."""
+    folder = tmp_path / "shim"
+    folder.mkdir(exist_ok=True)
+    target = folder / "magic"
+    shutil.copy(CASES / "magic" / script, target)
+    target.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
