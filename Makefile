@@ -3,9 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all cells signoff test pytest clean
+.PHONY: all cells checks signoff test pytest clean
 
-all: cells signoff
+all: cells checks signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
@@ -15,13 +15,16 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PYTHON) -m nemo_tiles.build --out build
 
+checks: cells
+	$(PYTHON) -m nemo_tiles.checks.symmetry build/gds/pair_*.gds
+
 signoff: cells
 	$(SIGNOFF) run signoff/primitives.toml
 
 pytest: cells
 	$(PYTHON) -m pytest -q
 
-test: pytest signoff
+test: pytest checks signoff
 
 clean:
 	rm -rf build

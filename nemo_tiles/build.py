@@ -7,21 +7,24 @@ from pathlib import Path
 from . import kit as kitmod
 from . import magic
 from .magic import MagicError
-from .primitives import cell, pair
-from .primitives.catalog import PAIRS
+from .primitives import cell
+from .primitives.catalog import CELLS
 
 
 def build_all(specs, out_dir="build", kit_name="sky130A"):
+    """Every spec must offer requests(kit), the Magic devices that it needs, and
+    build(kit, views), which returns a Primitive from those devices' views."""
     kit = kitmod.load(kit_name)
     out_dir = Path(out_dir)
     for spec in specs:
         cell.remove_outputs(out_dir, spec.name)
-    requests = {spec.name: pair.request(spec, kit) for spec in specs}
-    views = magic.draw(kit, list(requests.values()), out_dir / "devices")
+    requests = {spec.name: list(spec.requests(kit)) for spec in specs}
+    wanted = list(dict.fromkeys(request for entries in requests.values() for request in entries))
+    views = magic.draw(kit, wanted, out_dir / "devices") if wanted else {}
     written = {}
     for spec in specs:
         try:
-            primitive = pair.build(spec, kit, views[requests[spec.name]])
+            primitive = spec.build(kit, [views[request] for request in requests[spec.name]])
             written[spec.name] = cell.write(primitive, out_dir)
         except Exception:
             cell.remove_outputs(out_dir, spec.name)
@@ -35,9 +38,9 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell of the catalogue)")
     args = parser.parse_args(argv)
-    specs = PAIRS
+    specs = CELLS
     if args.cells:
-        known = {spec.name: spec for spec in PAIRS}
+        known = {spec.name: spec for spec in CELLS}
         unknown = [name for name in args.cells if name not in known]
         if unknown:
             parser.error(f"unknown cell(s): {' '.join(unknown)}")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from nemo_tiles import build
-from nemo_tiles.primitives.catalog import PAIRS
+from nemo_tiles.primitives.catalog import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -18,7 +18,7 @@ def built(tmp_path_factory):
     cache = ROOT / "build" / "devices"
     if cache.is_dir():
         shutil.copytree(cache, out / "devices", ignore=shutil.ignore_patterns("run.*"))
-    paths = build.build_all(PAIRS, out)
+    paths = build.build_all(CELLS, out)
     return out, paths
 
 

@@ -2,6 +2,7 @@
 
 from .pair import PairSpec
 
+# PAIRS
 UNIT_WIDTH = 4.0        # um, drawn as two fingers of 2 um
 PAIRS = [
     PairSpec("pair_nfet_f2", "nfet_01v8", 2, UNIT_WIDTH, 0.15),
@@ -13,3 +14,5 @@ PAIRS = [
     PairSpec("pair_nfet_lvt_f4", "nfet_01v8_lvt", 4, UNIT_WIDTH, 0.15),
     PairSpec("pair_pfet_lvt_f4", "pfet_01v8_lvt", 4, UNIT_WIDTH, 0.35),
 ]
+
+CELLS = PAIRS

@@ -39,6 +39,12 @@ class PairSpec:
     def finger_width(self):
         return self.width / 2
 
+    def requests(self, kit):
+        return [request(self, kit)]
+
+    def build(self, kit, views):
+        return build(self, kit, views[0])
+
 
 def check(spec, kit):
     device = kitmod.mosfet(spec.flavour)
