@@ -1,0 +1,90 @@
+# nemo-tiles
+
+nemo-tiles is a Python library of analog layout primitives for the SKY130 PDK (sky130A). Each
+sky130_fd_pr device is drawn by Magic's own device generator in batch Tcl, and the library places,
+wires and rings the devices with klayout.db. Every primitive is written as GDS, as a SPICE
+subcircuit from the same placement, and as a pin list, and is signed off at three sizes. The
+library is being proved on a duty-cycled 2.4 GHz LC VCO tile with its VBE/R bias op-amp.
+
+## Commands
+
+Two commands do all of the set-up on a fresh machine:
+
+| Command | Does |
+|---|---|
+| `make` | builds every layout and netlist into build/, runs our own layout checks and signs the cells off |
+| `make test` | builds, runs the pytest suites and our own checks, then runs `signoff run signoff/primitives.toml` |
+
+`bash .ci/run` is the CI job. It installs what the project uses, runs `make test` and prints
+signoff/pending at its end.
+
+The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, GNU make, Python 3.11 with
+klayout and numpy, and `signoff`, the sign-off command of this machine. PDK_ROOT must hold sky130A.
+`signoff run` judges DRC (KLayout and Magic's full rules), LVS with sizes, extraction and the
+benches at the three locked corners. Only a last line of SIGNOFF PASS means that a configuration
+is signed off. signoff/pending lists every item that is not met yet, and CI prints it.
+
+## Library
+
+| Module | Role |
+|---|---|
+| `kit` | layers, the rules that the placer, router and rings use (each once, with its name in the kit's periodic table), device names |
+| `magic` | draws devices with Magic's generators, one Magic process for a whole build, cached under build/devices by a hash of device, parameters and tool versions; terminal shapes come from Magic's extraction |
+| `place` | common-centroid rows with dummies at every row end |
+| `route` | straps, via stacks and point-mirrored routes |
+| `rings` | closed tap rings with contacts along every side |
+| `netlist`, `pins` | SPICE subcircuits (no m=, every device repeated) and port labels with a pin list |
+| `primitives` | the cells below, listed in `primitives/catalog.py` |
+| `checks` | our own layout checks (`symmetry`) |
+
+A bad parameter stops the build with a message that names the parameter and the rule, and nothing
+is written for that cell. A failed Magic run, or one that writes no GDS, is an error.
+
+## Cells
+
+### Cross-coupled pairs
+
+The two halves of each pair are placed in two rows, ABBA over BAAB, with a dummy at every row end.
+The second row and its routing are the first turned by 180 degrees about the cell centre with A
+and B exchanged, so each drain reaches the other device's gate through the point mirror of its
+twin's wiring. `python -m nemo_tiles.checks.symmetry` confirms this on the routing layers (li to
+met3) of every pair. A pfet pair sits in an n-well with its n-tap ring, an nfet pair in a p-tap
+ring.
+
+A unit finger is 4 um wide and is drawn as two 2 um fingers, one in each row.
+
+| Cell | Device | Unit fingers a side | W a side (um) | L (um) |
+|---|---|---|---|---|
+| pair_nfet_f2 | nfet_01v8 | 2 | 8 | 0.15 |
+| pair_nfet_f4 | nfet_01v8 | 4 | 16 | 0.15 |
+| pair_nfet_f8 | nfet_01v8 | 8 | 32 | 0.15 |
+| pair_pfet_f2 | pfet_01v8 | 2 | 8 | 0.15 |
+| pair_pfet_f4 | pfet_01v8 | 4 | 16 | 0.15 |
+| pair_pfet_f8 | pfet_01v8 | 8 | 32 | 0.15 |
+| pair_nfet_lvt_f4 | nfet_01v8_lvt | 4 | 16 | 0.15 |
+| pair_pfet_lvt_f4 | pfet_01v8_lvt | 4 | 16 | 0.35 |
+
+pfet_01v8_lvt is drawn at 0.35 um because that is the least length that the kit models for it.
+
+| Port | Layer | Net |
+|---|---|---|
+| P | met3 | drain of A, gate of B |
+| N | met3 | drain of B, gate of A |
+| S | met3 | common source |
+| B | met1 | ring (body) |
+
+Each pair has one binding row in signoff/primitives.toml: its negative differential conductance at
+2.44 GHz with P and N at half the supply must be above zero, so the pair must really be
+cross-coupled. Capacitance and imbalance are stretch rows. The worst case at ss_125C_1v62 in the
+signoff run of 2026-12-24 was 0.61, 1.22 and 2.43 mS for the three nfet pairs, 0.22, 0.45 and
+0.90 mS for the pfet pairs, and 2.00 and 0.42 mS for the lvt pairs.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| `nemo_tiles/` | the library |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | `primitives.toml`, the locked limits files and the pending list |
+| `doc/` | design review table |
+| `tests/` | pytest suites, `tests/cases/` for inputs we write |
