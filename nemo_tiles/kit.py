@@ -30,6 +30,12 @@ LAYERS = {
     "npc": (95, 20),
     "hvtp": (78, 44),
     "lvtn": (125, 44),
+    "capm": (89, 44),
+    "cap2m": (97, 44),
+    "poly_res": (66, 13),
+    "pnp": (82, 44),
+    "npn": (82, 20),
+    "diode": (81, 23),
 }
 
 ROUTING_LAYERS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
@@ -82,6 +88,9 @@ RULES = _rules(
     ("nwell_tap_enclosure", "difftap.10", 0.18, "n-well enclosure of n-tap"),
     ("nwell_pdiff_enclosure", "difftap.8", 0.18, "n-well enclosure of p-diffusion"),
     ("ndiff_nwell_space", "difftap.9", 0.34, "n-diffusion to n-well spacing"),
+    ("dnwell_width", "dnwell.2", 3.0, "deep n-well width"),
+    ("nwell_dnwell_enclosure", "nwell.5", 0.4, "n-well enclosure of deep n-well, outside its edge"),
+    ("nwell_dnwell_overlap", "nwell.6", 1.03, "n-well overlap of deep n-well, inside its edge"),
 )
 
 

@@ -1,6 +1,7 @@
 """The primitive cells that the project builds and signs off."""
 
 from .pair import PairSpec
+from .ring import RingSpec
 
 # PAIRS
 UNIT_WIDTH = 4.0        # um, drawn as two fingers of 2 um
@@ -15,4 +16,14 @@ PAIRS = [
     PairSpec("pair_pfet_lvt_f4", "pfet_01v8_lvt", 4, UNIT_WIDTH, 0.35),
 ]
 
-CELLS = PAIRS
+# RINGS
+RINGS = [
+    RingSpec("ring_ptap_s", "ptap", 5.0, 5.0),
+    RingSpec("ring_ptap_m", "ptap", 10.0, 10.0),
+    RingSpec("ring_ptap_l", "ptap", 20.0, 20.0),
+    RingSpec("ring_dnw_s", "dnwell", 5.0, 5.0),
+    RingSpec("ring_dnw_m", "dnwell", 10.0, 10.0),
+    RingSpec("ring_dnw_l", "dnwell", 20.0, 20.0),
+]
+
+CELLS = PAIRS + RINGS
