@@ -17,6 +17,7 @@ cells: $(VENV)/installed
 
 checks: cells
 	$(PYTHON) -m nemo_tiles.checks.symmetry build/gds/pair_*.gds
+	$(PYTHON) -m nemo_tiles.checks.ring signoff/primitives.toml
 
 signoff: cells
 	$(SIGNOFF) run signoff/primitives.toml
