@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gds import CheckError, read_top
 from ..kit import LAYERS
 
 GATE_LAYERS = ("diff", "tap")                   # poly over either is a gate or a varactor
@@ -30,37 +31,6 @@ class Result:
     def line(self):
         name = self.cell or self.path
         return f"{name}: {'pass' if self.ok else 'FAIL'}: {self.reason}"
-
-
-class CheckError(ValueError):
-    pass
-
-
-# READING
-def _read(path, cell_name):
-    path = Path(path)
-    if not path.exists():
-        raise CheckError(f"{path}: no such file")
-    if not path.is_file():
-        raise CheckError(f"{path}: not a file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        first = str(error).splitlines()[0] if str(error) else type(error).__name__
-        raise CheckError(f"{path}: KLayout cannot read it ({first})") from error
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CheckError(f"{path}: holds no cell {cell_name}")
-        return layout, cell
-    tops = list(layout.each_top_cell())
-    if not tops:
-        raise CheckError(f"{path}: holds no cell")
-    if len(tops) > 1:
-        names = " ".join(sorted(layout.cell(index).name for index in tops))
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}); name one with --cell")
-    return layout, layout.cell(tops[0])
 
 
 def _region(layout, cell, name):
@@ -140,7 +110,7 @@ def check_cell(layout, cell, path=None):
 
 def check(path, cell=None):
     try:
-        layout, top = _read(path, cell)
+        layout, top = read_top(path, cell)
         if top.bbox().empty():
             raise CheckError(f"{path}: cell {top.name} is empty")
     except CheckError as error:

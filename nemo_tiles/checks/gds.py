@@ -1,0 +1,36 @@
+"""Reading a primitive's GDS for our own layout checks."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+
+class CheckError(ValueError):
+    pass
+
+
+# READING
+def read_top(path, cell_name):
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"{path}: no such file")
+    if not path.is_file():
+        raise CheckError(f"{path}: not a file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except (RuntimeError, OSError) as error:
+        first = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise CheckError(f"{path}: KLayout cannot read it ({first})") from error
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise CheckError(f"{path}: holds no cell {cell_name}")
+        return layout, cell
+    tops = list(layout.each_top_cell())
+    if not tops:
+        raise CheckError(f"{path}: holds no cell")
+    if len(tops) > 1:
+        names = " ".join(sorted(layout.cell(index).name for index in tops))
+        raise CheckError(f"{path}: {len(tops)} top cells ({names}); name one with --cell")
+    return layout, layout.cell(tops[0])
