@@ -32,10 +32,10 @@ is signed off. signoff/pending lists every item that is not met yet, and CI prin
 | `magic` | draws devices with Magic's generators, one Magic process for a whole build, cached under build/devices by a hash of device, parameters and tool versions; terminal shapes come from Magic's extraction |
 | `place` | common-centroid rows with dummies at every row end |
 | `route` | straps, via stacks and point-mirrored routes |
-| `rings` | closed tap rings with contacts along every side |
+| `rings` | closed p-tap and n-tap rings, and the deep n-well ring, with contacts along every side |
 | `netlist`, `pins` | SPICE subcircuits (no m=, every device repeated) and port labels with a pin list |
 | `primitives` | the cells below, listed in `primitives/catalog.py` |
-| `checks` | our own layout checks (`symmetry`) |
+| `checks` | our own layout checks (`symmetry`, `ring`) |
 
 A bad parameter stops the build with a message that names the parameter and the rule, and nothing
 is written for that cell. A failed Magic run, or one that writes no GDS, is an error.
@@ -78,6 +78,31 @@ Each pair has one binding row in signoff/primitives.toml: its negative different
 cross-coupled. Capacitance and imbalance are stretch rows. The worst case at ss_125C_1v62 in the
 signoff run of 2026-12-24 was 0.61, 1.22 and 2.43 mS for the three nfet pairs, 0.22, 0.45 and
 0.90 mS for the pfet pairs, and 2.00 and 0.42 mS for the lvt pairs.
+
+### Rings
+
+The rings are primitives of their own, and the pairs draw theirs with the same code.
+
+| Cell | Kind | Enclosed area (um) | Port |
+|---|---|---|---|
+| ring_ptap_s, ring_ptap_m, ring_ptap_l | p-tap ring | 5 x 5, 10 x 10, 20 x 20 inside the tap | B (met1) |
+| ring_dnw_s, ring_dnw_m, ring_dnw_l | deep n-well with its n-well ring and n-tap | 5 x 5, 10 x 10, 20 x 20 of isolated p-well clear of n-well | NW (met1) |
+
+The deep n-well ring holds no p-tap for the isolated p-well. A parent cell that puts n-diffusion
+inside it must add one.
+
+signoff cannot judge LVS of a ring, because the cell holds no device. That row stands open in
+signoff/pending with a 'tool:' reason, and tests/test_ring.py checks in its place that each
+ring's port label sits on the met1 net that holds the whole ring.
+
+### Ring check
+
+`python -m nemo_tiles.checks.ring signoff/primitives.toml` reads the GDS of every cell that the
+configuration lists and passes a cell only if every device in it (poly over diffusion or tap, or a
+MIM, resistor, bipolar or diode marker) lies wholly inside the hole of one closed ring of tap. A
+stretch of tap counts as ring only within 1.0 um of a licon. The ring_deleted fault in
+signoff/primitives.toml removes the pairs' rings in a copy and expects the check to print
+RING FAIL.
 
 ## Layout
 
