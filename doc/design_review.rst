@@ -102,3 +102,47 @@ runs, not of our own runs.
      - The pair_quartered fault is run on the schematic at three corners first, and its entry names
        the row that really fails. A miss is listed. The gm margin is not weakened.
      - Step 6 (schematic run of the fault) and step 8 (signoff's fault check on the tile).
+
+Second review
+-------------
+
+A second review of the plan and the specification found the cases below by reading only. Each held
+for the plan as written. The tile is not built, so none could be simulated yet. Each rule is now
+part of the tile's description (the VCO tile note in these docs), and each stays open under the
+nemo:block:vco row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - No bench looks at OUTP and OUTN and their load is open, so late or flat outputs pass every
+       row while the tank meets its limits.
+     - 100 fF on each output in every EN-high bench, and no startup value unless the outputs reach
+       0.6 Vpp differential at the tank frequency within 300 ns.
+     - Step 6 (startup bench with the output condition, kept as a row of the project's own
+       configuration). Not built yet.
+   * - 2
+     - A frequency still drifting at the run's end counts as final, so settling can pass with ten
+       times the allowed error. A floating MIM plate behind an off switch is a likely cause.
+     - Each switched plate biased through res_xhigh_po, and a 3 us run once per corner outside CI
+       whose final frequency must agree with the short run within 0.1 %.
+     - Step 4 (resistor primitive), step 6 (plate bias in the schematic) and step 9 (long runs).
+       Not built yet.
+   * - 3
+     - A start-up circuit built as a one-shot on the EN edge leaves the tile dead when EN is high
+       while VDD ramps, or after a supply dip.
+     - Start-up by level: it pulls while EN is high and the reference current is under 10 % of
+       final. One run ramps VDD with EN high.
+     - Step 7 (bias with its start-up circuit) and step 8 (the VDD ramp run on the tile). Not built
+       yet.
+   * - 4
+     - The startup search may pick a different coarse code for each band edge and never run the
+       lossy end of the code that the band row promises.
+     - One code for both targets. Where several codes hold the band, the one with the least swing
+       at 2400 MHz, found on the schematic and named in the datasheet.
+     - Step 6 (startup search) and step 11 (datasheet). Not built yet.
