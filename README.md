@@ -111,5 +111,5 @@ RING FAIL.
 | `nemo_tiles/` | the library |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `primitives.toml`, the locked limits files and the pending list |
-| `doc/` | design review table |
+| `doc/` | design review table, the VCO tile note |
 | `tests/` | pytest suites, `tests/cases/` for inputs we write |
