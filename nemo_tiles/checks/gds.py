@@ -34,3 +34,16 @@ def read_top(path, cell_name):
         names = " ".join(sorted(layout.cell(index).name for index in tops))
         raise CheckError(f"{path}: {len(tops)} top cells ({names}); name one with --cell")
     return layout, layout.cell(tops[0])
+
+
+# VERDICT
+def report(results, word):
+    """Prints a line for each cell and the verdict line; returns the exit status."""
+    for result in results:
+        print(result.line())
+    failed = [result.cell or result.path for result in results if not result.ok]
+    if failed:
+        print(f"{word} FAIL: {len(failed)} of {len(results)} cells ({' '.join(failed)})")
+        return 1
+    print(f"{word} PASS: {len(results)} of {len(results)} cells")
+    return 0

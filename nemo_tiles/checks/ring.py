@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .gds import CheckError, read_top
+from .gds import CheckError, read_top, report
 from ..kit import LAYERS
 
 GATE_LAYERS = ("diff", "tap")                   # poly over either is a gate or a varactor
@@ -193,14 +193,7 @@ def main(argv=None):
         else:
             results.append(check(item, args.cell))
 
-    for result in results:
-        print(result.line())
-    failed = [result.cell or result.path for result in results if not result.ok]
-    if failed:
-        print(f"RING FAIL: {len(failed)} of {len(results)} cells ({' '.join(failed)})")
-        return 1
-    print(f"RING PASS: {len(results)} of {len(results)} cells")
-    return 0
+    return report(results, "RING")
 
 
 if __name__ == "__main__":

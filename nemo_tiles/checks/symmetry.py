@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .gds import CheckError, read_top
+from .gds import CheckError, read_top, report
 from ..kit import LAYERS, ROUTING_LAYERS
 
 DEVICE_LAYERS = ("diff", "tap", "poly", "licon")
@@ -182,14 +182,7 @@ def main(argv=None):
     args = parser.parse_intermixed_args(argv)
 
     results = [check(path, tuple(args.halves), args.cell) for path in args.gds]
-    for result in results:
-        print(result.line())
-    failed = [result.cell or result.path for result in results if not result.ok]
-    if failed:
-        print(f"SYMMETRY FAIL: {len(failed)} of {len(results)} cells ({' '.join(failed)})")
-        return 1
-    print(f"SYMMETRY PASS: {len(results)} of {len(results)} cells")
-    return 0
+    return report(results, "SYMMETRY")
 
 
 if __name__ == "__main__":
