@@ -71,3 +71,32 @@ def row_nets(letters, drain, gate, source):
         else:
             gates.append(gate[letter])
     return RowNets(gates, diffusions, list(letters))
+
+
+def interleaved(counts):
+    """A row of groups with each leg spread evenly along it: legs with fewest groups choose first,
+    each group taking the free slot nearest its even share, and the row's centre on a tie."""
+    total = sum(counts.values())
+    slots = [None] * total
+    centre = (total - 1) / 2
+    for leg in sorted(counts, key=lambda leg: counts[leg]):
+        count = counts[leg]
+        for index in range(count):
+            ideal = (index + 0.5) * total / count - 0.5
+            free = [slot for slot in range(total) if slots[slot] is None]
+            best = min(free, key=lambda slot: (abs(slot - ideal), abs(slot - centre), slot))
+            slots[best] = leg
+    return slots
+
+
+def grouped_row_nets(groups, gate, source):
+    """Nets of a row of two-finger groups, each pair of fingers around its own leg's drain strip
+    and every other strip the common source, with a dummy at each end tied to the source.
+    The legs' names are their drain nets."""
+    letters = with_dummies(leg for group in groups for leg in (group, group))
+    diffusions = [source, source]
+    for group in groups:
+        diffusions += [group, source]
+    diffusions.append(source)
+    gates = [source if letter == DUMMY else gate for letter in letters]
+    return RowNets(gates, diffusions, letters)

@@ -1,5 +1,6 @@
 """The primitive cells that the project builds and signs off."""
 
+from .mirror import MirrorSpec
 from .pair import PairSpec
 
 # PAIRS
@@ -15,4 +16,16 @@ PAIRS = [
     PairSpec("pair_pfet_lvt_f4", "pfet_01v8_lvt", 4, UNIT_WIDTH, 0.35),
 ]
 
-CELLS = PAIRS
+# MIRRORS
+# M6, M5 and M7 of the tail mirror in section III of "A Low-Power Low-Phase-Noise LC VCO With
+# MEMS Cu Inductors" are 50, 150 and 200 um wide.
+MIRROR_RATIO = (1, 3, 4)
+MIRROR_WIDTH = 8.0      # um, drawn as four fingers of 2 um
+MIRROR_LENGTH = 0.5     # um
+MIRRORS = [
+    MirrorSpec("mirror_pfet_u8", "pfet_01v8", 8, MIRROR_RATIO, MIRROR_WIDTH, MIRROR_LENGTH),
+    MirrorSpec("mirror_pfet_u16", "pfet_01v8", 16, MIRROR_RATIO, MIRROR_WIDTH, MIRROR_LENGTH),
+    MirrorSpec("mirror_pfet_u24", "pfet_01v8", 24, MIRROR_RATIO, MIRROR_WIDTH, MIRROR_LENGTH),
+]
+
+CELLS = PAIRS + MIRRORS
