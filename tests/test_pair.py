@@ -7,7 +7,7 @@ import pytest
 from nemo_tiles import netlist, place, route
 from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives.catalog import PAIRS
-from nemo_tiles.primitives.pair import channel_order
+from nemo_tiles.primitives.rows import channel_order
 
 
 def _read(path):
