@@ -79,6 +79,46 @@ cross-coupled. Capacitance and imbalance are stretch rows. The worst case at ss_
 signoff run of 2026-12-24 was 0.61, 1.22 and 2.43 mS for the three nfet pairs, 0.22, 0.45 and
 0.90 mS for the pfet pairs, and 2.00 and 0.42 mS for the lvt pairs.
 
+### Mirror arrays
+
+The tail mirror holds the 50:150:200 ratio of M6, M5 and M7 in "A Low-Power Low-Phase-Noise LC VCO
+With MEMS Cu Inductors" (section III), that is 1:3:4 from the reference leg DR. The units of each
+leg are spread along the upper row, and the lower row is the upper turned by 180 degrees, so every
+leg's centroid sits on the cell centre. Each row has a dummy at each end, tied to S. The ratio is
+a parameter, and a ratio whose sum does not divide the unit count stops the build. The pair and
+the mirror are drawn by the same two-row builder (`primitives/rows.py`).
+
+A unit is pfet_01v8 with W = 8 um (four fingers of 2 um) and L = 0.5 um.
+
+| Cell | Units | DR : D3 : D4 |
+|---|---|---|
+| mirror_pfet_u8 | 8 | 1 : 3 : 4 |
+| mirror_pfet_u16 | 16 | 2 : 6 : 8 |
+| mirror_pfet_u24 | 24 | 3 : 9 : 12 |
+
+| Port | Layer | Net |
+|---|---|---|
+| DR, D3, D4 | met3 | drains of the three legs |
+| G | met3 | shared gate |
+| S | met3 | shared source (VDD in the tile) |
+| B | met1 | n-tap ring and n-well (VDD in the tile) |
+
+The mirror_dc bench puts 50 uA into DR with G tied to DR and holds D3 and D4 at half the supply.
+It prints each leg's current over the reference. In the signoff run of 2026-12-24 on the
+extracted mirror_pfet_u16 the ratios were:
+
+| Corner | D3 / DR | D4 / DR | VSG of DR (V) |
+|---|---|---|---|
+| tt_27C_1v80 | 2.942 | 3.923 | 1.148 |
+| ss_125C_1v62 | 2.952 | 3.936 | 1.024 |
+| ff_n40C_1v98 | 2.940 | 3.920 | 1.224 |
+
+The ratios read about 2 % low because D3 and D4 sit about 0.25 V below the reference leg's drain.
+tests/test_mirror.py runs the bench at tt on the schematic netlist and compares the ratios with
+3 and 4 from the unit count within 5 %, which a swapped leg (25 % off) cannot pass. Note that the
+reference VSG of this regular-threshold unit leaves only about 0.6 V for the tail's drain at ss
+and 1.62 V. The tile will need wider units or pfet_01v8_lvt for its 0.6 mA reference.
+
 ### Rings
 
 The rings are primitives of their own, and the pairs draw theirs with the same code.
