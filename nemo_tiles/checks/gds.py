@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..kit import LAYERS
+
 
 class CheckError(ValueError):
     pass
@@ -47,3 +49,11 @@ def report(results, word):
         return 1
     print(f"{word} PASS: {len(results)} of {len(results)} cells")
     return 0
+
+
+def region(layout, cell, name):
+    """Every shape of a kit layer in cell and below it."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .gds import CheckError, read_top, report
+from .gds import CheckError, read_top, region, report
 from ..kit import LAYERS
 
 GATE_LAYERS = ("diff", "tap")                   # poly over either is a gate or a varactor
@@ -33,13 +33,6 @@ class Result:
         return f"{name}: {'pass' if self.ok else 'FAIL'}: {self.reason}"
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def _holes(region):
     holes = []
     for polygon in region.each():
@@ -56,19 +49,19 @@ def _box_text(box, dbu):
 def rings(layout, cell):
     """Holes of the tap loops that stay closed when only tap near a licon is kept; also the count
     of holes in the tap as drawn, and whether there is any tap."""
-    tap = _region(layout, cell, "tap").merged()
+    tap = region(layout, cell, "tap").merged()
     reach = int(round(CONTACT_REACH / layout.dbu))
-    contacted = (tap & _region(layout, cell, "licon").sized(reach)).merged()
+    contacted = (tap & region(layout, cell, "licon").sized(reach)).merged()
     return _holes(contacted), len(_holes(tap)), tap.is_empty()
 
 
 def devices(layout, cell):
-    poly = _region(layout, cell, "poly")
+    poly = region(layout, cell, "poly")
     found = db.Region()
     for name in GATE_LAYERS:
-        found += poly & _region(layout, cell, name)
+        found += poly & region(layout, cell, name)
     for name in MARKER_LAYERS:
-        found += _region(layout, cell, name)
+        found += region(layout, cell, name)
     return found.merged()
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .gds import CheckError, read_top, report
+from .gds import CheckError, read_top, region, report
 from ..kit import LAYERS, ROUTING_LAYERS
 
 DEVICE_LAYERS = ("diff", "tap", "poly", "licon")
@@ -40,25 +40,18 @@ class Result:
         return f"{name}: {'pass' if self.ok else 'FAIL'}: {self.reason}"
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 # CONNECTIVITY
 def _extract(layout, cell):
-    regions = {name: _region(layout, cell, name) for name in DEVICE_LAYERS + ROUTING_LAYERS}
+    regions = {name: region(layout, cell, name) for name in DEVICE_LAYERS + ROUTING_LAYERS}
 
     # Diffusion runs unbroken under the gates, so a source or drain is diff outside poly;
     # taken whole, diff would join every strip of a row into one net.
     regions["diffusion"] = regions.pop("diff") - regions["poly"]
 
     netlist = db.LayoutToNetlist(cell.name, layout.dbu)
-    for name, region in regions.items():
-        netlist.register(region, name)
-        netlist.connect(region)
+    for name, layer_region in regions.items():
+        netlist.register(layer_region, name)
+        netlist.connect(layer_region)
     for lower, upper in CONNECTIONS:
         netlist.connect(regions[lower], regions[upper])
     netlist.extract_netlist()

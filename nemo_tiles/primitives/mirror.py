@@ -12,7 +12,7 @@ from ..pins import Pin
 from ..rings import tap_ring
 from ..route import TRUNK_WIDTH
 from .cell import Primitive
-from .rows import RowError, enclosure, point_mirrored
+from .rows import RowError, check_size, enclosure, point_mirrored
 
 GATE = "G"
 SOURCE = "S"
@@ -86,13 +86,7 @@ def check(spec, kit):
     if spec.units % sum(ratio):
         raise MirrorError(f"{spec.name}: ratio = {ratio} takes units in steps of {sum(ratio)}, which "
                           f"does not divide units = {spec.units}, so the legs cannot keep the ratio")
-    if spec.finger_width < device.w_min:
-        raise MirrorError(f"{spec.name}: width = {spec.width} um draws fingers of {spec.finger_width} um, "
-                          f"under the kit's least width {device.w_min} um for {spec.flavour} "
-                          f"(rule {device.w_rule})")
-    if spec.length < device.l_min:
-        raise MirrorError(f"{spec.name}: length = {spec.length} um is under the least length "
-                          f"{device.l_min} um for {spec.flavour} (rule {device.l_rule})")
+    check_size(spec, device, MirrorError)
     return device
 
 

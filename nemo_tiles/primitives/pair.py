@@ -11,7 +11,7 @@ from ..pins import Pin
 from ..rings import tap_ring
 from ..route import TRUNK_WIDTH
 from .cell import Primitive
-from .rows import RowError, enclosure, point_mirrored
+from .rows import RowError, check_size, enclosure, point_mirrored
 
 PORTS = ("P", "N", "S", "B")
 DRAIN = {"A": "P", "B": "N"}          # P is A's drain and B's gate
@@ -51,13 +51,7 @@ def check(spec, kit):
     if spec.fingers % 2:
         raise PairError(f"{spec.name}: fingers = {spec.fingers}; each row holds ABBA groups, so the "
                         "count of unit fingers on a side must be even")
-    if spec.finger_width < device.w_min:
-        raise PairError(f"{spec.name}: width = {spec.width} um draws fingers of {spec.finger_width} um, "
-                        f"under the kit's least width {device.w_min} um for {spec.flavour} "
-                        f"(rule {device.w_rule})")
-    if spec.length < device.l_min:
-        raise PairError(f"{spec.name}: length = {spec.length} um is under the least length "
-                        f"{device.l_min} um for {spec.flavour} (rule {device.l_rule})")
+    check_size(spec, device, PairError)
     return device
 
 

@@ -145,3 +145,14 @@ def enclosure(rows, gap):
     span_x = max(abs(extent.left), abs(extent.right)) + gap
     span_y = max(abs(extent.bottom), abs(extent.top)) + gap
     return db.DBox(snap(-span_x), snap(-span_y), snap(span_x), snap(span_y))
+
+
+def check_size(spec, device, error):
+    """Finger width and length of spec against the kit's least values for device."""
+    if spec.finger_width < device.w_min:
+        raise error(f"{spec.name}: width = {spec.width} um draws fingers of {spec.finger_width} um, "
+                    f"under the kit's least width {device.w_min} um for {spec.flavour} "
+                    f"(rule {device.w_rule})")
+    if spec.length < device.l_min:
+        raise error(f"{spec.name}: length = {spec.length} um is under the least length "
+                    f"{device.l_min} um for {spec.flavour} (rule {device.l_rule})")
