@@ -93,6 +93,13 @@ RULES = _rules(
     ("nwell_dnwell_overlap", "nwell.6", 1.03, "n-well overlap of deep n-well, inside its edge"),
 )
 
+# VARACTOR RULES
+RULES.update(_rules(
+    ("varactor_length", "varac.1", 0.18, "varactor channel length"),
+    ("varactor_width", "varac.2", 1.0, "varactor channel width"),
+    ("nwell_varactor_poly_enclosure", "varac.5", 0.15, "n-well enclosure of poly over a varactor channel"),
+))
+
 
 def rule(key):
     return RULES[key].value
@@ -114,6 +121,19 @@ MOSFETS = {
     "pfet_01v8": Mosfet("sky130_fd_pr__pfet_01v8", "p", 0.42, 0.15, "difftap.2", "poly.1a"),
     "nfet_01v8_lvt": Mosfet("sky130_fd_pr__nfet_01v8_lvt", "n", 0.42, 0.15, "difftap.2", "poly.1a"),
     "pfet_01v8_lvt": Mosfet("sky130_fd_pr__pfet_01v8_lvt", "p", 0.42, 0.35, "difftap.2", "poly.1b"),
+}
+
+
+# VARACTORS
+@dataclass(frozen=True)
+class Varactor:
+    name: str            # sky130_fd_pr model name
+    w_rule: str          # key of RULES for the least channel width
+    l_rule: str          # key of RULES for the least channel length
+
+
+VARACTORS = {
+    "cap_var_lvt": Varactor("sky130_fd_pr__cap_var_lvt", "varactor_width", "varactor_length"),
 }
 
 
@@ -155,3 +175,10 @@ def mosfet(flavour):
         known = ", ".join(sorted(MOSFETS))
         raise KitError(f"device: '{flavour}' is not a device of the kit that this library draws ({known})")
     return MOSFETS[flavour]
+
+
+def varactor(flavour):
+    if flavour not in VARACTORS:
+        known = ", ".join(sorted(VARACTORS))
+        raise KitError(f"device: '{flavour}' is not a varactor of the kit that this library draws ({known})")
+    return VARACTORS[flavour]

@@ -143,7 +143,8 @@ def parse_ext(path):
                 index += 1
             substrate = fields[index]
             terminals = fields[index + 1::3]
-            if len(terminals) < 3:
+            least = 2 if fields[1] == "subckt" else 3        # a varactor is its gate and its well
+            if len(terminals) < least:
                 raise MagicError(f"extraction: device line with {len(terminals)} terminals in {path}")
             devices.append({
                 "model": fields[2],

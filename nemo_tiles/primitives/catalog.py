@@ -2,6 +2,7 @@
 
 from .pair import PairSpec
 from .ring import RingSpec
+from .varactor import VaractorSpec
 
 # PAIRS
 UNIT_WIDTH = 4.0        # um, drawn as two fingers of 2 um
@@ -27,3 +28,13 @@ RINGS = [
 ]
 
 CELLS = PAIRS + RINGS
+
+# VARACTORS
+VARACTOR_WIDTH = 1.0      # um, the shortest unit: highest Q at 2.44 GHz
+VARACTOR_LENGTH = 0.18
+VARACTORS = [
+    VaractorSpec("varactor_u4", 4, VARACTOR_WIDTH, VARACTOR_LENGTH),
+    VaractorSpec("varactor_u8", 8, VARACTOR_WIDTH, VARACTOR_LENGTH),
+    VaractorSpec("varactor_u16", 16, VARACTOR_WIDTH, VARACTOR_LENGTH),
+]
+CELLS += VARACTORS
