@@ -1,0 +1,402 @@
+import importlib.util
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from nemo_tiles import build, magic, place
+from nemo_tiles.checks import ring
+from nemo_tiles.kit import LAYERS
+from nemo_tiles.primitives import cell
+from nemo_tiles.primitives.catalog import VARACTORS
+from nemo_tiles.primitives.varactor import VaractorError, VaractorSpec, rows
+
+from conftest import ROOT
+
+BENCH = ROOT / "benches" / "varactor_ac.spice"
+POST = ROOT / "benches" / "varactor_cv.py"
+MEDIUM = "varactor_u8"
+FREQUENCY = 2.44e9
+NGSPICE_TIMEOUT_S = 600
+
+
+def _post_module():
+    spec = importlib.util.spec_from_file_location("varactor_cv", POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+cv = _post_module()
+
+
+# PLACEMENT
+@pytest.mark.parametrize("units, expected", [
+    (4, ["ABBA"]),
+    (8, ["ABBA", "BAAB"]),
+    (16, ["ABBAABBA", "BAABBAAB"]),
+    (12, ["ABBAABBAABBA"]),
+])
+def test_rows_are_abba_groups(units, expected):
+    patterns = rows(units)
+    assert ["".join(row) for row in patterns] == expected
+    assert sum(len(row) for row in patterns) == units
+    for row in patterns:
+        assert place.centroid(row, "A") == place.centroid(row, "B") == (len(row) - 1) / 2
+
+
+def _read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def _region(layout, top, name):
+    index = layout.find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+
+STACK = ("poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+CUTS = (("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
+        ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
+
+
+def _channels(path):
+    """Each varactor channel (poly over tap) with the port whose label shares its gate's net."""
+    layout, top = _read(path)
+    regions = {name: _region(layout, top, name) for name in STACK}
+    netlist = db.LayoutToNetlist(top.name, layout.dbu)
+    for name, region in regions.items():
+        netlist.register(region, name)
+        netlist.connect(region)
+    for lower, upper in CUTS:
+        netlist.connect(regions[lower], regions[upper])
+    netlist.extract_netlist()
+
+    ports = {}
+    for layer in ("met1", "met3"):
+        labels = layout.find_layer(*LAYERS[f"{layer}_label"])
+        for shape in top.shapes(labels).each(db.Shapes.STexts):
+            net = netlist.probe_net(regions[layer], db.Point() + shape.text_trans.disp)
+            assert net is not None, f"label {shape.text_string} lies on no {layer}"
+            ports[net.cluster_id] = shape.text_string
+
+    found = []
+    channels = (regions["poly"] & regions["tap"]).merged()
+    for polygon in channels.each():
+        centre = polygon.bbox().center()
+        net = netlist.probe_net(regions["poly"], centre)
+        found.append((ports.get(net.cluster_id, "?"), centre.x * layout.dbu, centre.y * layout.dbu))
+    return found
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_each_half_has_half_the_units_and_one_centroid(built, spec):
+    channels = _channels(built[1][spec.name]["gds"])
+    halves = {port: [(x, y) for owner, x, y in channels if owner == port] for port in ("VP", "VN")}
+    assert len(halves["VP"]) == len(halves["VN"]) == spec.units // 2
+    for axis in (0, 1):
+        centres = [sum(point[axis] for point in points) / len(points) for points in halves.values()]
+        assert centres[0] == pytest.approx(centres[1], abs=1e-6)
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_dummies_end_every_row_and_sit_on_the_well(built, spec):
+    channels = _channels(built[1][spec.name]["gds"])
+    assert {owner for owner, _, _ in channels} == {"VP", "VN", "W"}
+    by_row = {}
+    for owner, x, y in channels:
+        by_row.setdefault(round(y, 3), []).append((x, owner))
+    assert len(by_row) == len(rows(spec.units))
+    for row in by_row.values():
+        owners = [owner for _, owner in sorted(row)]
+        assert owners[0] == owners[-1] == "W"
+        assert "W" not in owners[1:-1]
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_every_channel_lies_in_one_n_well(built, spec):
+    layout, top = _read(built[1][spec.name]["gds"])
+    wells = _region(layout, top, "nwell").merged()
+    channels = _region(layout, top, "poly") & _region(layout, top, "tap")
+    assert wells.count() == 1
+    assert (channels - wells).is_empty()
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_ring_check_sees_every_unit_and_dummy(built, spec):
+    result = ring.check(built[1][spec.name]["gds"], spec.name)
+    assert result.ok, result.line()
+    assert (result.rings, result.devices) == (1, spec.units + 2 * len(rows(spec.units)))
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_labels_sit_on_metal_of_their_layer(built, spec):
+    paths = built[1][spec.name]
+    layout, top = _read(paths["gds"])
+    pins = json.loads(paths["pins"].read_text())["pins"]
+    assert sorted(pin["name"] for pin in pins) == ["B", "VN", "VP", "W"]
+    for pin in pins:
+        label = layout.find_layer(*LAYERS[f"{pin['layer']}_label"])
+        texts = [shape for shape in top.shapes(label).each(db.Shapes.STexts) if shape.text_string == pin["name"]]
+        assert len(texts) == 1
+        point = texts[0].text_trans.disp
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not _region(layout, top, pin["layer"]).interacting(probe).is_empty()
+
+
+# NETLIST
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_netlist_repeats_every_unit_and_dummy(built, spec):
+    text = built[1][spec.name]["spice"].read_text()
+    assert not re.search(r"\bm\s*=", text)
+    lines = text.splitlines()
+    assert lines[1] == f".subckt {spec.name} VP VN W B"
+    devices = [line.split() for line in lines if line.startswith("X")]
+    kinds = {"A": 0, "B": 0, "D": 0}
+    for fields in devices:
+        assert fields[4:] == ["sky130_fd_pr__cap_var_lvt", "w=1", "l=0.18"]
+        gate, well, substrate = fields[1:4]
+        assert (well, substrate) == ("W", "B")
+        assert gate == {"A": "VP", "B": "VN", "D": "W"}[fields[0][1]]
+        kinds[fields[0][1]] += 1
+    assert kinds == {"A": spec.units // 2, "B": spec.units // 2, "D": 2 * len(rows(spec.units))}
+
+
+def test_varactor_line_of_an_extraction_has_two_terminals(tmp_path):
+    path = tmp_path / "var.ext"
+    path.write_text('scale 1000 1 500000\nnode "g" 0 0 1 1 p\n'
+                    'device subckt sky130_fd_pr__cap_var_lvt 8 -100 9 -99 l=36 w=200 "VSUBS" '
+                    '"g" 72 0 "w_1#" 400 19400,594\n')
+    device = magic.parse_ext(path)["devices"][0]
+    assert (device["gate"], device["terminals"], device["w"], device["l"]) == ("g", ["w_1#"], 1.0, 0.18)
+    path.write_text('scale 1000 1 500000\nnode "g" 0 0 1 1 p\n'
+                    'device mosfet sky130_fd_pr__nfet_01v8 8 -100 9 -99 l=36 w=200 "VSUBS" "g" 72 0 "d" 400 0\n')
+    with pytest.raises(magic.MagicError, match="2 terminals"):
+        magic.parse_ext(path)
+
+
+# BAD PARAMETERS
+@pytest.mark.parametrize("spec, words", [
+    (VaractorSpec("zero_units", 0, 1.0, 0.18), ["units = 0", "at least"]),
+    (VaractorSpec("six_units", 6, 1.0, 0.18), ["units = 6", "multiple of 4"]),
+    (VaractorSpec("narrow", 4, 0.995, 0.18), ["width = 0.995", "1.0", "varac.2"]),
+    (VaractorSpec("short", 4, 1.0, 0.175), ["length = 0.175", "0.18", "varac.1"]),
+    (VaractorSpec("off_grid", 4, 1.0, 0.1825), ["off the 0.005 um grid"]),
+    (VaractorSpec("unknown", 4, 1.0, 0.18, "cap_var_nokit"), ["cap_var_nokit"]),
+])
+def test_bad_parameter_stops_the_cell(tmp_path, spec, words):
+    stale = cell.outputs(tmp_path, spec.name)["gds"]
+    stale.parent.mkdir(parents=True)
+    stale.write_bytes(b"left from an earlier build")
+    with pytest.raises(ValueError) as error:
+        build.build_all([spec], tmp_path)
+    for word in words:
+        assert word in str(error.value)
+    assert not any(path.exists() for path in cell.outputs(tmp_path, spec.name).values())
+
+
+def test_least_size_builds(tmp_path):
+    cache = ROOT / "build" / "devices"
+    if cache.is_dir():
+        shutil.copytree(cache, tmp_path / "devices", ignore=shutil.ignore_patterns("run.*"))
+    spec = VaractorSpec("least", 4, 1.0, 0.18)
+    paths = build.build_all([spec], tmp_path)[spec.name]
+    assert all(path.is_file() for path in paths.values())
+
+
+# PICKING THE SWEEP
+def _log(points):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    lines += [f"cv_point {bias:.10g} {c_ff:.10g} {q:.10g}" for bias, c_ff, q in points]
+    return "\n".join(lines) + "\n"
+
+
+def _sweep(capacitances, q=20.0):
+    step = 1.8 / (len(capacitances) - 1)
+    return [(-0.9 + index * step, c_ff, q + index) for index, c_ff in enumerate(capacitances)]
+
+
+RISING = [2.0, 2.1, 2.5, 3.0, 3.6, 3.9, 4.0]
+
+
+@pytest.mark.parametrize("capacitances", [RISING, RISING[::-1]], ids=["rising", "falling"])
+def test_least_and_greatest_in_either_order(capacitances):
+    picks = cv.pick(cv.parse(_log(_sweep(capacitances))))
+    assert (picks["cmin"].c_ff, picks["cmax"].c_ff, picks["cmid"].c_ff) == (2.0, 4.0, 3.0)
+    bias = {c_ff: point[0] for c_ff, point in zip(capacitances, _sweep(capacitances))}
+    assert picks["cmin"].bias == pytest.approx(bias[2.0])
+    assert picks["cmax"].bias == pytest.approx(bias[4.0])
+    assert picks["cmax"].q == pytest.approx(20.0 + capacitances.index(4.0))
+
+
+def test_middle_pick_is_the_nearest_of_two_neighbours():
+    picks = cv.pick(cv.parse(_log(_sweep([2.0, 2.9, 3.05, 4.0]))))
+    assert picks["cmid"].c_ff == 3.05
+
+
+@pytest.mark.parametrize("middle, ok", [(3.098, True), (3.102, False)])
+def test_middle_pick_just_inside_and_past_its_tolerance(middle, ok):
+    # range 2 fF, middle capacitance 3 fF, tolerance 5 % of the range: 0.1 fF
+    points = cv.parse(_log(_sweep([2.0, middle, 4.0])))
+    if ok:
+        assert cv.pick(points)["cmid"].c_ff == middle
+    else:
+        with pytest.raises(cv.SweepError, match="too coarse"):
+            cv.pick(points)
+
+
+def test_figures_name_the_cell_and_unit():
+    picks = cv.pick(cv.parse(_log(_sweep(RISING))))
+    assert cv.figures(picks) == ["cmin_u8_ff = 2", "q_cmin_u8 = 20", "cmid_u8_ff = 3", "q_cmid_u8 = 23",
+                                 "cmax_u8_ff = 4", "q_cmax_u8 = 26"]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "0 cv_point rows"),
+    ("cv_point -0.9 2.0 20\ncv_point 0.9 4.0 20\n", "2 cv_point rows"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 x 20\ncv_point 0.9 4.0 20\n", "not a number"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 3.0\ncv_point 0.9 4.0 20\n", "needs bias"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 nan 20\ncv_point 0.9 4.0 20\n", "not finite"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 3.0 inf\ncv_point 0.9 4.0 20\n", "not finite"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 -3.0 20\ncv_point 0.9 4.0 20\n", "positive"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 3.0 -20\ncv_point 0.9 4.0 20\n", "positive"),
+    ("cv_point -0.9 2.0 20\ncv_point 0.5 3.0 20\ncv_point 0 4.0 20\n", "does not rise"),
+    ("cv_point -0.9 2.0 20\ncv_point 0 3.0 20\ncv_point 0.85 4.0 20\n", "not from -0.9 V to 0.9 V"),
+    ("cv_point -0.8 2.0 20\ncv_point 0 3.0 20\ncv_point 0.9 4.0 20\n", "not from -0.9 V to 0.9 V"),
+])
+def test_garbled_or_missing_rows_fail(text, words):
+    with pytest.raises(cv.SweepError, match=re.escape(words)):
+        cv.parse(text)
+
+
+def test_flat_capacitance_fails():
+    with pytest.raises(cv.SweepError, match="no tuning range"):
+        cv.pick(cv.parse(_log(_sweep([3.0, 3.0, 3.0]))))
+
+
+def test_script_fails_on_a_missing_or_garbled_log(tmp_path):
+    missing = subprocess.run([sys.executable, str(POST), str(tmp_path / "run.log")], capture_output=True, text=True)
+    assert missing.returncode == 1 and "cannot read" in missing.stderr
+    (tmp_path / "run.log").write_text("cv_point -0.9 2.0\n")
+    garbled = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
+                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert garbled.returncode == 1 and "needs bias" in garbled.stderr
+    assert " = " not in garbled.stdout
+
+
+# AGAINST THE KIT'S MODEL
+def _ngspice(folder, deck_text):
+    """ngspice in batch in its own folder, one thread; the run's log."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    deck = folder / "run.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=NGSPICE_TIMEOUT_S)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    assert result.returncode == 0, log[-2000:]
+    return log
+
+
+def _header(built, corner="tt"):
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    netlist = built[1][MEDIUM]["spice"]
+    return f".lib {library} {corner}\n.include {netlist}\n.param vdd=1.8\n.temp 27\n"
+
+
+@pytest.fixture(scope="module")
+def bench_run(built, tmp_path_factory):
+    """The bench deck at tt on the schematic netlist, and the picks of its post-processing."""
+    folder = tmp_path_factory.mktemp("varactor_ac")
+    title, body = BENCH.read_text().split("\n", 1)
+    _ngspice(folder, f"{title}\n{_header(built)}{body}")
+    post = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    assert post.returncode == 0, post.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M))
+    picks = cv.pick(cv.parse((folder / "run.log").read_text()))
+    return {name: float(value) for name, value in printed.items()}, picks
+
+
+def _model_cmax_ff(width, length):
+    """Greatest capacitance of one unit by the kit's cap_var_lvt model at tt: the fringe, edge and
+    oxide terms of cmax, with the oxide 41.6503 * 1.024 A thick, plus the model's fixed 0.15 fF from
+    the gate to the third terminal."""
+    tox = 41.6503 * 1.024
+    area = 8.854e-14 * 3.9 / tox
+    cmax = 6.261e-16 + 5.75e-16 * length + 1.712e-16 * width + area * width * length
+    return 1e15 * (cmax + 0.15e-15)
+
+
+def test_greatest_capacitance_matches_the_model_by_hand(bench_run):
+    # the two halves of units / 2 in series
+    printed, _ = bench_run
+    spec = next(spec for spec in VARACTORS if spec.name == MEDIUM)
+    hand = spec.units / 2 * _model_cmax_ff(spec.width, spec.length) / 2
+    assert hand == pytest.approx(5.02, abs=0.01)
+    assert printed["cmax_u8_ff"] == pytest.approx(hand, rel=0.03)
+
+
+def test_bench_prints_every_figure_once(bench_run):
+    printed, picks = bench_run
+    assert set(printed) == {"cmin_u8_ff", "q_cmin_u8", "cmid_u8_ff", "q_cmid_u8", "cmax_u8_ff", "q_cmax_u8"}
+    assert printed["cmin_u8_ff"] < printed["cmid_u8_ff"] < printed["cmax_u8_ff"]
+    assert picks["cmin"].bias == pytest.approx(-0.9) and picks["cmax"].bias == pytest.approx(0.9)
+
+
+TRANSIENT = """varactor_u8 driven by a 5 mV sine on each gate
+{header}
+Vw w 0 dc 0.9
+Vp p 0 dc {gate} sin({gate} 0.005 {frequency} 0 0 0)
+Vn n 0 dc {gate} sin({gate} 0.005 {frequency} 0 0 180)
+Xvaractor_u8 p n w 0 varactor_u8
+.control
+tran {step} {stop} 0 {step}
+linearize v(p) v(n) i(vp) i(vn)
+wrdata sine.txt v(p) v(n) i(vp) i(vn)
+.endc
+.end
+"""
+STEPS_PER_PERIOD = 400
+PERIODS = 10
+MEASURED_PERIODS = 4
+
+
+def _phasor(times, values, first, count):
+    omega = 2 * math.pi * FREQUENCY
+    total = sum(value * complex(math.cos(omega * time), -math.sin(omega * time))
+                for time, value in zip(times[first:first + count], values[first:first + count]))
+    return 2 * total / count
+
+
+def test_q_at_the_middle_matches_a_transient(bench_run, built, tmp_path):
+    # The admittance is taken from the fundamental of the gate current over whole periods.
+    _, picks = bench_run
+    middle = picks["cmid"]
+    period = 1 / FREQUENCY
+    step = period / STEPS_PER_PERIOD
+    deck = TRANSIENT.format(header=_header(built), gate=0.9 + middle.bias, frequency=FREQUENCY,
+                            step=f"{step:.6e}", stop=f"{PERIODS * period:.6e}")
+    _ngspice(tmp_path, deck)
+    rows_read = [[float(field) for field in line.split()] for line in (tmp_path / "sine.txt").read_text().splitlines()]
+    times = [row[0] for row in rows_read]
+    drive = [row[1] - row[3] for row in rows_read]
+    current = [(row[7] - row[5]) / 2 for row in rows_read]
+    count = MEASURED_PERIODS * STEPS_PER_PERIOD
+    first = len(times) - count - 1
+    admittance = _phasor(times, current, first, count) / _phasor(times, drive, first, count)
+    q = admittance.imag / admittance.real
+    c_ff = 1e15 * admittance.imag / (2 * math.pi * FREQUENCY)
+    assert c_ff == pytest.approx(middle.c_ff, rel=0.03)
+    assert q == pytest.approx(middle.q, rel=0.1)
