@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from nemo_tiles import build, magic, place
+from nemo_tiles import build, magic, place, route
 from nemo_tiles.checks import ring
 from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives import cell
@@ -67,8 +67,8 @@ CUTS = (("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("
         ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
 
 
-def _channels(path):
-    """Each varactor channel (poly over tap) with the port whose label shares its gate's net."""
+def _connected(path):
+    """The layout's nets from poly and tap up to met3, and the net of each port label."""
     layout, top = _read(path)
     regions = {name: _region(layout, top, name) for name in STACK}
     netlist = db.LayoutToNetlist(top.name, layout.dbu)
@@ -85,15 +85,37 @@ def _channels(path):
         for shape in top.shapes(labels).each(db.Shapes.STexts):
             net = netlist.probe_net(regions[layer], db.Point() + shape.text_trans.disp)
             assert net is not None, f"label {shape.text_string} lies on no {layer}"
-            ports[net.cluster_id] = shape.text_string
+            ports[shape.text_string] = net
+    return layout, regions, netlist, ports
 
+
+def _channels(path):
+    """Each varactor channel (poly over tap) with the port whose label shares its gate's net."""
+    layout, regions, netlist, ports = _connected(path)
+    owners = {net.cluster_id: name for name, net in ports.items()}
     found = []
-    channels = (regions["poly"] & regions["tap"]).merged()
-    for polygon in channels.each():
+    for polygon in (regions["poly"] & regions["tap"]).merged().each():
         centre = polygon.bbox().center()
         net = netlist.probe_net(regions["poly"], centre)
-        found.append((ports.get(net.cluster_id, "?"), centre.x * layout.dbu, centre.y * layout.dbu))
+        found.append((owners.get(net.cluster_id, "?"), centre.x * layout.dbu, centre.y * layout.dbu))
     return found
+
+
+@pytest.mark.parametrize("spec", [spec for spec in VARACTORS if len(rows(spec.units)) == 2], ids=lambda spec: spec.name)
+def test_vp_wiring_is_the_half_turn_of_vn_wiring(built, spec):
+    _, regions, netlist, ports = _connected(built[1][spec.name]["gds"])
+    for layer in ("poly", "met1", "met2", "met3"):
+        vp = netlist.shapes_of_net(ports["VP"], regions[layer], True).merged()
+        vn = netlist.shapes_of_net(ports["VN"], regions[layer], True).merged()
+        assert not vp.is_empty()
+        assert (vp.transformed(db.Trans(2, False, 0, 0)) ^ vn).is_empty(), layer
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_no_metal_piece_under_the_least_area(built, spec):
+    layout, top = _read(built[1][spec.name]["gds"])
+    route.check_min_area(_region(layout, top, "met1"), "met1", "met1_area")
+    route.check_min_area(_region(layout, top, "met2"), "met2", "met2_area")
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
