@@ -3,6 +3,7 @@
 from .mirror import MirrorSpec
 from .pair import PairSpec
 from .ring import RingSpec
+from .varactor import VaractorSpec
 
 # PAIRS
 UNIT_WIDTH = 4.0        # um, drawn as two fingers of 2 um
@@ -39,4 +40,13 @@ MIRRORS = [
     MirrorSpec("mirror_pfet_u24", "pfet_01v8", 24, MIRROR_RATIO, MIRROR_WIDTH, MIRROR_LENGTH),
 ]
 
-CELLS = PAIRS + MIRRORS + RINGS
+# VARACTORS
+VARACTOR_WIDTH = 1.0      # um, the shortest unit: highest Q at 2.44 GHz
+VARACTOR_LENGTH = 0.18
+VARACTORS = [
+    VaractorSpec("varactor_u4", 4, VARACTOR_WIDTH, VARACTOR_LENGTH),
+    VaractorSpec("varactor_u8", 8, VARACTOR_WIDTH, VARACTOR_LENGTH),
+    VaractorSpec("varactor_u16", 16, VARACTOR_WIDTH, VARACTOR_LENGTH),
+]
+
+CELLS = PAIRS + MIRRORS + RINGS + VARACTORS
