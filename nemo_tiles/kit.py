@@ -38,6 +38,14 @@ LAYERS = {
     "diode": (81, 23),
 }
 
+
+# MIM LAYERS
+LAYERS.update({
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+})
+
 ROUTING_LAYERS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
 
 
@@ -92,6 +100,20 @@ RULES = _rules(
     ("nwell_dnwell_enclosure", "nwell.5", 0.4, "n-well enclosure of deep n-well, outside its edge"),
     ("nwell_dnwell_overlap", "nwell.6", 1.03, "n-well overlap of deep n-well, inside its edge"),
 )
+
+
+# MIM RULES
+RULES.update(_rules(
+    ("capm_space", "capm.2a", 0.84, "capm spacing"),
+    ("capm_plate_space", "capm.2b", 1.2, "spacing of bottom plates, each capm grown by the met3 enclosure"),
+    ("met3_capm_enclosure", "capm.3", 0.14, "met3 enclosure of capm"),
+    ("met3_capm_space", "capm.11", 1.34, "capm spacing to met3 of another plate (Magic's value, the larger)"),
+    ("met3_area", "m3.6", 0.24, "met3 area"),
+    ("met3_wide_space", "m3.3cd", 0.4, "spacing of met3 wider than 3 um"),
+    ("met4_width", "m4.1", 0.3, "met4 width"),
+    ("met4_wide_space", "m4.5ab", 0.4, "spacing of met4 wider than 3 um"),
+    ("met4_area", "m4.4a", 0.24, "met4 area"),
+))
 
 
 def rule(key):

@@ -143,6 +143,9 @@ def parse_ext(path):
                 index += 1
             substrate = fields[index]
             terminals = fields[index + 1::3]
+            if fields[1] == "csubckt":
+                # A capacitor has two terminals, its top plate first; the top plate takes the gate's place.
+                terminals = terminals[:1] + terminals
             if len(terminals) < 3:
                 raise MagicError(f"extraction: device line with {len(terminals)} terminals in {path}")
             devices.append({

@@ -1,5 +1,6 @@
 """The primitive cells that the project builds and signs off."""
 
+from .mim import MimSpec
 from .pair import PairSpec
 from .ring import RingSpec
 
@@ -27,3 +28,13 @@ RINGS = [
 ]
 
 CELLS = PAIRS + RINGS
+
+# MIM ARRAYS
+MIM_UNIT = 12.0         # um square, about 296 fF at tt
+SWITCH_FINGERS = 28     # of 7 um for each unit, 196 um
+MIMS = [
+    MimSpec("mim_array_u2", 2, MIM_UNIT, MIM_UNIT, 7.0, SWITCH_FINGERS, 0.15),
+    MimSpec("mim_array_u4", 4, MIM_UNIT, MIM_UNIT, 7.0, SWITCH_FINGERS, 0.15),
+    MimSpec("mim_array_u8", 8, MIM_UNIT, MIM_UNIT, 7.0, SWITCH_FINGERS, 0.15),
+]
+CELLS += MIMS
