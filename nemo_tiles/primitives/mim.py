@@ -39,7 +39,8 @@ TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.5
 TRUNK_PITCH = 0.6
 TRUNK_WIDTH = 0.3
-VSS_TRUNK = 2.0
+VSS_TRUNK = 3.0
+VIA3_PITCH = 0.8
 RING_GAP = 0.5
 
 
@@ -378,12 +379,19 @@ def build(spec, mim_view, switch_view):
     ring_x = snap(span_x + BAND / 2)
     low, high = BAND_INSET, switch["strip_top"] - BAND_END
     band = (switch_y - high, switch_y - low)
+    floor = min(track_y.values()) - TRACK_WIDTH / 2
+    reach = ring_x + VSS_TRUNK / 2
     for sign in (1, -1):
         bottom, top_edge = (-band[1], -band[0]) if sign > 0 else band
         drawing.rect("met3", -ring_x, bottom, ring_x, top_edge, "VSS")
+        low4, high4 = (-band[1], -floor) if sign > 0 else (floor, band[1])
+        drawing.rect("met4", -reach, low4, reach, high4, "VSS")
+        _via3_array(drawing, -ring_x, ring_x, bottom, top_edge)
     for sign in (-1, 1):
         x = sign * ring_x
-        drawing.rect("met3", x - VSS_TRUNK / 2, band[0], x + VSS_TRUNK / 2, -band[0], "VSS")
+        for layer in ("met3", "met4"):
+            drawing.rect(layer, x - VSS_TRUNK / 2, band[0], x + VSS_TRUNK / 2, -band[0], "VSS")
+        _via3_array(drawing, x - VSS_TRUNK / 2, x + VSS_TRUNK / 2, band[1], -band[1])
         for centre in (band[0] + 0.4, (band[0] + band[1]) / 2, band[1] - 0.4):
             for y in (centre, -centre):
                 _tie_down(drawing, x, y)
@@ -416,6 +424,20 @@ def build(spec, mim_view, switch_view):
         "column_pitch_um": COLUMN_PITCH,
     }
     return Primitive(spec.name, drawing, placed, pins, spice, notes=notes)
+
+
+def _via3_array(drawing, left, right, low, high):
+    """Via3 between the VSS met3 and met4 that lie over each other."""
+    half = rule("via3_size") / 2
+    margin = half + max(rule("met3_via3_enclosure"), rule("met4_via3_enclosure")) + 0.1
+    across = int(math.floor((right - left - 2 * margin) / VIA3_PITCH + 1e-9)) + 1
+    along = int(math.floor((high - low - 2 * margin) / VIA3_PITCH + 1e-9)) + 1
+    x0 = (left + right) / 2 - (across - 1) * VIA3_PITCH / 2
+    y0 = (low + high) / 2 - (along - 1) * VIA3_PITCH / 2
+    for i in range(across):
+        for j in range(along):
+            x, y = x0 + i * VIA3_PITCH, y0 + j * VIA3_PITCH
+            drawing.rect("via3", x - half, y - half, x + half, y + half, "VSS")
 
 
 def _tie_down(drawing, x, y):
