@@ -69,8 +69,9 @@ Settling is judged against the frequency of the last 20 ns of the run. That is o
 frequency has stopped moving by then. A coarse switch that is off leaves its MIM plate without a
 DC path, and the plate then drifts slowly after wake, so each switched plate must have a DC path.
 
-- Each switched bottom plate of the MIM bank is biased through a res_xhigh_po resistor to VSS. The
-  MIM array primitive brings each group's bottom plate out so that the tile can connect it.
+- Each switched bottom plate of the MIM bank is biased through a res_xhigh_po resistor to VSS.
+  The present MIM array primitive has no such path and does not bring its plates out, so the
+  resistors are added inside the array once the resistor primitive exists.
 - Once per corner, outside CI, the startup bench is run for 3 us, and the final frequency of the
   short run must lie within 0.1 % of the frequency at the end of the long run. A miss is listed.
 

@@ -119,6 +119,86 @@ tests/test_mirror.py runs the bench at tt on the schematic netlist and compares 
 reference VSG of this regular-threshold unit leaves only about 0.6 V for the tail's drain at ss
 and 1.62 V. The tile will need wider units or pfet_01v8_lvt for its 0.6 mA reference.
 
+### Varactor arrays
+
+cap_var_lvt units share one n-well, in rows of ABBA over BAAB (a single ABBA row at 4 units), with
+a dummy at each row end. A is the VP half and B the VN half, so the array is differential about
+the common well W. The unit is the shortest that the kit's rules allow (w = 1 um, l = 0.18 um,
+rules varac.2 and varac.1), because that unit has by far the highest Q at 2.44 GHz. Every gate is
+contacted at both ends, as the model assumes.
+
+| Cell | Units (VP + VN) | Dummies |
+|---|---|---|
+| varactor_u4 | 2 + 2 | 2 |
+| varactor_u8 | 4 + 4 | 4 |
+| varactor_u16 | 8 + 8 | 4 |
+
+| Port | Layer | Net |
+|---|---|---|
+| VP, VN | met3 | gates of the two halves |
+| W | met3 | common n-well |
+| B | met1 | p-tap ring |
+
+The varactor_ac bench sweeps gate minus well from -0.9 V to +0.9 V on the extracted varactor_u8
+and prints the differential capacitance and Q at 2.44 GHz at the least, middle and greatest
+capacitance. In the signoff run of 2026-12-24:
+
+| Corner | Cmin (fF), Q | Cmid (fF), Q | Cmax (fF), Q |
+|---|---|---|---|
+| tt_27C_1v80 | 6.40, 419 | 7.64, 30.6 | 8.91, 66.8 |
+| ss_125C_1v62 | 6.21, 279 | 7.31, 23.7 | 8.29, 43.7 |
+| ff_n40C_1v98 | 6.61, 703 | 8.18, 39.1 | 9.58, 108 |
+
+tests/test_varactor.py compares the bench's Cmax on the schematic netlist with a hand calculation
+from the model's terms, and its Q with a small-signal transient. Note that the wiring adds about
+0.49 fF of fixed capacitance per unit against 0.31 fF of tuning per unit, so the extracted
+Cmax/Cmin is 1.39 where the schematic gives 2.0.
+
+Two tool problems stand open for these cells. Magic's full DRC rules flag the channel of every
+cap_var_lvt as a tap with no licon (licon.16), the kit generator's own unit included, while the
+KLayout deck passes. Magic's resistance extraction exits on signal 11 for a cap_var_lvt beside a
+labelled p-tap ring, so the varactor arrays are extracted with "c" and the tank's wiring
+resistance will need our own extraction.
+
+### Switched MIM arrays
+
+Each unit is a 12 um by 12 um cap_mim_m3_1 (296 fF at tt by hand from the kit's area and fringe
+coefficients) with its own nfet_01v8 switch from the bottom plate to VSS (28 fingers of 7 um at
+L = 0.15 um). A group of n units therefore has n switches and the same RC as one unit. The units
+sit in two rows mirrored about the centre line, with a dummy unit and switch at each row end.
+The top plates join on one met4 sheet. Groups are binary (1, 2, 4 units) while they fit, and the
+remainder forms one more group. Every group of two or more units has its centroid on the array
+centre. The two 1-unit groups of mim_array_u8 sit half a pitch off, point-symmetric to each
+other. The MIM spacing and via rules come from `kit`.
+
+| Cell | Groups (units) | Ports |
+|---|---|---|
+| mim_array_u2 | B0: 1, B1: 1 | TOP, B0, B1, VSS |
+| mim_array_u4 | B0: 1, B1: 2, B2: 1 | TOP, B0, B1, B2, VSS |
+| mim_array_u8 | B0: 1, B1: 2, B2: 4, B3: 1 | TOP, B0 to B3, VSS |
+
+TOP is on met4, B0 to B3 on met1 and VSS on met3. The arrays are extracted with wiring resistance
+(parasitics = "rc"), which Magic completes on these cells. The mim_spacing_cut fault moves one
+unit 0.4 um towards the other row and must fail DRC.
+
+The mim_ac bench prints, for the rc-extracted mim_array_u4 at 2.44 GHz, the capacitance from TOP
+to VSS with every switch off and with every switch on, and the Q with every switch on. In the
+signoff run of 2026-12-24:
+
+| Corner | C at code 0 (fF) | C at full code (fF) | Q at full code |
+|---|---|---|---|
+| tt_27C_1v80 | 468 | 1240 | 31.6 |
+| ss_125C_1v62 | 529 | 1393 | 21.5 |
+| ff_n40C_1v98 | 424 | 1095 | 48.8 |
+
+tests/test_mim.py compares the full-code capacitance on the schematic netlist with 4 x 296 fF from
+the kit's coefficients, and the Q with one from the mean power of a transient. The extracted Q is
+about half of the schematic's (57 at tt), and at ss the array falls short of the plan's 2.7 kohm
+budget for the coarse switches. The off-state residue is large, because each switch's drain
+junction and 43 fF of bottom plate to VSS sit in series with the MIM. Note also that a switch
+that is off leaves its bottom plate without a DC path. The tile must bias each plate (see the
+VCO tile note).
+
 ### Rings
 
 The rings are primitives of their own, and the pairs draw theirs with the same code.
