@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all cells checks signoff test pytest clean
+.PHONY: all cells checks signoff test pytest studies study-mim-plate clean
 
 all: cells checks signoff
 
@@ -26,6 +26,12 @@ pytest: cells
 	$(PYTHON) -m pytest -q
 
 test: pytest checks signoff
+
+# STUDIES, OUTSIDE CI
+studies: study-mim-plate
+
+study-mim-plate: cells
+	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
 
 clean:
 	rm -rf build

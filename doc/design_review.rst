@@ -107,7 +107,7 @@ Second review
 -------------
 
 A second review of the plan and the specification found the cases below by reading only. Each held
-for the plan as written. The tile is not built, so none could be simulated yet. Each rule is now
+for the plan as written. The tile is not built, so only the MIM part of case 2 could be simulated. Each rule is now
 part of the tile's description (the VCO tile note in these docs), and each stays open under the
 nemo:block:vco row of signoff/pending.
 
@@ -130,9 +130,14 @@ nemo:block:vco row of signoff/pending.
      - A frequency still drifting at the run's end counts as final, so settling can pass with ten
        times the allowed error. A floating MIM plate behind an off switch is a likely cause.
      - Each switched plate biased through res_xhigh_po, and a 3 us run once per corner outside CI
-       whose final frequency must agree with the short run within 0.1 %.
-     - Step 4 (resistor primitive), step 6 (plate bias in the schematic) and step 9 (long runs).
-       Not built yet.
+       whose final frequency must agree with the short run within 0.1 %. The MIM cause was
+       simulated on mim_array_u4 (``make study-mim-plate``, report in the MIM plate study). The
+       plates follow the common-mode edge at once and then hold, so the capacitance moves by at
+       most 0.05 fF from 330 ns to 990 ns (0.0004 % of frequency) and a second burst differs
+       from the first by under 0.9 fF. The slow leak at ss (1.1 mV/us on the plate) would reach
+       0.1 % only in a burst of about 60 us, by linear extrapolation.
+     - The MIM plate study (run once, not in CI). Step 4 (resistor primitive), step 6 (plate bias
+       in the schematic) and step 9 (long runs of the tile). The tile part is not built yet.
    * - 3
      - A start-up circuit built as a one-shot on the EN edge leaves the tile dead when EN is high
        while VDD ramps, or after a supply dip.

@@ -70,6 +70,10 @@ frequency has stopped moving by then. A coarse switch that is off leaves its MIM
 DC path, and the plate then drifts slowly after wake, so each switched plate must have a DC path.
 
 - Each switched bottom plate of the MIM bank is biased through a res_xhigh_po resistor to VSS.
+  The MIM plate study found that a floating plate follows the common-mode edge at once and then
+  holds, so within the 300 ns window it moves the frequency by under 0.001 %. Its slow leak at ss
+  still drifts the frequency by about 0.1 % in a burst of about 60 us, and its level depends on
+  the array's history, so the plates get a DC path.
   The present MIM array primitive has no such path and does not bring its plates out, so the
   resistors are added inside the array once the resistor primitive exists.
 - Once per corner, outside CI, the startup bench is run for 3 us, and the final frequency of the
