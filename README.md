@@ -224,6 +224,20 @@ stretch of tap counts as ring only within 1.0 um of a licon. The ring_deleted fa
 signoff/primitives.toml removes the pairs' rings in a copy and expects the check to print
 RING FAIL.
 
+## Studies
+
+Studies run outside CI, each by its own make target, and write a short report into doc/studies.
+
+| Target | Study |
+|---|---|
+| `make study-mim-plate` | the floating bottom plates of mim_array_u4 with every switch off, across two enable edges at the three locked corners, 3 us each (about 3 minutes on two cores) |
+
+The MIM plate study probes the capacitance from TOP to VSS with a small sine in the transient and
+compares it, before the first edge, with an AC analysis at 0 V. The two agree within 14 %. The
+gap comes from ngspice itself, which gives one off switch finger about 12 % more drain
+capacitance in a transient than in an AC analysis. tests/test_mim_plate.py holds a 5 % form of
+that comparison as an expected failure.
+
 ## Layout
 
 | Folder | Holds |
@@ -231,5 +245,5 @@ RING FAIL.
 | `nemo_tiles/` | the library |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `primitives.toml`, the locked limits files and the pending list |
-| `doc/` | design review table, the VCO tile note |
+| `doc/` | design review table, the VCO tile note, study reports |
 | `tests/` | pytest suites, `tests/cases/` for inputs we write |
