@@ -46,6 +46,10 @@ LAYERS.update({
     "met4_label": (71, 5),
 })
 
+# Labels and pin shapes sit on a metal's own layer number with these datatypes.
+LABEL_DATATYPE = 5
+PIN_DATATYPE = 16
+
 ROUTING_LAYERS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
 
 

@@ -5,10 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kit import LAYERS
-
-LABEL_DATATYPE = 5
-PIN_DATATYPE = 16
+from .kit import LABEL_DATATYPE, LAYERS, PIN_DATATYPE
 
 
 @dataclass(frozen=True)
