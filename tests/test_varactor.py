@@ -40,10 +40,10 @@ cv = _post_module()
 @pytest.mark.parametrize("units, expected", [
     (4, ["ABBA"]),
     (8, ["ABBA", "BAAB"]),
-    (16, ["ABBAABBA", "BAABBAAB"]),
-    (12, ["ABBAABBAABBA"]),
+    (16, ["AABBBBAA", "BBAAAABB"]),
+    (12, ["AAABBBBBBAAA"]),
 ])
-def test_rows_are_abba_groups(units, expected):
+def test_rows_nest_one_b_run_between_a_runs(units, expected):
     patterns = rows(units)
     assert ["".join(row) for row in patterns] == expected
     assert sum(len(row) for row in patterns) == units
@@ -109,6 +109,20 @@ def test_vp_wiring_is_the_half_turn_of_vn_wiring(built, spec):
         vn = netlist.shapes_of_net(ports["VN"], regions[layer], True).merged()
         assert not vp.is_empty()
         assert (vp.transformed(db.Trans(2, False, 0, 0)) ^ vn).is_empty(), layer
+
+
+@pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
+def test_gate_wiring_crosses_once_on_each_side_of_a_row(built, spec):
+    # the inner run of each row side rises across the outer net's bus once, and VP and VN
+    # metal meet nowhere else
+    _, regions, netlist, ports = _connected(built[1][spec.name]["gds"])
+    metal = {net: {layer: netlist.shapes_of_net(ports[net], regions[layer], True).merged()
+                   for layer in ("met1", "met2", "met3")} for net in ("VP", "VN")}
+    crossings = db.Region()
+    for lower, upper in (("met1", "met2"), ("met2", "met3"), ("met1", "met3")):
+        crossings += metal["VP"][lower] & metal["VN"][upper]
+        crossings += metal["VN"][lower] & metal["VP"][upper]
+    assert crossings.merged().count() == 2 * len(rows(spec.units))
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)

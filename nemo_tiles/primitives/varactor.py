@@ -16,12 +16,15 @@ from .rows import channel_order
 PORTS = ("VP", "VN", "W", "B")
 GATE = {"A": "VP", "B": "VN"}
 EXCHANGE = {"VP": "VN", "VN": "VP"}
-TRACK_PITCH = TRACK_WIDTH + 0.16
 PATCH = 0.16                           # half height of a met1 via patch: via1 half plus 0.085
-TRUNK_GAP = 0.6                        # device edge to the first trunk centre
+RISER = 0.26                           # met1 from a gate pad to its bus
+NEAR_GAP = 0.15                        # gate pad edge to the near bus: met1 spacing past a via patch
+BUS_PITCH = 0.5                        # near bus to far bus: met2 spacing past the via2 patch
+BUS_WIDTH = 0.3                        # far bus on met3
+CHANNEL_PITCH = 0.88                   # the two buses of the channel between rows
 TRUNK_PITCH = 0.8
 RING_GAP = 0.5
-GROUP = 4                              # units in one ABBA group
+GROUP = 4                              # units in the least row, ABBA
 
 
 class VaractorError(ValueError):
@@ -62,21 +65,29 @@ def check(spec, kit):
 
 
 def rows(units):
-    """Letters of each row, top row first. Two rows ABBA.. and BAAB.. when every row can hold whole
-    ABBA groups, else one row of ABBA groups."""
+    """Letters of each row, top row first: a run of A at each end around one run of B, as in
+    AABBBBAA, so each row has one centroid and one inner run to wire across the outer net. Two
+    rows, the second the half turn of the first with A and B exchanged, when every row can hold
+    whole groups of four; else one row."""
+    def nested(count):
+        return list("A" * (count // GROUP) + "B" * (count // 2) + "A" * (count // GROUP))
+
     if units % (2 * GROUP) == 0:
-        first, second = place.centroid_rows(units // GROUP)
-        return [first, second]
-    return [list("ABBA" * (units // GROUP))]
+        first = nested(units // 2)
+        return [first, [place.swap(letter) for letter in reversed(first)]]
+    return [nested(units)]
 
 
 def request(spec, kit):
     """One Magic device per row, every unit of the row and a dummy at each end in one n-well.
     dev_sub_dist 0 asks the generator for shared diffusion in a common well instead of one
-    well per finger, because every unit's well is the same net W."""
+    well per finger, because every unit's well is the same net W. gshield 0 leaves out the
+    generator's met1 plate over the gates, which only adds gate-to-well capacitance: the well
+    columns are strapped on met2 instead."""
     device = check(spec, kit)
     fingers = len(rows(spec.units)[0]) + 2
-    return magic.Request.make(device.name, w=spec.width, l=spec.length, nf=fingers, guard=0, dev_sub_dist=0)
+    return magic.Request.make(device.name, w=spec.width, l=spec.length, nf=fingers, guard=0, dev_sub_dist=0,
+                              gshield=0)
 
 
 # DEVICE TERMINALS
@@ -86,8 +97,7 @@ def _region(layout, cell, name):
 
 
 def _terminals(view, layout):
-    """Gate pads of each finger from the left, the met1 that reaches the well taps, and the x of
-    every well contact column."""
+    """Gate pads of each finger from the left, and the x of every well contact column."""
     layout, shapes = magic.terminal_shapes(view, layout)
     gates = sorted(view.devices, key=lambda entry: entry["x"])
     pads = [shapes[entry["gate"]] for entry in gates]
@@ -96,66 +106,108 @@ def _terminals(view, layout):
     well_contacts = _region(layout, cell, "licon") & _region(layout, cell, "tap")
     li = _region(layout, cell, "li").interacting(well_contacts)
     well_metal = _region(layout, cell, "met1").interacting(_region(layout, cell, "mcon").interacting(li)).merged()
-    if well_metal.count() != 1:
-        raise VaractorError(f"{view.cell}: the well taps reach {well_metal.count()} met1 pieces, not one")
     columns = sorted({round(polygon.bbox().center().x * dbu, 4) for polygon in li.merged().each()})
+    if well_metal.count() != len(columns):
+        raise VaractorError(f"{view.cell}: the well taps reach {well_metal.count()} met1 pieces, not one for "
+                            f"each of the {len(columns)} contact columns")
     return layout, pads, columns
 
 
 # ROW ROUTING
-def _row(letters, pads, columns, orders):
+def _runs(letters):
+    """Runs of neighbouring active fingers of one side: (letter, finger indices)."""
+    runs = []
+    for index, letter in enumerate(letters):
+        if letter == place.DUMMY:
+            continue
+        if runs and runs[-1][0] == letter and runs[-1][1][-1] == index - 1:
+            runs[-1][1].append(index)
+        else:
+            runs.append((letter, [index]))
+    return runs
+
+
+def _row(letters, pads, columns, trunks, shared=False):
     """Routing of one row in the row's own coordinates: the well strap on met2 along the row's
-    middle, dummy gates joined to the well, and a gate channel above and below."""
+    middle, dummy gates joined to the well, and on each side of the row a near bus on met2 for the
+    net of the outer runs and a far bus on met3 for the net of the inner runs. With shared, the
+    far net under the row drops on met2 to the level where the half turn of the near bus lies, so
+    the channel between two rows holds one bus of each net."""
     drawing = Drawing()
     buses = {}
 
     # WELL STRAP
     for x in columns:
         route.via1(drawing, x, 0.0, "W")
-    buses["W"] = [(min(columns) - 0.2, max(columns) + 0.2, 0.0)]
+    buses["W"] = [(min(columns) - 0.2, max(columns) + 0.2, 0.0, "met2")]
 
     # DUMMY GATES ON THE WELL
     for boxes, letter in zip(pads, letters):
         if letter != place.DUMMY:
             continue
-        # the shield is notched over each gate, so the bridge starts at the row's middle
         for box in boxes:
             bottom, top = (0.0, box.bottom) if box.center().y > 0 else (box.top, 0.0)
             drawing.rect("met1", box.left, bottom, box.right, top, "W")
+        route.via1(drawing, boxes[0].center().x, 0.0, "W")
 
-    # GATE CHANNELS
+    # GATE BUSES
+    near = GATE[next(letter for letter in letters if letter != place.DUMMY)]
     for sign in (1, -1):
-        found = [(box, GATE[letter]) for boxes, letter in zip(pads, letters) if letter != place.DUMMY
-                 for box in boxes if (box.center().y > 0) == (sign > 0)]
-        if not found:
-            raise VaractorError("gate pads: Magic drew no gate contact on one side of the row")
-        edge = min(box.bottom if sign > 0 else -box.top for box, _ in found)
-        present = [net for net in orders[sign] if net in {net for _, net in found}]
-        levels = {net: snap(sign * (edge + PATCH + index * TRACK_PITCH)) for index, net in enumerate(present)}
-        for box, net in found:
-            x = box.center().x
-            route.via1(drawing, x, levels[net], net)
-            if levels[net] != levels[present[0]]:
-                reach = levels[net] + sign * PATCH
-                drawing.rect("met1", x - 0.13, min(sign * edge, reach), x + 0.13, max(sign * edge, reach), net)
-        for net in present:
-            xs = [box.center().x for box, owner in found if owner == net]
-            buses.setdefault(net, []).append((min(xs) - 0.2, max(xs) + 0.2, levels[net]))
+        side = {}
+        for index, (boxes, letter) in enumerate(zip(pads, letters)):
+            found = [box for box in boxes if (box.center().y > 0) == (sign > 0)]
+            if letter != place.DUMMY and len(found) != 1:
+                raise VaractorError("gate pads: Magic drew no gate contact on one side of the row")
+            if found:
+                side[index] = found[0]
+        edge = max(box.top if sign > 0 else -box.bottom for box in side.values())
+        levels = {near: snap(sign * (edge + NEAR_GAP + TRACK_WIDTH / 2))}
+        levels[EXCHANGE[near]] = snap(levels[near] + sign * BUS_PITCH)
+        if shared and sign < 0:
+            levels[EXCHANGE[near]] = snap(levels[near] - CHANNEL_PITCH)
+        layers = {near: "met2", EXCHANGE[near]: "met2" if shared and sign < 0 else "met3"}
+        for letter, indices in _runs(letters):
+            net = GATE[letter]
+            boxes = [side[index] for index in indices]
+            if len(boxes) > 1:
+                drawing.rect("met1", boxes[0].left, min(box.bottom for box in boxes), boxes[-1].right,
+                             max(box.top for box in boxes), net)
+            # one riser for each run, from the pad nearest the net's trunk
+            pad = min(boxes, key=lambda box: abs(box.center().x - trunks[net][0]))
+            x, y = pad.center().x, levels[net]
+            reach = y + sign * PATCH
+            drawing.rect("met1", x - RISER / 2, min(pad.center().y, reach), x + RISER / 2,
+                         max(pad.center().y, reach), net)
+            route.via1(drawing, x, y, net)
+            if layers[net] == "met3":
+                route.via2(drawing, x, y, net)
+            buses.setdefault(net, []).append((x - 0.2, x + 0.2, y, layers[net]))
     return drawing, buses
 
 
 def _to_trunks(drawing, buses, trunks, shift):
-    """Met2 buses out to their met3 trunks; the span of each net's buses in y."""
+    """Each bus out to its net's trunks, on met2 through via2 or straight on met3; the span of
+    each net's buses in y."""
     spans = {}
-    for net, runs in buses.items():
+    runs = {}
+    for net, pieces in buses.items():
+        for left, right, y, layer in pieces:
+            key = (net, round(y, 4), layer)
+            low, high = runs.get(key, (left, right))
+            runs[key] = (min(low, left), max(high, right))
+    for (net, y, layer), (left, right) in runs.items():
         xs = trunks[net]
-        for left, right, y in runs:
-            y += shift
-            route.track(drawing, min([left] + [x - 0.2 for x in xs]), max([right] + [x + 0.2 for x in xs]), y, net)
+        y += shift
+        left = min([left] + [x - 0.2 for x in xs])
+        right = max([right] + [x + 0.2 for x in xs])
+        if layer == "met2":
+            route.track(drawing, left, right, y, net)
             for x in xs:
                 route.via2(drawing, x, y, net)
-            low, high = spans.get(net, (y, y))
-            spans[net] = (min(low, y), max(high, y))
+        else:
+            drawing.rect("met3", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2, net)
+        low, high = spans.get(net, (y, y))
+        spans[net] = (min(low, y), max(high, y))
     return spans
 
 
@@ -179,13 +231,11 @@ def build(spec, kit, view):
                             f"columns for nf = {fingers}")
     device_cell = layout.cell(view.cell)
     device_box = device_cell.dbbox()
-    reach = max(abs(device_box.left), abs(device_box.right))
-    trunks = {"VP": [-(reach + TRUNK_GAP)], "VN": [reach + TRUNK_GAP],
-              "W": [-(reach + TRUNK_GAP + TRUNK_PITCH), reach + TRUNK_GAP + TRUNK_PITCH]}
+    # the gate trunks run over the outermost well columns, which keeps every bus short
+    reach = max(abs(columns[0]), abs(columns[-1]))
+    trunks = {"VP": [-reach], "VN": [reach], "W": [-(reach + TRUNK_PITCH), reach + TRUNK_PITCH]}
 
-    # each finger gets one gate via on the near track and one stub to the far track
-    orders = {1: ["VP", "VN"], -1: ["VN", "VP"]}
-    upper, buses = _row(letters[0], pads, columns, orders)
+    upper, buses = _row(letters[0], pads, columns, trunks, shared=len(letters) > 1)
 
     drawing = Drawing()
     if len(letters) == 1:
@@ -201,8 +251,8 @@ def build(spec, kit, view):
         rows_placed = [db.DTrans(0, 0)]
     else:
         # UPPER ROW, THEN ITS HALF TURN WITH VP AND VN EXCHANGED
-        lowest = min(min(shape.box.bottom for shape in upper.shapes), device_box.bottom)
-        rise = snap(-lowest + 0.1)
+        near = GATE[letters[0][1]]
+        rise = snap(CHANNEL_PITCH / 2 - min(y for _, _, y, _ in buses[near]))
         half = Drawing()
         half.extend(_shifted(upper.shapes, rise))
         spans = _to_trunks(half, buses, trunks, rise)
