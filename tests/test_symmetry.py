@@ -140,3 +140,14 @@ def test_command_line_names_the_failing_cell(built, tmp_path, capsys):
     assert capsys.readouterr().out.strip().splitlines()[-1].startswith("SYMMETRY FAIL: 1 of 2")
     assert symmetry.main([str(good)]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "SYMMETRY PASS: 1 of 1 cells"
+
+
+# VARACTOR HALVES
+@pytest.mark.parametrize("name", [
+    "varactor_u8", "varactor_u16",
+    pytest.param("varactor_u4", marks=pytest.mark.xfail(strict=True, reason="miss: the single ABBA row of "
+                 "varactor_u4 cannot be wired as the half turn of itself with VP and VN exchanged")),
+])
+def test_varactor_halves_are_point_symmetric(built, name):
+    result = symmetry.check(_gds(built, name), ("VP", "VN"))
+    assert result.ok, result.reason
