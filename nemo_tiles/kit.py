@@ -44,6 +44,8 @@ LAYERS.update({
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20),
 })
 
 ROUTING_LAYERS = ("li", "mcon", "met1", "via1", "met2", "via2", "met3")
@@ -124,6 +126,12 @@ RULES.update(_rules(
     ("met4_width", "m4.1", 0.3, "met4 width"),
     ("met4_wide_space", "m4.5ab", 0.4, "spacing of met4 wider than 3 um"),
     ("met4_area", "m4.4a", 0.24, "met4 area"),
+    ("via4_size", "via4.1", 0.8, "via4 size"),
+    ("via4_space", "via4.2", 0.8, "via4 spacing"),
+    ("met4_via4_enclosure", "via4.4", 0.19, "met4 enclosure of via4"),
+    ("met5_via4_enclosure", "m5.3", 0.31, "met5 enclosure of via4"),
+    ("met5_width", "m5.1", 1.6, "met5 width"),
+    ("met5_area", "m5.4", 4.0, "met5 area"),
 ))
 
 

@@ -154,6 +154,22 @@ def test_planted_spacing_cut_breaks_the_rule():
     assert gap - shift < rule("capm_plate_space")
 
 
+# VSS STRAPS ON MET5
+@pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)
+def test_met5_straps_stay_off_top_and_leave_its_feed_open(built, spec):
+    layout, top = _read(built[1][spec.name]["gds"])
+    met5 = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["met5"]))).merged()
+    met4 = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["met4"]))).merged()
+    assert met5.count() == 1
+    plate = met4.interacting(db.Region(db.Box(-1, -1, 1, 1)))
+    assert plate.count() == 1
+    assert (met5 & plate).is_empty()
+    right = top.dbbox().right
+    feed = db.Region(db.DBox(0, -0.8, right, 0.8).to_itype(layout.dbu))
+    assert (met5 & feed).is_empty()
+    assert not (met5 & feed.moved(-round(right / layout.dbu), 0)).is_empty()
+
+
 # MINIMUM AREA
 def test_met3_and_met4_pieces_under_their_least_area_are_refused():
     for layer, key in (("met3", "met3_area"), ("met4", "met4_area")):

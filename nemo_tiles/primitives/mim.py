@@ -382,10 +382,9 @@ def build(spec, mim_view, switch_view):
     floor = min(track_y.values()) - TRACK_WIDTH / 2
     reach = ring_x + VSS_TRUNK / 2
     for sign in (1, -1):
-        bottom, top_edge = (-band[1], -band[0]) if sign > 0 else band
+        bottom, top_edge = (-band[1], -floor) if sign > 0 else (floor, band[1])
         drawing.rect("met3", -ring_x, bottom, ring_x, top_edge, "VSS")
-        low4, high4 = (-band[1], -floor) if sign > 0 else (floor, band[1])
-        drawing.rect("met4", -reach, low4, reach, high4, "VSS")
+        drawing.rect("met4", -reach, bottom, reach, top_edge, "VSS")
         _via3_array(drawing, -ring_x, ring_x, bottom, top_edge)
     for sign in (-1, 1):
         x = sign * ring_x
@@ -400,7 +399,19 @@ def build(spec, mim_view, switch_view):
         raise MimError(f"{spec.name}: the VSS trunk comes {nearest:.3f} um from capm (rule "
                        f"{kitmod.RULES['met3_capm_space'].name})")
 
-    for layer, key in (("met3", "met3_area"), ("met4", "met4_area")):
+    # MET5 OVER BOTH BANDS AND THE PIN'S TRUNK
+    # Every unit returns its current through the one VSS pin, and on met3 and met4 alone the bands and that
+    # trunk cost a fifth of the array's wiring loss. The far side stays open for a met5 feed to TOP.
+    dummy_edge = min(mim["met3"].transformed(tile.mim).right for tile in tiles if tile.column == 0)
+    straps = [db.DBox(-reach, floor, reach, band[1]), db.DBox(-reach, -band[1], reach, -floor),
+              db.DBox(-reach, floor, dummy_edge, -floor)]
+    for strap in straps:
+        drawing.rect("met5", strap.left, strap.bottom, strap.right, strap.top, "VSS")
+    beneath = [db.DBox(-reach, floor, reach, band[1]), db.DBox(-reach, -band[1], reach, -floor),
+               db.DBox(-reach, band[0], -ring_x + VSS_TRUNK / 2, -band[0])]
+    _via4_grid(drawing, beneath, straps)
+
+    for layer, key in (("met3", "met3_area"), ("met4", "met4_area"), ("met5", "met5_area")):
         region = db.Region([shape.box.to_itype(0.001) for shape in drawing.shapes if shape.layer == layer])
         route.check_min_area(region, layer, key)
 
@@ -438,6 +449,27 @@ def _via3_array(drawing, left, right, low, high):
         for j in range(along):
             x, y = x0 + i * VIA3_PITCH, y0 + j * VIA3_PITCH
             drawing.rect("via3", x - half, y - half, x + half, y + half, "VSS")
+
+
+def _via4_grid(drawing, beneath, straps):
+    """Via4 on one grid wherever met4 and met5 both enclose it."""
+    half = rule("via4_size") / 2
+    pitch = rule("via4_size") + rule("via4_space")
+    dbu = 0.001
+    lower = db.Region([box.to_itype(dbu) for box in beneath]).merged()
+    upper = db.Region([box.to_itype(dbu) for box in straps]).merged()
+    extent = lower.bbox().to_dtype(dbu)
+    columns = range(int(math.floor(extent.left / pitch)), int(math.ceil(extent.right / pitch)) + 1)
+    rows = range(int(math.floor(extent.bottom / pitch)), int(math.ceil(extent.top / pitch)) + 1)
+    for i in columns:
+        for j in rows:
+            x, y = i * pitch, j * pitch + pitch / 2
+            fits = True
+            for region, grow in ((lower, rule("met4_via4_enclosure")), (upper, rule("met5_via4_enclosure"))):
+                need = db.DBox(x - half - grow, y - half - grow, x + half + grow, y + half + grow).to_itype(dbu)
+                fits = fits and (db.Region(need) - region).is_empty()
+            if fits:
+                drawing.rect("via4", x - half, y - half, x + half, y + half, "VSS")
 
 
 def _tie_down(drawing, x, y):
