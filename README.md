@@ -121,9 +121,12 @@ and 1.62 V. The tile will need wider units or pfet_01v8_lvt for its 0.6 mA refer
 
 ### Varactor arrays
 
-cap_var_lvt units share one n-well, in rows of ABBA over BAAB (a single ABBA row at 4 units), with
-a dummy at each row end. A is the VP half and B the VN half, so the array is differential about
-the common well W. The unit is the shortest that the kit's rules allow (w = 1 um, l = 0.18 um,
+cap_var_lvt units share one n-well, in two rows with a dummy at each row end (a single ABBA row at
+4 units). A is the VP half and B the VN half, so the array is differential about the common well
+W. Each row holds one run of B between two runs of A (ABBA over BAAB at 8 units, AABBBBAA over
+BBAAAABB at 16), and the lower row and its wiring are the upper turned by 180 degrees with VP and
+VN exchanged. The symmetry check confirms this for varactor_u8 and varactor_u16. The single row of
+varactor_u4 cannot be wired that way, and its VP half sees 1.46 fF to W against 0.99 fF for VN. The unit is the shortest that the kit's rules allow (w = 1 um, l = 0.18 um,
 rules varac.2 and varac.1), because that unit has by far the highest Q at 2.44 GHz. Every gate is
 contacted at both ends, as the model assumes.
 
@@ -141,18 +144,20 @@ contacted at both ends, as the model assumes.
 
 The varactor_ac bench sweeps gate minus well from -0.9 V to +0.9 V on the extracted varactor_u8
 and prints the differential capacitance and Q at 2.44 GHz at the least, middle and greatest
-capacitance. In the signoff run of 2026-12-24:
+capacitance. In the last signoff run of 2026-12-24:
 
 | Corner | Cmin (fF), Q | Cmid (fF), Q | Cmax (fF), Q |
 |---|---|---|---|
-| tt_27C_1v80 | 6.40, 419 | 7.64, 30.6 | 8.91, 66.8 |
-| ss_125C_1v62 | 6.21, 279 | 7.31, 23.7 | 8.29, 43.7 |
-| ff_n40C_1v98 | 6.61, 703 | 8.18, 39.1 | 9.58, 108 |
+| tt_27C_1v80 | 5.51, 360 | 6.75, 27.0 | 8.02, 60.1 |
+| ss_125C_1v62 | 5.32, 239 | 6.42, 20.8 | 7.40, 39.0 |
+| ff_n40C_1v98 | 5.71, 608 | 7.29, 34.8 | 8.69, 98.2 |
 
 tests/test_varactor.py compares the bench's Cmax on the schematic netlist with a hand calculation
-from the model's terms, and its Q with a small-signal transient. Note that the wiring adds about
-0.49 fF of fixed capacitance per unit against 0.31 fF of tuning per unit, so the extracted
-Cmax/Cmin is 1.39 where the schematic gives 2.0.
+from the model's terms, and its Q with a small-signal transient. Note that the wiring still adds
+about 0.38 fF of fixed capacitance per unit in varactor_u8 (0.27 fF in varactor_u16) against
+0.31 fF of tuning per unit, so the extracted Cmax/Cmin is 1.46 where the schematic gives 2.0. The
+generator's gate shield is left out (gshield = 0), because it alone added about 0.3 fF between
+VP and W.
 
 Two tool problems stand open for these cells. Magic's full DRC rules flag the channel of every
 cap_var_lvt as a tap with no licon (licon.16), the kit generator's own unit included, while the
@@ -181,20 +186,27 @@ TOP is on met4, B0 to B3 on met1 and VSS on met3. The arrays are extracted with 
 (parasitics = "rc"), which Magic completes on these cells. The mim_spacing_cut fault moves one
 unit 0.4 um towards the other row and must fail DRC.
 
+The VSS bands run on met3 and met4 and are strapped on met5 to the VSS trunk, so the return
+current does not crowd into the single VSS pin. Note that met5 therefore covers three sides of
+the cell, and the tile can reach TOP on met5 only from the side away from the VSS pin.
+
 The mim_ac bench prints, for the rc-extracted mim_array_u4 at 2.44 GHz, the capacitance from TOP
 to VSS with every switch off and with every switch on, and the Q with every switch on. In the
-signoff run of 2026-12-24:
+last signoff run of 2026-12-24:
 
 | Corner | C at code 0 (fF) | C at full code (fF) | Q at full code |
 |---|---|---|---|
-| tt_27C_1v80 | 468 | 1240 | 31.6 |
-| ss_125C_1v62 | 529 | 1393 | 21.5 |
-| ff_n40C_1v98 | 424 | 1095 | 48.8 |
+| tt_27C_1v80 | 470 | 1240 | 33.4 |
+| ss_125C_1v62 | 523 | 1394 | 22.3 |
+| ff_n40C_1v98 | 425 | 1095 | 52.4 |
 
 tests/test_mim.py compares the full-code capacitance on the schematic netlist with 4 x 296 fF from
 the kit's coefficients, and the Q with one from the mean power of a transient. The extracted Q is
-about half of the schematic's (57 at tt), and at ss the array falls short of the plan's 2.7 kohm
-budget for the coarse switches. The off-state residue is large, because each switch's drain
+well under the schematic's (57 at tt). Of the 1.66 ohm of series resistance at tt, 0.31 ohm is
+the switches' diffusion contacts, one column of about 20 on each 7 um strip, which the schematic
+does not model. At ss the array gives 2.09 kohm differential, short of the plan's 2.7 kohm budget
+for the coarse switches. A trial with 10 um fingers met the budget (2.84 kohm) at 22 % more
+code-0 capacitance, so the switch width is left to the tile's capacitance budget. The off-state residue is large, because each switch's drain
 junction and 43 fF of bottom plate to VSS sit in series with the MIM. Note also that a switch
 that is off leaves its bottom plate without a DC path. The tile must bias each plate (see the
 VCO tile note).
