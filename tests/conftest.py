@@ -2,9 +2,12 @@ import os
 import shutil
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from nemo_tiles import build
+from nemo_tiles.checks.gds import region
+from nemo_tiles.primitives import cell
 from nemo_tiles.primitives.catalog import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,3 +40,26 @@ def shim_path(tmp_path, script):
     shutil.copy(CASES / "magic" / script, target)
     target.chmod(0o755)
     return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def read_gds(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def layer_region(layout, top, name):
+    """Every shape of a kit layer in the top cell and below it."""
+    return region(layout, top, name)
+
+
+def bad_spec_stops_the_cell(tmp_path, spec, words):
+    """The build of spec fails with each of words in its message and leaves no view of the cell."""
+    stale = cell.outputs(tmp_path, spec.name)["gds"]
+    stale.parent.mkdir(parents=True)
+    stale.write_bytes(b"left from an earlier build")
+    with pytest.raises(ValueError) as error:
+        build.build_all([spec], tmp_path)
+    for word in words:
+        assert word in str(error.value)
+    assert not any(path.exists() for path in cell.outputs(tmp_path, spec.name).values())

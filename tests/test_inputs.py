@@ -4,7 +4,7 @@ from nemo_tiles import build, kit
 from nemo_tiles.primitives import cell
 from nemo_tiles.primitives.pair import PairError, PairSpec
 
-from conftest import ROOT
+from conftest import bad_spec_stops_the_cell
 
 
 def _outputs_absent(out, name):
@@ -19,14 +19,7 @@ def _outputs_absent(out, name):
     (PairSpec("bad_device", "nfet_9v9", 2, 4.0, 0.15), ["device", "nfet_9v9"]),
 ])
 def test_bad_parameter_stops_the_cell(tmp_path, spec, words):
-    stale = cell.outputs(tmp_path, spec.name)["gds"]
-    stale.parent.mkdir(parents=True)
-    stale.write_bytes(b"left from an earlier build")
-    with pytest.raises(ValueError) as error:
-        build.build_all([spec], tmp_path)
-    for word in words:
-        assert word in str(error.value)
-    assert _outputs_absent(tmp_path, spec.name)
+    bad_spec_stops_the_cell(tmp_path, spec, words)
 
 
 def test_width_just_at_the_minimum_builds(tmp_path):

@@ -17,17 +17,11 @@ from nemo_tiles.primitives import mim
 from nemo_tiles.primitives.catalog import MIMS
 from nemo_tiles.primitives.mim import MimError, MimSpec
 
-from conftest import ROOT
+from conftest import ROOT, read_gds
 
 MEDIUM = "mim_array_u4"
 FREQUENCY = 2.44e9
 NGSPICE_TIMEOUT_S = 600
-
-
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 def _boxes(layout, top, name):
@@ -99,7 +93,7 @@ def test_netlist_repeats_units_and_carries_no_m(built, spec):
 @pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)
 def test_each_group_is_centred_or_half_a_pitch_off(built, spec):
     notes = _primitive(spec).notes
-    layout, top = _read(built[1][spec.name]["gds"])
+    layout, top = read_gds(built[1][spec.name]["gds"])
     drawn = sorted((round(box.center().x, 3), round(box.center().y, 3)) for box in _boxes(layout, top, "capm"))
     placed = [point for points in notes["centroids"].values() for point in points]
     assert set((round(x, 3), round(y, 3)) for x, y in placed) <= set(drawn)
@@ -122,7 +116,7 @@ def test_each_group_is_centred_or_half_a_pitch_off(built, spec):
 # SPACING IN THE GDS
 @pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)
 def test_mim_spacing_meets_the_kit(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
+    layout, top = read_gds(built[1][spec.name]["gds"])
     capm = _boxes(layout, top, "capm")
     assert len(capm) == spec.units + 4
     assert least_gap(capm) >= rule("capm_space")
@@ -157,7 +151,7 @@ def test_planted_spacing_cut_breaks_the_rule():
 # VSS STRAPS ON MET5
 @pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)
 def test_met5_straps_stay_off_top_and_leave_its_feed_open(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
+    layout, top = read_gds(built[1][spec.name]["gds"])
     met5 = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["met5"]))).merged()
     met4 = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["met4"]))).merged()
     assert met5.count() == 1
@@ -208,7 +202,7 @@ def test_bad_parameter_stops_the_cell(tmp_path, change, words):
 @pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)
 def test_labels_sit_on_metal_of_their_layer(built, spec):
     paths = built[1][spec.name]
-    layout, top = _read(paths["gds"])
+    layout, top = read_gds(paths["gds"])
     pins = json.loads(paths["pins"].read_text())["pins"]
     assert sorted(pin["name"] for pin in pins) == sorted(spec.ports)
     for pin in pins:
@@ -226,7 +220,7 @@ def test_ring_encloses_every_unit_and_switch(built, spec):
     result = ring.check(built[1][spec.name]["gds"], spec.name)
     assert result.ok, result.line()
     assert result.rings == 1
-    layout, top = _read(built[1][spec.name]["gds"])
+    layout, top = read_gds(built[1][spec.name]["gds"])
     assert len(_boxes(layout, top, "capm")) == spec.units + 4
     assert result.devices == (spec.units + 4) * (spec.fingers + 1)
 

@@ -132,9 +132,9 @@ def test_one_switch_finger_differs_between_transient_and_ac(tmp_path):
 
 
 def test_plate_follows_the_edge_by_the_capacitive_divider(short_run):
-    # At 0 V each unit is the MIM (296 fF by hand) in series with the plate's own capacitance
-    # to VSS; the divider from that sets the least jump, because the junction shrinks as the
-    # plate rises.
+    # At 0 V each unit is the MIM (296 fF from the kit's coefficients) in series with the
+    # plate's own capacitance to VSS. The divider from that sets the least jump, because the
+    # junction shrinks as the plate rises.
     mim = 296e-15
     series = short_run.capacitance["before"] / 4
     plate = mim * series / (mim - series)

@@ -9,16 +9,7 @@ from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives.catalog import PAIRS
 from nemo_tiles.primitives.rows import channel_order
 
-
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def _region(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+from conftest import layer_region, read_gds
 
 
 # PLACEMENT
@@ -78,8 +69,8 @@ def test_met2_piece_just_under_the_least_area_is_refused():
 
 @pytest.mark.parametrize("spec", PAIRS, ids=lambda spec: spec.name)
 def test_no_met1_piece_under_the_least_area(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
-    route.check_min_area(_region(layout, top, "met1"), "met1", "met1_area")
+    layout, top = read_gds(built[1][spec.name]["gds"])
+    route.check_min_area(layer_region(layout, top, "met1"), "met1", "met1_area")
 
 
 # NETLISTS
@@ -123,11 +114,11 @@ def test_width_on_each_side_is_fingers_times_unit_width(built):
 @pytest.mark.parametrize("spec", PAIRS, ids=lambda spec: spec.name)
 def test_labels_sit_on_metal_of_their_layer(built, spec):
     paths = built[1][spec.name]
-    layout, top = _read(paths["gds"])
+    layout, top = read_gds(paths["gds"])
     pins = json.loads(paths["pins"].read_text())["pins"]
     assert sorted(pin["name"] for pin in pins) == ["B", "N", "P", "S"]
     for pin in pins:
-        metal = _region(layout, top, pin["layer"])
+        metal = layer_region(layout, top, pin["layer"])
         label = layout.find_layer(*LAYERS[f"{pin['layer']}_label"])
         texts = [shape for shape in top.shapes(label).each(db.Shapes.STexts) if shape.text_string == pin["name"]]
         assert len(texts) == 1
@@ -137,23 +128,23 @@ def test_labels_sit_on_metal_of_their_layer(built, spec):
 
 @pytest.mark.parametrize("spec", PAIRS, ids=lambda spec: spec.name)
 def test_ring_of_the_right_tap_encloses_every_gate(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
-    tap = _region(layout, top, "tap")
+    layout, top = read_gds(built[1][spec.name]["gds"])
+    tap = layer_region(layout, top, "tap")
     rings = [polygon for polygon in tap.merged().each() if polygon.holes() == 1]
     assert rings, "no closed tap ring"
     ring = max(rings, key=lambda polygon: polygon.bbox().area())
     inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
-    gates = _region(layout, top, "poly") & _region(layout, top, "diff")
+    gates = layer_region(layout, top, "poly") & layer_region(layout, top, "diff")
     assert not gates.is_empty()
     assert (gates - inside).is_empty()
-    implant = _region(layout, top, "psdm" if spec.flavour.startswith("n") else "nsdm")
+    implant = layer_region(layout, top, "psdm" if spec.flavour.startswith("n") else "nsdm")
     assert (db.Region(ring) - implant).is_empty()
     if spec.flavour.startswith("p"):
-        assert (db.Region(ring) - _region(layout, top, "nwell")).is_empty()
+        assert (db.Region(ring) - layer_region(layout, top, "nwell")).is_empty()
 
 
 @pytest.mark.parametrize("spec", [spec for spec in PAIRS if spec.flavour.endswith("lvt")], ids=lambda spec: spec.name)
 def test_lvt_flavour_draws_the_lvt_implant(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
-    gates = _region(layout, top, "poly") & _region(layout, top, "diff")
-    assert (gates - _region(layout, top, "lvtn")).is_empty()
+    layout, top = read_gds(built[1][spec.name]["gds"])
+    gates = layer_region(layout, top, "poly") & layer_region(layout, top, "diff")
+    assert (gates - layer_region(layout, top, "lvtn")).is_empty()

@@ -13,11 +13,10 @@ import pytest
 from nemo_tiles import build, magic, place, route
 from nemo_tiles.checks import ring
 from nemo_tiles.kit import LAYERS
-from nemo_tiles.primitives import cell
 from nemo_tiles.primitives.catalog import VARACTORS
-from nemo_tiles.primitives.varactor import VaractorError, VaractorSpec, rows
+from nemo_tiles.primitives.varactor import VaractorSpec, rows
 
-from conftest import ROOT
+from conftest import ROOT, bad_spec_stops_the_cell, layer_region, read_gds
 
 BENCH = ROOT / "benches" / "varactor_ac.spice"
 POST = ROOT / "benches" / "varactor_cv.py"
@@ -51,17 +50,6 @@ def test_rows_nest_one_b_run_between_a_runs(units, expected):
         assert place.centroid(row, "A") == place.centroid(row, "B") == (len(row) - 1) / 2
 
 
-def _read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def _region(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
-    return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-
-
 STACK = ("poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
 CUTS = (("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
         ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
@@ -69,8 +57,8 @@ CUTS = (("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("
 
 def _connected(path):
     """The layout's nets from poly and tap up to met3, and the net of each port label."""
-    layout, top = _read(path)
-    regions = {name: _region(layout, top, name) for name in STACK}
+    layout, top = read_gds(path)
+    regions = {name: layer_region(layout, top, name) for name in STACK}
     netlist = db.LayoutToNetlist(top.name, layout.dbu)
     for name, region in regions.items():
         netlist.register(region, name)
@@ -127,9 +115,9 @@ def test_gate_wiring_crosses_once_on_each_side_of_a_row(built, spec):
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
 def test_no_metal_piece_under_the_least_area(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
-    route.check_min_area(_region(layout, top, "met1"), "met1", "met1_area")
-    route.check_min_area(_region(layout, top, "met2"), "met2", "met2_area")
+    layout, top = read_gds(built[1][spec.name]["gds"])
+    route.check_min_area(layer_region(layout, top, "met1"), "met1", "met1_area")
+    route.check_min_area(layer_region(layout, top, "met2"), "met2", "met2_area")
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
@@ -158,9 +146,9 @@ def test_dummies_end_every_row_and_sit_on_the_well(built, spec):
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
 def test_every_channel_lies_in_one_n_well(built, spec):
-    layout, top = _read(built[1][spec.name]["gds"])
-    wells = _region(layout, top, "nwell").merged()
-    channels = _region(layout, top, "poly") & _region(layout, top, "tap")
+    layout, top = read_gds(built[1][spec.name]["gds"])
+    wells = layer_region(layout, top, "nwell").merged()
+    channels = layer_region(layout, top, "poly") & layer_region(layout, top, "tap")
     assert wells.count() == 1
     assert (channels - wells).is_empty()
 
@@ -175,7 +163,7 @@ def test_ring_check_sees_every_unit_and_dummy(built, spec):
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
 def test_labels_sit_on_metal_of_their_layer(built, spec):
     paths = built[1][spec.name]
-    layout, top = _read(paths["gds"])
+    layout, top = read_gds(paths["gds"])
     pins = json.loads(paths["pins"].read_text())["pins"]
     assert sorted(pin["name"] for pin in pins) == ["B", "VN", "VP", "W"]
     for pin in pins:
@@ -184,7 +172,7 @@ def test_labels_sit_on_metal_of_their_layer(built, spec):
         assert len(texts) == 1
         point = texts[0].text_trans.disp
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not _region(layout, top, pin["layer"]).interacting(probe).is_empty()
+        assert not layer_region(layout, top, pin["layer"]).interacting(probe).is_empty()
 
 
 # NETLIST
@@ -228,14 +216,7 @@ def test_varactor_line_of_an_extraction_has_two_terminals(tmp_path):
     (VaractorSpec("unknown", 4, 1.0, 0.18, "cap_var_nokit"), ["cap_var_nokit"]),
 ])
 def test_bad_parameter_stops_the_cell(tmp_path, spec, words):
-    stale = cell.outputs(tmp_path, spec.name)["gds"]
-    stale.parent.mkdir(parents=True)
-    stale.write_bytes(b"left from an earlier build")
-    with pytest.raises(ValueError) as error:
-        build.build_all([spec], tmp_path)
-    for word in words:
-        assert word in str(error.value)
-    assert not any(path.exists() for path in cell.outputs(tmp_path, spec.name).values())
+    bad_spec_stops_the_cell(tmp_path, spec, words)
 
 
 def test_least_size_builds(tmp_path):

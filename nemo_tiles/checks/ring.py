@@ -11,7 +11,6 @@ from pathlib import Path
 import klayout.db as db
 
 from .gds import CheckError, read_top, region, report
-from ..kit import LAYERS
 
 GATE_LAYERS = ("diff", "tap")                   # poly over either is a gate or a varactor
 MARKER_LAYERS = ("capm", "cap2m", "poly_res", "pnp", "npn", "diode")

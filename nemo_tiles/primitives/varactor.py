@@ -11,7 +11,6 @@ from ..pins import Pin
 from ..rings import tap_ring
 from ..route import Drawing, TRACK_WIDTH, TRUNK_WIDTH, snap
 from .cell import Placed, Primitive
-from .rows import channel_order
 
 PORTS = ("VP", "VN", "W", "B")
 GATE = {"A": "VP", "B": "VN"}

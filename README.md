@@ -167,7 +167,7 @@ resistance will need our own extraction.
 
 ### Switched MIM arrays
 
-Each unit is a 12 um by 12 um cap_mim_m3_1 (296 fF at tt by hand from the kit's area and fringe
+Each unit is a 12 um by 12 um cap_mim_m3_1 (296 fF at tt from the kit's area and fringe
 coefficients) with its own nfet_01v8 switch from the bottom plate to VSS (28 fingers of 7 um at
 L = 0.15 um). A group of n units therefore has n switches and the same RC as one unit. The units
 sit in two rows mirrored about the centre line, with a dummy unit and switch at each row end.
