@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 from nemo_tiles import build
 from nemo_tiles.checks.gds import region
+from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives import cell
 from nemo_tiles.primitives.catalog import CELLS
 
@@ -63,3 +65,18 @@ def bad_spec_stops_the_cell(tmp_path, spec, words):
     for word in words:
         assert word in str(error.value)
     assert not any(path.exists() for path in cell.outputs(tmp_path, spec.name).values())
+
+
+def labels_on_metal(paths, ports):
+    """The pin list names exactly ports, and each port has one label on metal of its layer in the top cell."""
+    layout, top = read_gds(paths["gds"])
+    pins = json.loads(paths["pins"].read_text())["pins"]
+    assert sorted(pin["name"] for pin in pins) == sorted(ports)
+    for pin in pins:
+        metal = db.Region(top.shapes(layout.find_layer(*LAYERS[pin["layer"]])))
+        label = layout.find_layer(*LAYERS[f"{pin['layer']}_label"])
+        texts = [shape for shape in top.shapes(label).each(db.Shapes.STexts) if shape.text_string == pin["name"]]
+        assert len(texts) == 1, f"{pin['name']}: {len(texts)} labels"
+        point = texts[0].text_trans.disp
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not metal.interacting(probe).is_empty(), f"{pin['name']}: label is not on {pin['layer']}"

@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -17,7 +16,7 @@ from nemo_tiles.primitives import mim
 from nemo_tiles.primitives.catalog import MIMS
 from nemo_tiles.primitives.mim import MimError, MimSpec
 
-from conftest import ROOT, read_gds
+from conftest import ROOT, labels_on_metal, read_gds
 
 MEDIUM = "mim_array_u4"
 FREQUENCY = 2.44e9
@@ -201,18 +200,7 @@ def test_bad_parameter_stops_the_cell(tmp_path, change, words):
 # PINS AND RING
 @pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)
 def test_labels_sit_on_metal_of_their_layer(built, spec):
-    paths = built[1][spec.name]
-    layout, top = read_gds(paths["gds"])
-    pins = json.loads(paths["pins"].read_text())["pins"]
-    assert sorted(pin["name"] for pin in pins) == sorted(spec.ports)
-    for pin in pins:
-        index = layout.find_layer(*LAYERS[pin["layer"]])
-        metal = db.Region(top.shapes(index))
-        label = layout.find_layer(*LAYERS[f"{pin['layer']}_label"])
-        texts = [shape for shape in top.shapes(label).each(db.Shapes.STexts) if shape.text_string == pin["name"]]
-        assert len(texts) == 1
-        point = texts[0].text_trans.disp
-        assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+    labels_on_metal(built[1][spec.name], spec.ports)
 
 
 @pytest.mark.parametrize("spec", MIMS, ids=lambda spec: spec.name)

@@ -1,15 +1,13 @@
-import json
 import re
 
 import klayout.db as db
 import pytest
 
 from nemo_tiles import netlist, place, route
-from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives.catalog import PAIRS
 from nemo_tiles.primitives.rows import channel_order
 
-from conftest import layer_region, read_gds
+from conftest import labels_on_metal, layer_region, read_gds
 
 
 # PLACEMENT
@@ -113,17 +111,7 @@ def test_width_on_each_side_is_fingers_times_unit_width(built):
 # PINS AND RING
 @pytest.mark.parametrize("spec", PAIRS, ids=lambda spec: spec.name)
 def test_labels_sit_on_metal_of_their_layer(built, spec):
-    paths = built[1][spec.name]
-    layout, top = read_gds(paths["gds"])
-    pins = json.loads(paths["pins"].read_text())["pins"]
-    assert sorted(pin["name"] for pin in pins) == ["B", "N", "P", "S"]
-    for pin in pins:
-        metal = layer_region(layout, top, pin["layer"])
-        label = layout.find_layer(*LAYERS[f"{pin['layer']}_label"])
-        texts = [shape for shape in top.shapes(label).each(db.Shapes.STexts) if shape.text_string == pin["name"]]
-        assert len(texts) == 1
-        point = texts[0].text_trans.disp
-        assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+    labels_on_metal(built[1][spec.name], ["B", "N", "P", "S"])
 
 
 @pytest.mark.parametrize("spec", PAIRS, ids=lambda spec: spec.name)

@@ -1,5 +1,4 @@
 import importlib.util
-import json
 import math
 import os
 import re
@@ -16,7 +15,7 @@ from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives.catalog import VARACTORS
 from nemo_tiles.primitives.varactor import VaractorSpec, rows
 
-from conftest import ROOT, bad_spec_stops_the_cell, layer_region, read_gds
+from conftest import ROOT, bad_spec_stops_the_cell, labels_on_metal, layer_region, read_gds
 
 BENCH = ROOT / "benches" / "varactor_ac.spice"
 POST = ROOT / "benches" / "varactor_cv.py"
@@ -162,17 +161,7 @@ def test_ring_check_sees_every_unit_and_dummy(built, spec):
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
 def test_labels_sit_on_metal_of_their_layer(built, spec):
-    paths = built[1][spec.name]
-    layout, top = read_gds(paths["gds"])
-    pins = json.loads(paths["pins"].read_text())["pins"]
-    assert sorted(pin["name"] for pin in pins) == ["B", "VN", "VP", "W"]
-    for pin in pins:
-        label = layout.find_layer(*LAYERS[f"{pin['layer']}_label"])
-        texts = [shape for shape in top.shapes(label).each(db.Shapes.STexts) if shape.text_string == pin["name"]]
-        assert len(texts) == 1
-        point = texts[0].text_trans.disp
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not layer_region(layout, top, pin["layer"]).interacting(probe).is_empty()
+    labels_on_metal(built[1][spec.name], ["B", "VN", "VP", "W"])
 
 
 # NETLIST

@@ -1,5 +1,6 @@
 """Reading a primitive's GDS for our own layout checks."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,18 @@ from ..kit import LAYERS
 
 class CheckError(ValueError):
     pass
+
+
+@dataclass
+class Verdict:
+    ok: bool
+    reason: str
+    path: str = None
+    cell: str = None
+
+    def line(self):
+        name = self.cell or self.path
+        return f"{name}: {'pass' if self.ok else 'FAIL'}: {self.reason}"
 
 
 # READING

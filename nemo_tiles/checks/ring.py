@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .gds import CheckError, read_top, region, report
+from .gds import CheckError, Verdict, read_top, region, report
 
 GATE_LAYERS = ("diff", "tap")                   # poly over either is a gate or a varactor
 MARKER_LAYERS = ("capm", "cap2m", "poly_res", "pnp", "npn", "diode")
@@ -19,17 +19,9 @@ SHOWN_DEVICES = 3
 
 
 @dataclass
-class Result:
-    ok: bool
-    reason: str
-    path: str = None
-    cell: str = None
+class Result(Verdict):
     rings: int = 0
     devices: int = 0
-
-    def line(self):
-        name = self.cell or self.path
-        return f"{name}: {'pass' if self.ok else 'FAIL'}: {self.reason}"
 
 
 def _holes(region):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .gds import CheckError, read_top, region, report
+from .gds import CheckError, Verdict, read_top, region, report
 from ..kit import LAYERS, ROUTING_LAYERS
 
 DEVICE_LAYERS = ("diff", "tap", "poly", "licon")
@@ -27,17 +27,9 @@ class Miss:
 
 
 @dataclass
-class Result:
-    ok: bool
-    reason: str
-    path: str = None
-    cell: str = None
+class Result(Verdict):
     centre: tuple = None
     misses: list = field(default_factory=list)
-
-    def line(self):
-        name = self.cell or self.path
-        return f"{name}: {'pass' if self.ok else 'FAIL'}: {self.reason}"
 
 
 # CONNECTIVITY

@@ -243,17 +243,22 @@ def _via1_column(drawing, x, low, high, net):
     drawing.rect("met1", x - 0.13, first - 0.16, x + 0.13, first + (count - 1) * VIA1_PITCH + 0.16, net)
 
 
-def _via2_array(drawing, left, right, low, high, net):
-    half = rule("via2_size") / 2
-    margin = half + 0.1
-    across = int(math.floor((right - left - 2 * margin) / VIA2_PITCH + 1e-9)) + 1
-    along = int(math.floor((high - low - 2 * margin) / VIA2_PITCH + 1e-9)) + 1
-    x0 = (left + right) / 2 - (across - 1) * VIA2_PITCH / 2
-    y0 = (low + high) / 2 - (along - 1) * VIA2_PITCH / 2
+def _via_array(drawing, layer, pitch, margin, left, right, low, high, net):
+    """As many cuts of layer on pitch as fit in the box, kept margin from its edges, centred."""
+    half = rule(f"{layer}_size") / 2
+    margin += half
+    across = int(math.floor((right - left - 2 * margin) / pitch + 1e-9)) + 1
+    along = int(math.floor((high - low - 2 * margin) / pitch + 1e-9)) + 1
+    x0 = (left + right) / 2 - (across - 1) * pitch / 2
+    y0 = (low + high) / 2 - (along - 1) * pitch / 2
     for i in range(across):
         for j in range(along):
-            x, y = x0 + i * VIA2_PITCH, y0 + j * VIA2_PITCH
-            drawing.rect("via2", x - half, y - half, x + half, y + half, net)
+            x, y = x0 + i * pitch, y0 + j * pitch
+            drawing.rect(layer, x - half, y - half, x + half, y + half, net)
+
+
+def _via2_array(drawing, left, right, low, high, net):
+    _via_array(drawing, "via2", VIA2_PITCH, 0.1, left, right, low, high, net)
 
 
 def _tile_routing(drawing, tile, mim, switch, mim_y, switch_y, nets, track_y):
@@ -439,16 +444,8 @@ def build(spec, mim_view, switch_view):
 
 def _via3_array(drawing, left, right, low, high):
     """Via3 between the VSS met3 and met4 that lie over each other."""
-    half = rule("via3_size") / 2
-    margin = half + max(rule("met3_via3_enclosure"), rule("met4_via3_enclosure")) + 0.1
-    across = int(math.floor((right - left - 2 * margin) / VIA3_PITCH + 1e-9)) + 1
-    along = int(math.floor((high - low - 2 * margin) / VIA3_PITCH + 1e-9)) + 1
-    x0 = (left + right) / 2 - (across - 1) * VIA3_PITCH / 2
-    y0 = (low + high) / 2 - (along - 1) * VIA3_PITCH / 2
-    for i in range(across):
-        for j in range(along):
-            x, y = x0 + i * VIA3_PITCH, y0 + j * VIA3_PITCH
-            drawing.rect("via3", x - half, y - half, x + half, y + half, "VSS")
+    margin = max(rule("met3_via3_enclosure"), rule("met4_via3_enclosure")) + 0.1
+    _via_array(drawing, "via3", VIA3_PITCH, margin, left, right, low, high, "VSS")
 
 
 def _via4_grid(drawing, beneath, straps):
