@@ -17,7 +17,8 @@ cells: $(VENV)/installed
 
 checks: cells
 	$(PYTHON) -m nemo_tiles.checks.symmetry build/gds/pair_*.gds
-	$(PYTHON) -m nemo_tiles.checks.symmetry --halves VP VN build/gds/varactor_u8.gds build/gds/varactor_u16.gds
+	$(PYTHON) -m nemo_tiles.checks.symmetry --halves VP VN build/gds/varactor_u8.gds build/gds/varactor_u16.gds \
+		build/gds/varactor_u2048.gds
 	$(PYTHON) -m nemo_tiles.checks.ring signoff/primitives.toml
 
 signoff: cells

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PREFIX = "cv_point"
-CELL = "u8"
+CELLS = ("u8", "u2048")
 SWEEP = (-0.9, 0.9)             # V, gate minus well
 END_TOLERANCE = 1e-6            # V
 MIDDLE_TOLERANCE = 0.05         # share of the tuning range between the middle pick and the middle capacitance
@@ -22,37 +22,42 @@ class Point:
     q: float
 
 
-def parse(text):
-    """The cv_point rows of a run's log, in the order printed."""
-    points = []
+def parse(text, cells=CELLS):
+    """The cv_point rows of a run's log for each array, in the order printed."""
+    sweeps = {cell: [] for cell in cells}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields or fields[0] != PREFIX:
             continue
-        if len(fields) != 4:
-            raise SweepError(f"line {number}: {PREFIX} needs bias, capacitance and Q, found {line.strip()!r}")
+        if len(fields) != 5:
+            raise SweepError(f"line {number}: {PREFIX} needs the array, bias, capacitance and Q, found "
+                             f"{line.strip()!r}")
+        if fields[1] not in sweeps:
+            raise SweepError(f"line {number}: {fields[1]} is not one of the arrays {', '.join(cells)}")
         try:
-            bias, c_ff, q = (float(field) for field in fields[1:])
+            bias, c_ff, q = (float(field) for field in fields[2:])
         except ValueError:
             raise SweepError(f"line {number}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in (bias, c_ff, q)):
             raise SweepError(f"line {number}: a value is not finite in {line.strip()!r}")
         if c_ff <= 0 or q <= 0:
             raise SweepError(f"line {number}: capacitance {c_ff} fF and Q {q} must both be positive")
-        points.append(Point(bias, c_ff, q))
-    check_sweep(points)
-    return points
+        sweeps[fields[1]].append(Point(bias, c_ff, q))
+    for cell, points in sweeps.items():
+        check_sweep(points, cell)
+    return sweeps
 
 
-def check_sweep(points):
+def check_sweep(points, cell):
     if len(points) < 3:
-        raise SweepError(f"{len(points)} {PREFIX} rows; the sweep needs at least 3")
+        raise SweepError(f"{len(points)} {PREFIX} rows of {cell}; the sweep needs at least 3")
     biases = [point.bias for point in points]
     if any(later <= earlier for earlier, later in zip(biases, biases[1:])):
-        raise SweepError("the bias does not rise from row to row")
+        raise SweepError(f"the bias of {cell} does not rise from row to row")
     low, high = SWEEP
     if abs(biases[0] - low) > END_TOLERANCE or abs(biases[-1] - high) > END_TOLERANCE:
-        raise SweepError(f"the sweep runs from {biases[0]} V to {biases[-1]} V, not from {low} V to {high} V")
+        raise SweepError(f"the sweep of {cell} runs from {biases[0]} V to {biases[-1]} V, not from {low} V "
+                         f"to {high} V")
 
 
 def pick(points):
@@ -73,7 +78,7 @@ def pick(points):
     return {"cmin": least, "cmid": middle, "cmax": greatest}
 
 
-def figures(picks, cell=CELL):
+def figures(picks, cell):
     lines = []
     for name in ("cmin", "cmid", "cmax"):
         point = picks[name]
@@ -92,16 +97,23 @@ def main(argv=None):
         print("varactor_cv: give the run's log, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        picks = pick(parse(log.read_text()))
+        picks = {}
+        for cell, points in parse(log.read_text()).items():
+            try:
+                picks[cell] = pick(points)
+            except SweepError as error:
+                raise SweepError(f"{cell}: {error}") from None
     except OSError as error:
         print(f"varactor_cv: cannot read {log} ({error.strerror})", file=sys.stderr)
         return 1
     except SweepError as error:
         print(f"varactor_cv: {log}: {error}", file=sys.stderr)
         return 1
-    for name, point in picks.items():
-        print(f"{name} picked at {point.bias:+.3f} V")
-    print("\n".join(figures(picks)))
+    for cell, chosen in picks.items():
+        for name, point in chosen.items():
+            print(f"{name} of {cell} picked at {point.bias:+.3f} V")
+    for cell, chosen in picks.items():
+        print("\n".join(figures(chosen, cell)))
     return 0
 
 

@@ -46,6 +46,7 @@ LAYERS.update({
     "met4_label": (71, 5),
     "via4": (71, 44),
     "met5": (72, 20),
+    "met5_label": (72, 5),
 })
 
 # Labels and pin shapes sit on a metal's own layer number with these datatypes.
@@ -141,6 +142,58 @@ RULES.update(_rules(
 
 def rule(key):
     return RULES[key].value
+
+
+# WIRE RESISTANCE
+# Magic's names in the typical extraction style of the kit's technology file
+SHEETS = {"li": "allli", "met1": "allm1", "met2": "allm2", "met3": "allm3", "met4": "allm4", "met5": "allm5"}
+CUTS = {"licon_poly": "pc", "licon_ntap": "nsc", "mcon": "mcon", "via1": "m2c", "via2": "m3c",
+        "via3": "via3", "via4": "via4"}
+
+
+def wire_resistance(tech=None):
+    """Sheet resistance in ohm a square and contact resistance in ohm a cut, from the typical
+    variant of the 'extract' section of the kit's Magic technology file."""
+    if tech is None:
+        tech = load().root / "libs.tech" / "magic" / "sky130A.tech"
+    tech = Path(tech)
+    try:
+        lines = tech.read_text().splitlines()
+    except OSError as error:
+        raise KitError(f"kit: cannot read {tech} ({error.strerror})") from None
+    found = {}
+    section = None
+    typical = False
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        if section is None:
+            if fields == ["extract"]:
+                section = "extract"
+            continue
+        if fields == ["end"]:
+            break
+        if fields[0] == "variants":
+            typical = "()" in " ".join(fields[1:]).replace(" ", "").split(",")
+            continue
+        if not typical or fields[0] not in ("resist", "contact"):
+            continue
+        if len(fields) < 3:
+            raise KitError(f"kit: {tech} line {number}: '{line.strip()}' has no value")
+        types = fields[1].split("/")[0].strip("()").split(",")
+        try:
+            value = float(fields[2]) / 1000
+        except ValueError:
+            raise KitError(f"kit: {tech} line {number}: '{fields[2]}' is no number") from None
+        for name in types:
+            found.setdefault((fields[0], name), value)
+    wanted = {key: ("resist", name) for key, name in SHEETS.items()}
+    wanted.update({key: ("contact", name) for key, name in CUTS.items()})
+    missing = [f"{kind} {name}" for kind, name in wanted.values() if (kind, name) not in found]
+    if missing:
+        raise KitError(f"kit: {tech} gives no typical value for {', '.join(missing)}")
+    return {key: found[entry] for key, entry in wanted.items()}
 
 
 # DEVICES

@@ -144,10 +144,18 @@ def test_command_line_names_the_failing_cell(built, tmp_path, capsys):
 
 # VARACTOR HALVES
 @pytest.mark.parametrize("name", [
-    "varactor_u8", "varactor_u16",
+    "varactor_u8", "varactor_u16", "varactor_u2048",
     pytest.param("varactor_u4", marks=pytest.mark.xfail(strict=True, reason="miss: the single ABBA row of "
                  "varactor_u4 cannot be wired as the half turn of itself with VP and VN exchanged")),
 ])
 def test_varactor_halves_are_point_symmetric(built, name):
     result = symmetry.check(_gds(built, name), ("VP", "VN"))
     assert result.ok, result.reason
+
+
+@pytest.mark.parametrize("layer, dx, dy", [("met4", GRID_STEP, 0), ("met5", 0, GRID_STEP)])
+def test_moved_upper_metal_of_a_varactor_half_fails(built, tmp_path, layer, dx, dy):
+    path = _moved_strap(built, tmp_path, "varactor_u16", layer=layer, net="VN", dx=dx, dy=dy)
+    result = symmetry.check(path, ("VP", "VN"))
+    assert not result.ok
+    assert layer in result.reason

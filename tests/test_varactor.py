@@ -35,27 +35,29 @@ cv = _post_module()
 
 
 # PLACEMENT
-@pytest.mark.parametrize("units, expected", [
-    (4, ["ABBA"]),
-    (8, ["ABBA", "BAAB"]),
-    (16, ["AABBBBAA", "BBAAAABB"]),
-    (12, ["AAABBBBBBAAA"]),
+@pytest.mark.parametrize("units, row_units, expected", [
+    (4, 4, ["ABBA"]),
+    (8, 4, ["ABBA", "BAAB"]),
+    (16, 4, ["ABBA", "BAAB", "ABBA", "BAAB"]),
+    (16, 8, ["ABBAABBA", "BAABBAAB"]),
 ])
-def test_rows_nest_one_b_run_between_a_runs(units, expected):
-    patterns = rows(units)
+def test_rows_are_abba_groups_over_their_half_turn(units, row_units, expected):
+    patterns = rows(units, row_units)
     assert ["".join(row) for row in patterns] == expected
     assert sum(len(row) for row in patterns) == units
     for row in patterns:
         assert place.centroid(row, "A") == place.centroid(row, "B") == (len(row) - 1) / 2
 
 
-STACK = ("poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+STACK = ("poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4",
+         "met5")
 CUTS = (("poly", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
-        ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
+        ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"), ("met3", "via3"),
+        ("via3", "met4"), ("met4", "via4"), ("via4", "met5"))
 
 
 def _connected(path):
-    """The layout's nets from poly and tap up to met3, and the net of each port label."""
+    """The layout's nets from poly and tap up to met5, and the net of each port label."""
     layout, top = read_gds(path)
     regions = {name: layer_region(layout, top, name) for name in STACK}
     netlist = db.LayoutToNetlist(top.name, layout.dbu)
@@ -67,8 +69,10 @@ def _connected(path):
     netlist.extract_netlist()
 
     ports = {}
-    for layer in ("met1", "met3"):
+    for layer in ("met1", "met3", "met5"):
         labels = layout.find_layer(*LAYERS[f"{layer}_label"])
+        if labels is None:
+            continue
         for shape in top.shapes(labels).each(db.Shapes.STexts):
             net = netlist.probe_net(regions[layer], db.Point() + shape.text_trans.disp)
             assert net is not None, f"label {shape.text_string} lies on no {layer}"
@@ -88,10 +92,14 @@ def _channels(path):
     return found
 
 
-@pytest.mark.parametrize("spec", [spec for spec in VARACTORS if len(rows(spec.units)) == 2], ids=lambda spec: spec.name)
+def _rows_of(spec):
+    return rows(spec.units, spec.row_units)
+
+
+@pytest.mark.parametrize("spec", [spec for spec in VARACTORS if len(_rows_of(spec)) > 1], ids=lambda spec: spec.name)
 def test_vp_wiring_is_the_half_turn_of_vn_wiring(built, spec):
     _, regions, netlist, ports = _connected(built[1][spec.name]["gds"])
-    for layer in ("poly", "met1", "met2", "met3"):
+    for layer in ("poly", "met1", "met2", "met3", "met4", "met5"):
         vp = netlist.shapes_of_net(ports["VP"], regions[layer], True).merged()
         vn = netlist.shapes_of_net(ports["VN"], regions[layer], True).merged()
         assert not vp.is_empty()
@@ -99,17 +107,25 @@ def test_vp_wiring_is_the_half_turn_of_vn_wiring(built, spec):
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
-def test_gate_wiring_crosses_once_on_each_side_of_a_row(built, spec):
-    # the inner run of each row side rises across the outer net's bus once, and VP and VN
-    # metal meet nowhere else
+def test_every_gate_pad_has_its_own_riser(built, spec):
+    # each unit is contacted at both ends of its gate, and each pad reaches its half's bus through
+    # one via1 of its own
     _, regions, netlist, ports = _connected(built[1][spec.name]["gds"])
-    metal = {net: {layer: netlist.shapes_of_net(ports[net], regions[layer], True).merged()
-                   for layer in ("met1", "met2", "met3")} for net in ("VP", "VN")}
-    crossings = db.Region()
-    for lower, upper in (("met1", "met2"), ("met2", "met3"), ("met1", "met3")):
-        crossings += metal["VP"][lower] & metal["VN"][upper]
-        crossings += metal["VN"][lower] & metal["VP"][upper]
-    assert crossings.merged().count() == 2 * len(rows(spec.units))
+    for port in ("VP", "VN"):
+        cuts = netlist.shapes_of_net(ports[port], regions["via1"], True).merged()
+        assert cuts.count() == 2 * spec.units // 2
+
+
+@pytest.mark.parametrize("spec", [spec for spec in VARACTORS if len(_rows_of(spec)) > 1], ids=lambda spec: spec.name)
+def test_each_half_owns_one_met5_plate_and_its_trunks(built, spec):
+    _, regions, netlist, ports = _connected(built[1][spec.name]["gds"])
+    for port, sign in (("VP", 1), ("VN", -1)):
+        plates = netlist.shapes_of_net(ports[port], regions["met5"], True).merged()
+        assert plates.count() == 1
+        assert sign * plates.bbox().center().y > 0
+        trunks = netlist.shapes_of_net(ports[port], regions["met4"], True).merged()
+        assert trunks.count() >= 1
+        assert not netlist.shapes_of_net(ports[port], regions["via4"], True).is_empty()
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
@@ -117,6 +133,7 @@ def test_no_metal_piece_under_the_least_area(built, spec):
     layout, top = read_gds(built[1][spec.name]["gds"])
     route.check_min_area(layer_region(layout, top, "met1"), "met1", "met1_area")
     route.check_min_area(layer_region(layout, top, "met2"), "met2", "met2_area")
+    route.check_min_area(layer_region(layout, top, "met3"), "met3", "met3_area")
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
@@ -136,7 +153,7 @@ def test_dummies_end_every_row_and_sit_on_the_well(built, spec):
     by_row = {}
     for owner, x, y in channels:
         by_row.setdefault(round(y, 3), []).append((x, owner))
-    assert len(by_row) == len(rows(spec.units))
+    assert len(by_row) == len(_rows_of(spec))
     for row in by_row.values():
         owners = [owner for _, owner in sorted(row)]
         assert owners[0] == owners[-1] == "W"
@@ -156,7 +173,7 @@ def test_every_channel_lies_in_one_n_well(built, spec):
 def test_ring_check_sees_every_unit_and_dummy(built, spec):
     result = ring.check(built[1][spec.name]["gds"], spec.name)
     assert result.ok, result.line()
-    assert (result.rings, result.devices) == (1, spec.units + 2 * len(rows(spec.units)))
+    assert (result.rings, result.devices) == (1, spec.units + 2 * len(_rows_of(spec)))
 
 
 @pytest.mark.parametrize("spec", VARACTORS, ids=lambda spec: spec.name)
@@ -179,7 +196,7 @@ def test_netlist_repeats_every_unit_and_dummy(built, spec):
         assert (well, substrate) == ("W", "B")
         assert gate == {"A": "VP", "B": "VN", "D": "W"}[fields[0][1]]
         kinds[fields[0][1]] += 1
-    assert kinds == {"A": spec.units // 2, "B": spec.units // 2, "D": 2 * len(rows(spec.units))}
+    assert kinds == {"A": spec.units // 2, "B": spec.units // 2, "D": 2 * len(_rows_of(spec))}
 
 
 def test_varactor_line_of_an_extraction_has_two_terminals(tmp_path):
@@ -199,10 +216,13 @@ def test_varactor_line_of_an_extraction_has_two_terminals(tmp_path):
 @pytest.mark.parametrize("spec, words", [
     (VaractorSpec("zero_units", 0, 1.0, 0.18), ["units = 0", "at least"]),
     (VaractorSpec("six_units", 6, 1.0, 0.18), ["units = 6", "multiple of 4"]),
+    (VaractorSpec("six_a_row", 12, 1.0, 0.18, row_units=6), ["row_units = 6", "multiple of 4"]),
+    (VaractorSpec("part_row", 12, 1.0, 0.18, row_units=8), ["units = 12", "row_units = 8"]),
+    (VaractorSpec("three_rows", 12, 1.0, 0.18, row_units=4), ["3 rows", "one or even"]),
     (VaractorSpec("narrow", 4, 0.995, 0.18), ["width = 0.995", "1.0", "varac.2"]),
     (VaractorSpec("short", 4, 1.0, 0.175), ["length = 0.175", "0.18", "varac.1"]),
     (VaractorSpec("off_grid", 4, 1.0, 0.1825), ["off the 0.005 um grid"]),
-    (VaractorSpec("unknown", 4, 1.0, 0.18, "cap_var_nokit"), ["cap_var_nokit"]),
+    (VaractorSpec("unknown", 4, 1.0, 0.18, flavour="cap_var_nokit"), ["cap_var_nokit"]),
 ])
 def test_bad_parameter_stops_the_cell(tmp_path, spec, words):
     bad_spec_stops_the_cell(tmp_path, spec, words)
@@ -218,9 +238,12 @@ def test_least_size_builds(tmp_path):
 
 
 # PICKING THE SWEEP
-def _log(points):
+ONE = ("u8",)
+
+
+def _log(points, cell="u8"):
     lines = ["Doing analysis at TEMP = 27.000000"]
-    lines += [f"cv_point {bias:.10g} {c_ff:.10g} {q:.10g}" for bias, c_ff, q in points]
+    lines += [f"cv_point {cell} {bias:.10g} {c_ff:.10g} {q:.10g}" for bias, c_ff, q in points]
     return "\n".join(lines) + "\n"
 
 
@@ -229,12 +252,16 @@ def _sweep(capacitances, q=20.0):
     return [(-0.9 + index * step, c_ff, q + index) for index, c_ff in enumerate(capacitances)]
 
 
+def _one(text):
+    return cv.parse(text, ONE)["u8"]
+
+
 RISING = [2.0, 2.1, 2.5, 3.0, 3.6, 3.9, 4.0]
 
 
 @pytest.mark.parametrize("capacitances", [RISING, RISING[::-1]], ids=["rising", "falling"])
 def test_least_and_greatest_in_either_order(capacitances):
-    picks = cv.pick(cv.parse(_log(_sweep(capacitances))))
+    picks = cv.pick(_one(_log(_sweep(capacitances))))
     assert (picks["cmin"].c_ff, picks["cmax"].c_ff, picks["cmid"].c_ff) == (2.0, 4.0, 3.0)
     bias = {c_ff: point[0] for c_ff, point in zip(capacitances, _sweep(capacitances))}
     assert picks["cmin"].bias == pytest.approx(bias[2.0])
@@ -243,14 +270,14 @@ def test_least_and_greatest_in_either_order(capacitances):
 
 
 def test_middle_pick_is_the_nearest_of_two_neighbours():
-    picks = cv.pick(cv.parse(_log(_sweep([2.0, 2.9, 3.05, 4.0]))))
+    picks = cv.pick(_one(_log(_sweep([2.0, 2.9, 3.05, 4.0]))))
     assert picks["cmid"].c_ff == 3.05
 
 
 @pytest.mark.parametrize("middle, ok", [(3.098, True), (3.102, False)])
 def test_middle_pick_just_inside_and_past_its_tolerance(middle, ok):
     # range 2 fF, middle capacitance 3 fF, tolerance 5 % of the range: 0.1 fF
-    points = cv.parse(_log(_sweep([2.0, middle, 4.0])))
+    points = _one(_log(_sweep([2.0, middle, 4.0])))
     if ok:
         assert cv.pick(points)["cmid"].c_ff == middle
     else:
@@ -259,41 +286,56 @@ def test_middle_pick_just_inside_and_past_its_tolerance(middle, ok):
 
 
 def test_figures_name_the_cell_and_unit():
-    picks = cv.pick(cv.parse(_log(_sweep(RISING))))
-    assert cv.figures(picks) == ["cmin_u8_ff = 2", "q_cmin_u8 = 20", "cmid_u8_ff = 3", "q_cmid_u8 = 23",
-                                 "cmax_u8_ff = 4", "q_cmax_u8 = 26"]
+    picks = cv.pick(_one(_log(_sweep(RISING))))
+    assert cv.figures(picks, "u8") == ["cmin_u8_ff = 2", "q_cmin_u8 = 20", "cmid_u8_ff = 3", "q_cmid_u8 = 23",
+                                       "cmax_u8_ff = 4", "q_cmax_u8 = 26"]
+
+
+def test_two_arrays_are_read_apart_in_either_order():
+    small, large = _sweep(RISING), _sweep([value * 100 for value in RISING[::-1]])
+    for text in (_log(small, "u8") + _log(large, "u2048"), _log(large, "u2048") + _log(small, "u8")):
+        sweeps = cv.parse(text)
+        assert cv.pick(sweeps["u8"])["cmax"].c_ff == 4.0
+        assert cv.pick(sweeps["u2048"])["cmax"].c_ff == 400.0
+        assert cv.pick(sweeps["u2048"])["cmax"].bias == pytest.approx(-0.9)
 
 
 @pytest.mark.parametrize("text, words", [
-    ("", "0 cv_point rows"),
-    ("cv_point -0.9 2.0 20\ncv_point 0.9 4.0 20\n", "2 cv_point rows"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 x 20\ncv_point 0.9 4.0 20\n", "not a number"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 3.0\ncv_point 0.9 4.0 20\n", "needs bias"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 nan 20\ncv_point 0.9 4.0 20\n", "not finite"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 3.0 inf\ncv_point 0.9 4.0 20\n", "not finite"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 -3.0 20\ncv_point 0.9 4.0 20\n", "positive"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 3.0 -20\ncv_point 0.9 4.0 20\n", "positive"),
-    ("cv_point -0.9 2.0 20\ncv_point 0.5 3.0 20\ncv_point 0 4.0 20\n", "does not rise"),
-    ("cv_point -0.9 2.0 20\ncv_point 0 3.0 20\ncv_point 0.85 4.0 20\n", "not from -0.9 V to 0.9 V"),
-    ("cv_point -0.8 2.0 20\ncv_point 0 3.0 20\ncv_point 0.9 4.0 20\n", "not from -0.9 V to 0.9 V"),
+    ("", "0 cv_point rows of u8"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0.9 4.0 20\n", "2 cv_point rows"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 x 20\ncv_point u8 0.9 4.0 20\n", "not a number"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 3.0\ncv_point u8 0.9 4.0 20\n", "needs the array"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point -0.2 0 3.0 20\ncv_point u8 0.9 4.0 20\n", "not one of the arrays"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 nan 20\ncv_point u8 0.9 4.0 20\n", "not finite"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 3.0 inf\ncv_point u8 0.9 4.0 20\n", "not finite"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 -3.0 20\ncv_point u8 0.9 4.0 20\n", "positive"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 3.0 -20\ncv_point u8 0.9 4.0 20\n", "positive"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0.5 3.0 20\ncv_point u8 0 4.0 20\n", "does not rise"),
+    ("cv_point u8 -0.9 2.0 20\ncv_point u8 0 3.0 20\ncv_point u8 0.85 4.0 20\n", "not from -0.9 V to 0.9 V"),
+    ("cv_point u8 -0.8 2.0 20\ncv_point u8 0 3.0 20\ncv_point u8 0.9 4.0 20\n", "not from -0.9 V to 0.9 V"),
 ])
 def test_garbled_or_missing_rows_fail(text, words):
     with pytest.raises(cv.SweepError, match=re.escape(words)):
-        cv.parse(text)
+        cv.parse(text, ONE)
+
+
+def test_a_missing_array_fails():
+    with pytest.raises(cv.SweepError, match="0 cv_point rows of u2048"):
+        cv.parse(_log(_sweep(RISING), "u8"))
 
 
 def test_flat_capacitance_fails():
     with pytest.raises(cv.SweepError, match="no tuning range"):
-        cv.pick(cv.parse(_log(_sweep([3.0, 3.0, 3.0]))))
+        cv.pick(_one(_log(_sweep([3.0, 3.0, 3.0]))))
 
 
 def test_script_fails_on_a_missing_or_garbled_log(tmp_path):
     missing = subprocess.run([sys.executable, str(POST), str(tmp_path / "run.log")], capture_output=True, text=True)
     assert missing.returncode == 1 and "cannot read" in missing.stderr
-    (tmp_path / "run.log").write_text("cv_point -0.9 2.0\n")
+    (tmp_path / "run.log").write_text("cv_point u8 -0.9 2.0\n")
     garbled = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                              env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
-    assert garbled.returncode == 1 and "needs bias" in garbled.stderr
+    assert garbled.returncode == 1 and "needs the array" in garbled.stderr
     assert " = " not in garbled.stdout
 
 

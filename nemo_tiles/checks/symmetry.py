@@ -10,11 +10,14 @@ from .gds import CheckError, Verdict, read_top, region, report
 from ..kit import LAYERS, ROUTING_LAYERS
 
 DEVICE_LAYERS = ("diff", "tap", "poly", "licon")
-LABEL_LAYERS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3"}
+COMPARED_LAYERS = ROUTING_LAYERS + ("via3", "met4", "via4", "met5")
+LABEL_LAYERS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3",
+                "met4_label": "met4", "met5_label": "met5"}
 CONNECTIONS = (
     ("diffusion", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"),
     ("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
-    ("met2", "via2"), ("via2", "met3"),
+    ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
+    ("met4", "via4"), ("via4", "met5"),
 )
 SHOWN_PIECES = 3
 
@@ -34,7 +37,7 @@ class Result(Verdict):
 
 # CONNECTIVITY
 def _extract(layout, cell):
-    regions = {name: region(layout, cell, name) for name in DEVICE_LAYERS + ROUTING_LAYERS}
+    regions = {name: region(layout, cell, name) for name in DEVICE_LAYERS + COMPARED_LAYERS}
 
     # Diffusion runs unbroken under the gates, so a source or drain is diff outside poly;
     # taken whole, diff would join every strip of a row into one net.
@@ -90,15 +93,15 @@ def _box_text(box, dbu):
 
 # COMPARISON
 def _routing(netlist, regions, net, text):
-    shapes = {name: netlist.shapes_of_net(net, regions[name], True).merged() for name in ROUTING_LAYERS}
+    shapes = {name: netlist.shapes_of_net(net, regions[name], True).merged() for name in COMPARED_LAYERS}
     if all(region.is_empty() for region in shapes.values()):
-        raise CheckError(f"net {text} has no shapes on {', '.join(ROUTING_LAYERS)}")
+        raise CheckError(f"net {text} has no shapes on {', '.join(COMPARED_LAYERS)}")
     return shapes
 
 
 def _compare(first, second, turn, dbu):
     misses = []
-    for name in ROUTING_LAYERS:
+    for name in COMPARED_LAYERS:
         difference = first[name].transformed(turn) ^ second[name]
         if difference.is_empty():
             continue
@@ -144,7 +147,7 @@ def check(path, halves=("P", "N"), cell=None):
     centre = f"({result.centre[0]:.3f}, {result.centre[1]:.3f})"
     if not result.misses:
         result.ok = True
-        result.reason = f"{first_name} turned about {centre} covers {second_name} on {len(ROUTING_LAYERS)} layers"
+        result.reason = f"{first_name} turned about {centre} covers {second_name} on {len(COMPARED_LAYERS)} layers"
         return result
 
     miss = result.misses[0]

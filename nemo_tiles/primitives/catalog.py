@@ -45,9 +45,10 @@ MIRRORS = [
 VARACTOR_WIDTH = 1.0      # um, the shortest unit: highest Q at 2.44 GHz
 VARACTOR_LENGTH = 0.18
 VARACTORS = [
-    VaractorSpec("varactor_u4", 4, VARACTOR_WIDTH, VARACTOR_LENGTH),
-    VaractorSpec("varactor_u8", 8, VARACTOR_WIDTH, VARACTOR_LENGTH),
-    VaractorSpec("varactor_u16", 16, VARACTOR_WIDTH, VARACTOR_LENGTH),
+    VaractorSpec("varactor_u4", 4, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=4),
+    VaractorSpec("varactor_u8", 8, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=4),
+    VaractorSpec("varactor_u16", 16, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=4),
+    VaractorSpec("varactor_u2048", 2048, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=128),
 ]
 
 # MIM ARRAYS

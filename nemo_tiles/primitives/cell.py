@@ -27,13 +27,15 @@ class Primitive:
     pins: list
     spice: str
     notes: dict = field(default_factory=dict)
+    wiring: str = None      # every unit with the resistance of the drawn wiring, where the cell gives one
 
 
 def outputs(out_dir, name):
     out_dir = Path(out_dir)
     return {"gds": out_dir / "gds" / f"{name}.gds",
             "spice": out_dir / "spice" / f"{name}.spice",
-            "pins": out_dir / "pins" / f"{name}.pins.json"}
+            "pins": out_dir / "pins" / f"{name}.pins.json",
+            "wiring": out_dir / "wiring" / f"{name}.spice"}
 
 
 def remove_outputs(out_dir, name):
@@ -56,7 +58,7 @@ def layout_of(primitive):
     for shape in primitive.drawing.shapes:
         top.shapes(layout.layer(*LAYERS[shape.layer])).insert(shape.box)
     pinmod.place_pins(layout, top, primitive.pins)
-    for layer, rule_key in (("met1", "met1_area"), ("met2", "met2_area")):
+    for layer, rule_key in (("met1", "met1_area"), ("met2", "met2_area"), ("met3", "met3_area")):
         index = layout.find_layer(*LAYERS[layer])
         if index is not None:
             check_min_area(db.Region(top.begin_shapes_rec(index)), layer, rule_key)
@@ -67,6 +69,8 @@ def write(primitive, out_dir):
     """Writes the three views; on any error no view of the cell is left behind."""
     paths = outputs(out_dir, primitive.name)
     remove_outputs(out_dir, primitive.name)
+    if primitive.wiring is None:
+        del paths["wiring"]
     layout, top = layout_of(primitive)
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -79,6 +83,8 @@ def write(primitive, out_dir):
         options.format = "GDS2"
         layout.write(str(staged["gds"]), options)
         staged["spice"].write_text(primitive.spice)
+        if "wiring" in staged:
+            staged["wiring"].write_text(primitive.wiring)
         pinmod.write_pin_list(staged["pins"], primitive.name, primitive.pins)
         for key, path in paths.items():
             os.replace(staged[key], path)

@@ -1,4 +1,4 @@
-"""Varactor array: cap_var_lvt units in one shared n-well, two halves VP and VN in common centroid."""
+"""Varactor array: cap_var_lvt units in one n-well, two halves VP and VN in common centroid over a grid of rows."""
 
 from dataclasses import dataclass
 
@@ -9,21 +9,32 @@ from .. import magic, place, route
 from ..netlist import Instance, subcircuit
 from ..pins import Pin
 from ..rings import tap_ring
-from ..route import Drawing, TRACK_WIDTH, TRUNK_WIDTH, snap
+from ..route import Drawing, TRACK_WIDTH, snap
 from .cell import Placed, Primitive
 
 PORTS = ("VP", "VN", "W", "B")
 GATE = {"A": "VP", "B": "VN"}
 EXCHANGE = {"VP": "VN", "VN": "VP"}
-PATCH = 0.16                           # half height of a met1 via patch: via1 half plus 0.085
+GROUP = "ABBA"                         # the least row; its half turn with A and B exchanged is BAAB
+
+# ROW WIRING
 RISER = 0.26                           # met1 from a gate pad to its bus
-NEAR_GAP = 0.15                        # gate pad edge to the near bus: met1 spacing past a via patch
-BUS_PITCH = 0.5                        # near bus to far bus: met2 spacing past the via2 patch
-BUS_WIDTH = 0.3                        # far bus on met3
-CHANNEL_PITCH = 0.88                   # the two buses of the channel between rows
-TRUNK_PITCH = 0.8
+PATCH = 0.16                           # half height of a met1 via patch: via1 half plus 0.085
+NEAR_GAP = 0.15                        # gate pad edge to the near bus
+BUS_PITCH = 0.5                        # near bus to far bus, both met2
+STRAP_WIDTH = 0.9                      # well strap on met2 along the row's middle
+ROW_PITCH = 4.0                        # row centre to row centre
+SIDE_GAP = 1.0                         # last well column to the centre of a side trunk
+SIDE_WIDTH = 0.8                       # well side trunks on met3
+
+# UPPER METAL
+TRUNK_WIDTH = 1.2                      # VP and VN trunks on met4
+TRUNK_STEP = 4                         # fingers from a VP trunk to the next VN trunk
+CUT_PITCH = 0.4                        # two via2 and two via3 cuts side by side at each tap
+TAP_PAD = (0.8, 0.6)                   # met3 landing under a trunk, x by y
+PLATE_GAP = 1.6                        # VP plate to VN plate on met5, rule m5.2
+VIA4_PITCH = 1.6
 RING_GAP = 0.5
-GROUP = 4                              # units in the least row, ABBA
 
 
 class VaractorError(ValueError):
@@ -36,6 +47,7 @@ class VaractorSpec:
     units: int          # active units, half on VP and half on VN
     width: float        # channel width of a unit, um
     length: float       # channel length of a unit, um
+    row_units: int = 4  # active units in each row
     flavour: str = "cap_var_lvt"
 
     def requests(self, kit):
@@ -45,14 +57,29 @@ class VaractorSpec:
         return build(self, kit, views[0])
 
 
+def _count(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 def check(spec, kit):
     device = kitmod.varactor(spec.flavour)
-    if not isinstance(spec.units, int) or isinstance(spec.units, bool) or spec.units < GROUP:
+    size = len(GROUP)
+    if not _count(spec.units) or spec.units < size:
         raise VaractorError(f"{spec.name}: units = {spec.units}; the array needs at least one ABBA group "
-                            f"of {GROUP} units")
-    if spec.units % GROUP:
+                            f"of {size} units")
+    if spec.units % size:
         raise VaractorError(f"{spec.name}: units = {spec.units}; the array is built of ABBA groups, so the "
-                            f"count of units must be a multiple of {GROUP}")
+                            f"count of units must be a multiple of {size}")
+    if not _count(spec.row_units) or spec.row_units < size or spec.row_units % size:
+        raise VaractorError(f"{spec.name}: row_units = {spec.row_units}; a row holds whole ABBA groups, so "
+                            f"it must be a positive multiple of {size}")
+    if spec.units % spec.row_units:
+        raise VaractorError(f"{spec.name}: units = {spec.units} do not fill rows of row_units = "
+                            f"{spec.row_units}")
+    count = spec.units // spec.row_units
+    if count > 1 and count % 2:
+        raise VaractorError(f"{spec.name}: units = {spec.units} in rows of {spec.row_units} give {count} "
+                            f"rows; the rows come in ABBA/BAAB pairs, so their count must be one or even")
     for label, value, key in (("width", spec.width, device.w_rule), ("length", spec.length, device.l_rule)):
         least = kitmod.rule(key)
         if not value >= least - 1e-9:
@@ -63,30 +90,22 @@ def check(spec, kit):
     return device
 
 
-def rows(units):
-    """Letters of each row, top row first: a run of A at each end around one run of B, as in
-    AABBBBAA, so each row has one centroid and one inner run to wire across the outer net. Two
-    rows, the second the half turn of the first with A and B exchanged, when every row can hold
-    whole groups of four; else one row."""
-    def nested(count):
-        return list("A" * (count // GROUP) + "B" * (count // 2) + "A" * (count // GROUP))
-
-    if units % (2 * GROUP) == 0:
-        first = nested(units // 2)
-        return [first, [place.swap(letter) for letter in reversed(first)]]
-    return [nested(units)]
+def rows(units, row_units=4):
+    """Letters of each row, top row first: ABBA groups, every odd row the half turn of the row
+    above with A and B exchanged (BAAB groups)."""
+    first = list(GROUP * (row_units // len(GROUP)))
+    second = [place.swap(letter) for letter in reversed(first)]
+    return [first if index % 2 == 0 else second for index in range(units // row_units)]
 
 
 def request(spec, kit):
-    """One Magic device per row, every unit of the row and a dummy at each end in one n-well.
-    dev_sub_dist 0 asks the generator for shared diffusion in a common well instead of one
-    well per finger, because every unit's well is the same net W. gshield 0 leaves out the
-    generator's met1 plate over the gates, which only adds gate-to-well capacitance: the well
-    columns are strapped on met2 instead."""
+    """One Magic device draws a row: every unit of the row and a dummy at each end in one n-well.
+    dev_sub_dist 0 asks the generator for shared diffusion in a common well instead of one well
+    per finger, because every unit's well is the same net W. gshield 0 leaves out the generator's
+    met1 plate over the gates, which only adds gate-to-well capacitance."""
     device = check(spec, kit)
-    fingers = len(rows(spec.units)[0]) + 2
-    return magic.Request.make(device.name, w=spec.width, l=spec.length, nf=fingers, guard=0, dev_sub_dist=0,
-                              gshield=0)
+    return magic.Request.make(device.name, w=spec.width, l=spec.length, nf=spec.row_units + 2, guard=0,
+                              dev_sub_dist=0, gshield=0)
 
 
 # DEVICE TERMINALS
@@ -95,53 +114,112 @@ def _region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
 
+@dataclass
+class RowDevice:
+    pads: list          # per finger from the left: [bottom pad, top pad] met1 boxes
+    columns: list       # x of every well contact column
+    pad_cuts: list      # per finger: (licon, mcon) cuts in each pad
+    column_cuts: list   # per column: (licon, mcon) cuts
+    box: db.DBox
+
+
+def _cuts(region, box, dbu):
+    probe = db.Region(box.to_itype(dbu))
+    return region.interacting(probe).count()
+
+
 def _terminals(view, layout):
-    """Gate pads of each finger from the left, and the x of every well contact column."""
+    """Gate pads of each finger, the well contact columns, and the contacts in each."""
     layout, shapes = magic.terminal_shapes(view, layout)
     gates = sorted(view.devices, key=lambda entry: entry["x"])
-    pads = [shapes[entry["gate"]] for entry in gates]
+    pads = [sorted(shapes[entry["gate"]], key=lambda box: box.center().y) for entry in gates]
     cell = layout.cell(view.cell)
     dbu = layout.dbu
-    well_contacts = _region(layout, cell, "licon") & _region(layout, cell, "tap")
+    licon = _region(layout, cell, "licon")
+    mcon = _region(layout, cell, "mcon")
+    tap = _region(layout, cell, "tap")
+    well_contacts = licon & tap
     li = _region(layout, cell, "li").interacting(well_contacts)
-    well_metal = _region(layout, cell, "met1").interacting(_region(layout, cell, "mcon").interacting(li)).merged()
-    columns = sorted({round(polygon.bbox().center().x * dbu, 4) for polygon in li.merged().each()})
+    well_metal = _region(layout, cell, "met1").interacting(mcon.interacting(li)).merged()
+    column_li = sorted(li.merged().each(), key=lambda polygon: polygon.bbox().center().x)
+    columns = [round(polygon.bbox().center().x * dbu, 4) for polygon in column_li]
     if well_metal.count() != len(columns):
         raise VaractorError(f"{view.cell}: the well taps reach {well_metal.count()} met1 pieces, not one for "
                             f"each of the {len(columns)} contact columns")
-    return layout, pads, columns
+    pad_cuts = [[(_cuts(licon - tap, box, dbu), _cuts(mcon, box, dbu)) for box in boxes] for boxes in pads]
+    column_cuts = [(well_contacts.interacting(db.Region(polygon)).count(),
+                    mcon.interacting(db.Region(polygon)).count()) for polygon in column_li]
+    for finger in pad_cuts:
+        for licons, mcons in finger:
+            if not licons or not mcons:
+                raise VaractorError(f"{view.cell}: a gate pad holds {licons} licon and {mcons} mcon cuts")
+    return layout, RowDevice(pads, columns, pad_cuts, column_cuts, cell.dbbox())
+
+
+# WIRING NETWORK
+class Network:
+    """Resistors between named nodes, and the varactor units on them, written from the drawing."""
+
+    def __init__(self):
+        self.resistors = []
+        self.units = []
+        self._count = {}
+
+    def node(self, net):
+        self._count[net] = self._count.get(net, 0) + 1
+        return f"{net}__{self._count[net]}"
+
+    def resistor(self, first, second, ohms):
+        if not ohms > 0:
+            raise VaractorError(f"wiring: a resistance of {ohms} ohm between {first} and {second}")
+        self.resistors.append((first, second, ohms))
+
+    def chain(self, taps, sheet, width):
+        """Nodes along a straight wire at the given (position, node) taps, joined in order."""
+        ordered = sorted(taps)
+        for (start, first), (stop, second) in zip(ordered, ordered[1:]):
+            if stop - start > 1e-6:
+                self.resistor(first, second, sheet * (stop - start) / width)
+            else:
+                self.resistor(first, second, 1e-6)
+
+    def text(self, spec, device):
+        lines = [f"* written by nemo_tiles.primitives.varactor from the drawing of {spec.name}: every unit",
+                 "* with the resistance of its gate contacts, risers, buses, trunks and vias from the kit's",
+                 "* Magic technology file, and no capacitance",
+                 f".subckt {spec.name} {' '.join(PORTS)}"]
+        for name, gate, well in self.units:
+            lines.append(f"{name} {gate} {well} B {device.name} w={spec.width:g} l={spec.length:g}")
+        for index, (first, second, ohms) in enumerate(self.resistors):
+            lines.append(f"R{index} {first} {second} {ohms:.6g}")
+        lines.append(f".ends {spec.name}")
+        return "\n".join(lines) + "\n"
 
 
 # ROW ROUTING
-def _runs(letters):
-    """Runs of neighbouring active fingers of one side: (letter, finger indices)."""
-    runs = []
-    for index, letter in enumerate(letters):
-        if letter == place.DUMMY:
-            continue
-        if runs and runs[-1][0] == letter and runs[-1][1][-1] == index - 1:
-            runs[-1][1].append(index)
-        else:
-            runs.append((letter, [index]))
-    return runs
+def _levels(row):
+    """y of the near and far bus on the upper side of a row, in the row's coordinates."""
+    edge = max(boxes[1].top for boxes in row.pads)
+    near = snap(edge + NEAR_GAP + TRACK_WIDTH / 2)
+    return near, snap(near + BUS_PITCH)
 
 
-def _row(letters, pads, columns, trunks, shared=False):
-    """Routing of one row in the row's own coordinates: the well strap on met2 along the row's
-    middle, dummy gates joined to the well, and on each side of the row a near bus on met2 for the
-    net of the outer runs and a far bus on met3 for the net of the inner runs. With shared, the
-    far net under the row drops on met2 to the level where the half turn of the near bus lies, so
-    the channel between two rows holds one bus of each net."""
+def _row_drawing(letters, row, trunks):
+    """Routing of a row in its own coordinates, with VP the near net on both sides: the well
+    strap, dummy gates on the well, a riser from every gate pad to its net's bus on that side,
+    and the via stacks up to each trunk of the bus's net."""
     drawing = Drawing()
-    buses = {}
+    near, far = _levels(row)
+    levels = {"VP": near, "VN": far}
 
     # WELL STRAP
-    for x in columns:
+    for x in row.columns:
         route.via1(drawing, x, 0.0, "W")
-    buses["W"] = [(min(columns) - 0.2, max(columns) + 0.2, 0.0, "met2")]
+    reach = SIDE_GAP + CUT_PITCH
+    drawing.rect("met2", row.columns[0] - reach, -STRAP_WIDTH / 2, row.columns[-1] + reach, STRAP_WIDTH / 2, "W")
 
     # DUMMY GATES ON THE WELL
-    for boxes, letter in zip(pads, letters):
+    for boxes, letter in zip(row.pads, letters):
         if letter != place.DUMMY:
             continue
         for box in boxes:
@@ -149,152 +227,168 @@ def _row(letters, pads, columns, trunks, shared=False):
             drawing.rect("met1", box.left, bottom, box.right, top, "W")
         route.via1(drawing, boxes[0].center().x, 0.0, "W")
 
-    # GATE BUSES
-    near = GATE[next(letter for letter in letters if letter != place.DUMMY)]
-    for sign in (1, -1):
-        side = {}
-        for index, (boxes, letter) in enumerate(zip(pads, letters)):
-            found = [box for box in boxes if (box.center().y > 0) == (sign > 0)]
-            if letter != place.DUMMY and len(found) != 1:
-                raise VaractorError("gate pads: Magic drew no gate contact on one side of the row")
-            if found:
-                side[index] = found[0]
-        edge = max(box.top if sign > 0 else -box.bottom for box in side.values())
-        levels = {near: snap(sign * (edge + NEAR_GAP + TRACK_WIDTH / 2))}
-        levels[EXCHANGE[near]] = snap(levels[near] + sign * BUS_PITCH)
-        if shared and sign < 0:
-            levels[EXCHANGE[near]] = snap(levels[near] - CHANNEL_PITCH)
-        layers = {near: "met2", EXCHANGE[near]: "met2" if shared and sign < 0 else "met3"}
-        for letter, indices in _runs(letters):
-            net = GATE[letter]
-            boxes = [side[index] for index in indices]
-            if len(boxes) > 1:
-                drawing.rect("met1", boxes[0].left, min(box.bottom for box in boxes), boxes[-1].right,
-                             max(box.top for box in boxes), net)
-            # one riser for each run, from the pad nearest the net's trunk
-            pad = min(boxes, key=lambda box: abs(box.center().x - trunks[net][0]))
-            x, y = pad.center().x, levels[net]
+    # RISERS AND BUSES
+    spans = {}
+    for boxes, letter in zip(row.pads, letters):
+        if letter == place.DUMMY:
+            continue
+        net = GATE[letter]
+        for sign, pad in ((-1, boxes[0]), (1, boxes[1])):
+            x = pad.center().x
+            y = sign * levels[net]
             reach = y + sign * PATCH
             drawing.rect("met1", x - RISER / 2, min(pad.center().y, reach), x + RISER / 2,
                          max(pad.center().y, reach), net)
             route.via1(drawing, x, y, net)
-            if layers[net] == "met3":
-                route.via2(drawing, x, y, net)
-            buses.setdefault(net, []).append((x - 0.2, x + 0.2, y, layers[net]))
-    return drawing, buses
+            spans.setdefault((net, sign), []).append(x)
+    for (net, sign), xs in spans.items():
+        xs = xs + trunks[net]
+        route.track(drawing, min(xs) - 0.2, max(xs) + 0.2, sign * levels[net], net)
+
+    # TAPS UP TO THE TRUNKS
+    for net in ("VP", "VN"):
+        for sign in (1, -1):
+            for x in trunks[net]:
+                _tap(drawing, x, sign * levels[net], net)
+    return drawing
 
 
-def _to_trunks(drawing, buses, trunks, shift):
-    """Each bus out to its net's trunks, on met2 through via2 or straight on met3; the span of
-    each net's buses in y."""
-    spans = {}
-    runs = {}
-    for net, pieces in buses.items():
-        for left, right, y, layer in pieces:
-            key = (net, round(y, 4), layer)
-            low, high = runs.get(key, (left, right))
-            runs[key] = (min(low, left), max(high, right))
-    for (net, y, layer), (left, right) in runs.items():
-        xs = trunks[net]
-        y += shift
-        left = min([left] + [x - 0.2 for x in xs])
-        right = max([right] + [x + 0.2 for x in xs])
-        if layer == "met2":
-            route.track(drawing, left, right, y, net)
-            for x in xs:
-                route.via2(drawing, x, y, net)
-        else:
-            drawing.rect("met3", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2, net)
-        low, high = spans.get(net, (y, y))
-        spans[net] = (min(low, y), max(high, y))
-    return spans
+def _tap(drawing, x, y, net):
+    """Two via2 and two via3 cuts from a met2 bus through a met3 landing to a met4 trunk."""
+    half = kitmod.rule("via2_size") / 2
+    width, height = TAP_PAD
+    drawing.rect("met3", x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
+    for offset in (-CUT_PITCH / 2, CUT_PITCH / 2):
+        drawing.rect("via2", x + offset - half, y - half, x + offset + half, y + half, net)
+        drawing.rect("via3", x + offset - half, y - half, x + offset + half, y + half, net)
+    along = CUT_PITCH / 2 + half + kitmod.rule("met2_via2_enclosure")
+    drawing.rect("met2", x - along, y - TRACK_WIDTH / 2, x + along, y + TRACK_WIDTH / 2, net)
 
 
-def _shifted(shapes, dy):
+def trunk_positions(row, fingers):
+    """x of the VP and VN trunks: alternating, TRUNK_STEP fingers apart and point-symmetric about
+    the row centre, so that a VP trunk turns into a VN trunk."""
+    pitch = row.columns[1] - row.columns[0]
+    step = TRUNK_STEP * pitch
+    count = max(1, round(fingers / (2 * TRUNK_STEP)))
+    positions = {"VP": [], "VN": []}
+    for index in range(2 * count):
+        x = snap((index - (2 * count - 1) / 2) * step)
+        positions["VP" if index % 2 == 0 else "VN"].append(x)
+    return positions
+
+
+def _shifted(shapes, trans):
     moved = Drawing()
     for shape in shapes:
-        box = shape.box.moved(0, dy)
+        box = shape.box.transformed(trans)
         moved.rect(shape.layer, box.left, box.bottom, box.right, box.top, shape.net)
     return moved.shapes
 
 
 def build(spec, kit, view):
     device = check(spec, kit)
-    patterns = rows(spec.units)
+    patterns = rows(spec.units, spec.row_units)
     letters = [place.with_dummies(row) for row in patterns]
     fingers = len(letters[0])
     layout = db.Layout()
-    layout, pads, columns = _terminals(view, layout)
-    if len(pads) != fingers or len(columns) != fingers + 1:
-        raise VaractorError(f"{spec.name}: Magic drew {len(pads)} gates and {len(columns)} well contact "
+    layout, row = _terminals(view, layout)
+    if len(row.pads) != fingers or len(row.columns) != fingers + 1:
+        raise VaractorError(f"{spec.name}: Magic drew {len(row.pads)} gates and {len(row.columns)} well contact "
                             f"columns for nf = {fingers}")
-    device_cell = layout.cell(view.cell)
-    device_box = device_cell.dbbox()
-    # the gate trunks run over the outermost well columns, which keeps every bus short
-    reach = max(abs(columns[0]), abs(columns[-1]))
-    trunks = {"VP": [-reach], "VN": [reach], "W": [-(reach + TRUNK_PITCH), reach + TRUNK_PITCH]}
+    if any(len(boxes) != 2 for boxes in row.pads):
+        raise VaractorError(f"{spec.name}: Magic drew no gate contact on one side of a row")
+    trunks = trunk_positions(row, fingers)
+    upper = _row_drawing(letters[0], row, trunks)
 
-    upper, buses = _row(letters[0], pads, columns, trunks, shared=len(letters) > 1)
-
+    # ROWS, EVERY ODD ONE TURNED WITH VP AND VN EXCHANGED
+    count = len(patterns)
+    centres = [snap(((count - 1) / 2 - index) * ROW_PITCH) for index in range(count)]
     drawing = Drawing()
-    if len(letters) == 1:
-        rise = 0.0
-        drawing.extend(upper.shapes)
-        spans = _to_trunks(drawing, buses, trunks, rise)
-        low = min(span[0] for span in spans.values()) - 0.2
-        high = max(span[1] for span in spans.values()) + 0.2
-        for net, xs in trunks.items():
-            for x in xs:
-                route.trunk(drawing, x, low, high, net)
-        placed = [Placed(view.gds, view.cell, db.DCplxTrans(1, 0, False, 0, 0))]
-        rows_placed = [db.DTrans(0, 0)]
-    else:
-        # UPPER ROW, THEN ITS HALF TURN WITH VP AND VN EXCHANGED
-        near = GATE[letters[0][1]]
-        rise = snap(CHANNEL_PITCH / 2 - min(y for _, _, y, _ in buses[near]))
-        half = Drawing()
-        half.extend(_shifted(upper.shapes, rise))
-        spans = _to_trunks(half, buses, trunks, rise)
-        for net, xs in trunks.items():
-            for x in xs:
-                route.trunk(half, x, 0, spans[net][1] + 0.2, net)
-        drawing.extend(half.shapes)
-        drawing.extend(route.mirrored(half.shapes, EXCHANGE))
-        placed = [Placed(view.gds, view.cell, db.DCplxTrans(1, 0, False, 0, rise)),
-                  Placed(view.gds, view.cell, db.DCplxTrans(1, 180, False, 0, -rise))]
-        rows_placed = [db.DTrans(0, rise), db.DTrans(2, False, 0, -rise)]
+    placed = []
+    turns = []
+    for index, y in enumerate(centres):
+        if index % 2 == 0:
+            turn = db.DTrans(0, y)
+            drawing.extend(_shifted(upper.shapes, turn))
+        else:
+            turn = db.DTrans(2, False, 0, y)
+            drawing.extend(_shifted(route.mirrored(upper.shapes, EXCHANGE), db.DTrans(0, y)))
+        turns.append(turn)
+        placed.append(Placed(view.gds, view.cell, db.DCplxTrans(turn)))
+
+    # WELL SIDE TRUNKS
+    side = snap(row.columns[-1] + SIDE_GAP)
+    near, far = _levels(row)
+    reach = max(abs(centres[0]) + far + TRACK_WIDTH / 2, 0.5)
+    for x in (-side, side):
+        drawing.rect("met3", x - SIDE_WIDTH / 2, -reach, x + SIDE_WIDTH / 2, reach, "W")
+        for y in centres:
+            for offset in (-CUT_PITCH / 2, CUT_PITCH / 2):
+                half = kitmod.rule("via2_size") / 2
+                drawing.rect("via2", x - half, y + offset - half, x + half, y + offset + half, "W")
+
+    # MET4 TRUNKS AND MET5 PLATES
+    enclosure = kitmod.rule("met5_via4_enclosure")
+    via4 = kitmod.rule("via4_size")
+    bottom = PLATE_GAP / 2
+    first_via = snap(bottom + enclosure + via4 / 2)
+    plate_top = max(reach + TAP_PAD[1] / 2, bottom + kitmod.rule("met5_width"), first_via + via4 / 2 + enclosure)
+    vias = []
+    y = first_via
+    while y + via4 / 2 + enclosure <= plate_top + 1e-9:
+        vias.append(snap(y))
+        y += VIA4_PITCH
+    trunk_top = snap(max(reach + TAP_PAD[1] / 2, vias[-1] + via4 / 2 + kitmod.rule("met4_via4_enclosure")))
+    plate_top = snap(max(plate_top, trunk_top))
+    every = trunks["VP"] + trunks["VN"]
+    plate_left = snap(min(every) - TRUNK_WIDTH / 2 - enclosure)
+    plate_right = snap(max(every) + TRUNK_WIDTH / 2 + enclosure)
+    for net, sign in (("VP", 1), ("VN", -1)):
+        for x in trunks[net]:
+            drawing.rect("met4", x - TRUNK_WIDTH / 2, -trunk_top, x + TRUNK_WIDTH / 2, trunk_top, net)
+            for y in vias:
+                drawing.rect("via4", x - via4 / 2, sign * y - via4 / 2, x + via4 / 2, sign * y + via4 / 2, net)
+        low, high = (bottom, plate_top) if sign > 0 else (-plate_top, -bottom)
+        drawing.rect("met5", plate_left, low, plate_right, high, net)
 
     # ONE N-WELL OVER EVERY ROW
-    enclosure = kitmod.rule("nwell_varactor_poly_enclosure")
+    poly_enclosure = kitmod.rule("nwell_varactor_poly_enclosure")
+    device_cell = layout.cell(view.cell)
     well = _region(layout, device_cell, "nwell").bbox().to_dtype(layout.dbu)
-    poly = _region(layout, device_cell, "poly").bbox().to_dtype(layout.dbu).enlarged(enclosure, enclosure)
+    poly = _region(layout, device_cell, "poly").bbox().to_dtype(layout.dbu).enlarged(poly_enclosure, poly_enclosure)
     well_box = db.DBox()
-    for trans in rows_placed:
-        well_box += well.transformed(trans)
-        well_box += poly.transformed(trans)
+    for turn in turns:
+        well_box += well.transformed(turn)
+        well_box += poly.transformed(turn)
     drawing.rect("nwell", well_box.left, well_box.bottom, well_box.right, well_box.top)
 
     # RING
     extent = drawing.bbox()
-    for trans in rows_placed:
-        extent += device_box.transformed(trans)
+    for turn in turns:
+        extent += row.box.transformed(turn)
     span_x = max(abs(extent.left), abs(extent.right)) + RING_GAP
     span_y = max(abs(extent.bottom), abs(extent.top)) + RING_GAP
     inner = db.DBox(snap(-span_x), snap(-span_y), snap(span_x), snap(span_y))
     outer = tap_ring(drawing, inner, "B", "ptap")
 
-    def trunk_pin(name, x):
-        return Pin(name, "met3", db.DBox(x - TRUNK_WIDTH / 2, -0.5, x + TRUNK_WIDTH / 2, 0.5))
-
-    pins = [trunk_pin("VP", trunks["VP"][0]), trunk_pin("VN", trunks["VN"][0]), trunk_pin("W", trunks["W"][0]),
+    middle = snap((bottom + plate_top) / 2)
+    pins = [Pin("VP", "met5", db.DBox(-0.8, middle - 0.5, 0.8, middle + 0.5)),
+            Pin("VN", "met5", db.DBox(-0.8, -middle - 0.5, 0.8, -middle + 0.5)),
+            Pin("W", "met3", db.DBox(-side - SIDE_WIDTH / 2, -0.5, -side + SIDE_WIDTH / 2, 0.5)),
             Pin("B", "met1", db.DBox(outer.left, -0.5, inner.left, 0.5))]
 
     spice = subcircuit(spec.name, PORTS, _instances(spec, device, letters),
                        comment=f"written by nemo_tiles.primitives.varactor from the placement of {spec.name}")
-    return Primitive(spec.name, drawing, placed, pins, spice,
-                     notes={"rows": ["".join(row) for row in letters], "nf_row": fingers, "well_um": well_box})
+    geometry = {"centres": centres, "trunks": trunks, "vias": vias, "trunk_top": trunk_top, "side": side,
+                "levels": (near, far)}
+    wiring = _wiring(spec, device, letters, row, geometry).text(spec, device)
+    return Primitive(spec.name, drawing, placed, pins, spice, wiring=wiring,
+                     notes={"rows": ["".join(row_letters) for row_letters in letters], "nf_row": fingers,
+                            "well_um": well_box, "geometry": geometry})
 
 
+# NETLISTS
 def _instances(spec, device, letters):
     instances = []
     counts = {}
@@ -306,3 +400,85 @@ def _instances(spec, device, letters):
             instances.append(Instance(f"X{tag}{counts[tag]}", device.name, (gate, "W", "B"),
                                       (("w", spec.width), ("l", spec.length))))
     return instances
+
+
+def _wiring(spec, device, letters, row, geometry):
+    """The resistance of the drawn wiring as a network, one node at every tap. Each unit is split
+    from its gate node to both gate pads. The well taps between fingers are taken as the well
+    terminal of both neighbouring units, so one node stands for a row's well, joined to the strap
+    through every contact column."""
+    ohms = kitmod.wire_resistance()
+    network = Network()
+    near, far = geometry["levels"]
+    levels = {"VP": near, "VN": far}
+    trunks = geometry["trunks"]
+    side = geometry["side"]
+    halves = len(letters) > 1
+    trunk_taps = {(net, x): [] for net in ("VP", "VN") for x in trunks[net]}
+    side_taps = {x: [] for x in (-side, side)}
+
+    for index, (y, row_letters) in enumerate(zip(geometry["centres"], letters)):
+        turned = index % 2 == 1
+
+        # WELL OF THE ROW
+        well = network.node("W")
+        strap = network.node("W")
+        contacts = [1 / (ohms["licon_ntap"] / licons + ohms["mcon"] / mcons + ohms["via1"])
+                    for licons, mcons in row.column_cuts]
+        network.resistor(well, strap, 1 / sum(contacts))
+        for x in (-side, side):
+            end = network.node("W")
+            network.resistor(strap, end, ohms["met2"] * side / STRAP_WIDTH + ohms["via2"] / 2)
+            side_taps[x].append((y, end))
+
+        # UNITS AND THEIR GATE PATHS
+        buses = {}
+        for finger, letter in enumerate(row_letters):
+            x = row.pads[finger][0].center().x
+            if turned:
+                x = -x
+            if letter == place.DUMMY:
+                network.units.append((f"XD_r{index}f{finger}__dummy", well, well))
+                continue
+            local = GATE[letter]
+            net = EXCHANGE[local] if turned else local
+            name = "A" if net == "VP" else "B"
+            gate = network.node(net)
+            for pad, cuts in zip(row.pads[finger], row.pad_cuts[finger]):
+                licons, mcons = cuts
+                riser = abs(levels[local] - abs(pad.center().y))
+                landing = network.node(net)
+                network.resistor(gate, landing, ohms["licon_poly"] / licons + ohms["mcon"] / mcons
+                                 + ohms["met1"] * riser / RISER + ohms["via1"])
+                side_sign = 1 if pad.center().y > 0 else -1
+                buses.setdefault((net, side_sign), []).append((x, landing))
+            group = "near" if not halves or (y > 0) == (net == "VP") else "far"
+            network.units.append((f"X{name}_r{index}f{finger}__{net.lower()}_{group}", gate, well))
+
+        # BUSES AND TAPS TO THE TRUNKS
+        for (net, side_sign), taps in buses.items():
+            local = EXCHANGE[net] if turned else net
+            bus_y = y + (-side_sign if turned else side_sign) * levels[local]
+            for x in trunks[net]:
+                landing = network.node(net)
+                top = network.node(net)
+                network.resistor(landing, top, ohms["via2"] / 2 + ohms["via3"] / 2)
+                taps.append((x, landing))
+                trunk_taps[(net, x)].append((bus_y, top))
+            network.chain(taps, ohms["met2"], TRACK_WIDTH)
+
+    # TRUNKS UP TO THE PLATES
+    for (net, x), taps in trunk_taps.items():
+        sign = 1 if net == "VP" else -1
+        for y in geometry["vias"]:
+            top = network.node(net)
+            network.resistor(top, net, ohms["via4"])
+            taps.append((sign * y, top))
+        network.chain(taps, ohms["met4"], TRUNK_WIDTH)
+
+    # WELL SIDE TRUNKS
+    for x, taps in side_taps.items():
+        if x < 0:
+            taps.append((0.0, "W"))
+        network.chain(taps, ohms["met3"], SIDE_WIDTH)
+    return network
