@@ -21,19 +21,20 @@ GROUP = "ABBA"                         # the least row; its half turn with A and
 RISER = 0.26                           # met1 from a gate pad to its bus
 PATCH = 0.16                           # half height of a met1 via patch: via1 half plus 0.085
 NEAR_GAP = 0.15                        # gate pad edge to the near bus
-BUS_PITCH = 0.5                        # near bus to far bus, both met2
+BUS_PITCH = 1.0                        # near bus to far bus, both met2; at 0.5 the pair added 0.08 fF a unit between VP and VN
 STRAP_WIDTH = 0.9                      # well strap on met2 along the row's middle
-ROW_PITCH = 4.0                        # row centre to row centre
+ROW_PITCH = 5.0                        # row centre to row centre
 SIDE_GAP = 1.0                         # last well column to the centre of a side trunk
 SIDE_WIDTH = 0.8                       # well side trunks on met3
 
 # UPPER METAL
-TRUNK_WIDTH = 1.2                      # VP and VN trunks on met4
-TRUNK_STEP = 4                         # fingers from a VP trunk to the next VN trunk
+TRUNK_WIDTH = 3.0                      # VP and VN trunks on met4
+VIA4_ROWS = 2                          # rows of via4 cuts where a trunk meets its strap
+TRUNK_STEP = 8                         # fingers from a VP trunk to the next VN trunk
+TRUNK_SPACE = 1.0                      # least gap between neighbouring trunks
 CUT_PITCH = 0.4                        # two via2 and two via3 cuts side by side at each tap
 TAP_PAD = (0.8, 0.6)                   # met3 landing under a trunk, x by y
-PLATE_GAP = 1.6                        # VP plate to VN plate on met5, rule m5.2
-VIA4_PITCH = 1.6
+STRAP_GAP = 0.5                        # end of the other half's trunks to a met5 strap
 RING_GAP = 0.5
 
 
@@ -266,16 +267,21 @@ def _tap(drawing, x, y, net):
 
 
 def trunk_positions(row, fingers):
-    """x of the VP and VN trunks: alternating, TRUNK_STEP fingers apart and point-symmetric about
-    the row centre, so that a VP trunk turns into a VN trunk."""
-    pitch = row.columns[1] - row.columns[0]
-    step = TRUNK_STEP * pitch
+    """x of the VP and VN trunks and their width: alternating, about TRUNK_STEP fingers apart over
+    the row's span and point-symmetric about the row centre, so that a VP trunk turns into a VN
+    trunk. A short row takes one trunk of each half, narrowed to fit."""
     count = max(1, round(fingers / (2 * TRUNK_STEP)))
+    step = (row.columns[-1] - row.columns[0]) / (2 * count)
+    width = snap(min(TRUNK_WIDTH, step - TRUNK_SPACE))
+    least = kitmod.rule("via4_size") + 2 * kitmod.rule("met4_via4_enclosure")
+    if width < least - 1e-9:
+        raise VaractorError(f"a row of {fingers} fingers leaves {width} um for a met4 trunk, under the "
+                            f"{least} um that one via4 needs (rules via4.1 and via4.4)")
     positions = {"VP": [], "VN": []}
     for index in range(2 * count):
         x = snap((index - (2 * count - 1) / 2) * step)
         positions["VP" if index % 2 == 0 else "VN"].append(x)
-    return positions
+    return positions, width
 
 
 def _shifted(shapes, trans):
@@ -298,7 +304,7 @@ def build(spec, kit, view):
                             f"columns for nf = {fingers}")
     if any(len(boxes) != 2 for boxes in row.pads):
         raise VaractorError(f"{spec.name}: Magic drew no gate contact on one side of a row")
-    trunks = trunk_positions(row, fingers)
+    trunks, trunk_width = trunk_positions(row, fingers)
     upper = _row_drawing(letters[0], row, trunks)
 
     # ROWS, EVERY ODD ONE TURNED WITH VP AND VN EXCHANGED
@@ -328,29 +334,32 @@ def build(spec, kit, view):
                 half = kitmod.rule("via2_size") / 2
                 drawing.rect("via2", x - half, y + offset - half, x + half, y + offset + half, "W")
 
-    # MET4 TRUNKS AND MET5 PLATES
+    # MET4 TRUNKS AND MET5 STRAPS
+    # The VP trunks rise to a met5 strap above the rows and the VN trunks fall to one below, so
+    # that no VP metal lies over VN metal.
     enclosure = kitmod.rule("met5_via4_enclosure")
     via4 = kitmod.rule("via4_size")
-    bottom = PLATE_GAP / 2
-    first_via = snap(bottom + enclosure + via4 / 2)
-    plate_top = max(reach + TAP_PAD[1] / 2, bottom + kitmod.rule("met5_width"), first_via + via4 / 2 + enclosure)
-    vias = []
-    y = first_via
-    while y + via4 / 2 + enclosure <= plate_top + 1e-9:
-        vias.append(snap(y))
-        y += VIA4_PITCH
-    trunk_top = snap(max(reach + TAP_PAD[1] / 2, vias[-1] + via4 / 2 + kitmod.rule("met4_via4_enclosure")))
-    plate_top = snap(max(plate_top, trunk_top))
+    pitch = via4 + kitmod.rule("via4_space")
+    low_end = snap(reach + TAP_PAD[1] / 2)
+    strap_bottom = snap(low_end + STRAP_GAP)
+    strap_top = snap(strap_bottom + max(kitmod.rule("met5_width"), (VIA4_ROWS - 1) * pitch + via4 + 2 * enclosure))
+    vias = [snap((strap_bottom + strap_top) / 2 + (index - (VIA4_ROWS - 1) / 2) * pitch) for index in range(VIA4_ROWS)]
+    across = int((trunk_width - 2 * kitmod.rule("met4_via4_enclosure") - via4) // pitch) + 1
+    offsets = [(index - (across - 1) / 2) * pitch for index in range(across)]
+    trunk_top = snap(vias[-1] + via4 / 2 + kitmod.rule("met4_via4_enclosure"))
     every = trunks["VP"] + trunks["VN"]
-    plate_left = snap(min(every) - TRUNK_WIDTH / 2 - enclosure)
-    plate_right = snap(max(every) + TRUNK_WIDTH / 2 + enclosure)
+    strap_left = snap(min(every) - trunk_width / 2 - enclosure)
+    strap_right = snap(max(every) + trunk_width / 2 + enclosure)
     for net, sign in (("VP", 1), ("VN", -1)):
         for x in trunks[net]:
-            drawing.rect("met4", x - TRUNK_WIDTH / 2, -trunk_top, x + TRUNK_WIDTH / 2, trunk_top, net)
+            low, high = (-low_end, trunk_top) if sign > 0 else (-trunk_top, low_end)
+            drawing.rect("met4", x - trunk_width / 2, low, x + trunk_width / 2, high, net)
             for y in vias:
-                drawing.rect("via4", x - via4 / 2, sign * y - via4 / 2, x + via4 / 2, sign * y + via4 / 2, net)
-        low, high = (bottom, plate_top) if sign > 0 else (-plate_top, -bottom)
-        drawing.rect("met5", plate_left, low, plate_right, high, net)
+                for offset in offsets:
+                    drawing.rect("via4", x + offset - via4 / 2, sign * y - via4 / 2, x + offset + via4 / 2,
+                                 sign * y + via4 / 2, net)
+        low, high = (strap_bottom, strap_top) if sign > 0 else (-strap_top, -strap_bottom)
+        drawing.rect("met5", strap_left, low, strap_right, high, net)
 
     # ONE N-WELL OVER EVERY ROW
     poly_enclosure = kitmod.rule("nwell_varactor_poly_enclosure")
@@ -372,7 +381,7 @@ def build(spec, kit, view):
     inner = db.DBox(snap(-span_x), snap(-span_y), snap(span_x), snap(span_y))
     outer = tap_ring(drawing, inner, "B", "ptap")
 
-    middle = snap((bottom + plate_top) / 2)
+    middle = snap((strap_bottom + strap_top) / 2)
     pins = [Pin("VP", "met5", db.DBox(-0.8, middle - 0.5, 0.8, middle + 0.5)),
             Pin("VN", "met5", db.DBox(-0.8, -middle - 0.5, 0.8, -middle + 0.5)),
             Pin("W", "met3", db.DBox(-side - SIDE_WIDTH / 2, -0.5, -side + SIDE_WIDTH / 2, 0.5)),
@@ -380,8 +389,9 @@ def build(spec, kit, view):
 
     spice = subcircuit(spec.name, PORTS, _instances(spec, device, letters),
                        comment=f"written by nemo_tiles.primitives.varactor from the placement of {spec.name}")
-    geometry = {"centres": centres, "trunks": trunks, "vias": vias, "trunk_top": trunk_top, "side": side,
-                "levels": (near, far)}
+    geometry = {"centres": centres, "trunks": trunks, "trunk_width": trunk_width, "vias": vias,
+                "via4_across": across, "trunk_top": trunk_top,
+                "side": side, "levels": (near, far)}
     wiring = _wiring(spec, device, letters, row, geometry).text(spec, device)
     return Primitive(spec.name, drawing, placed, pins, spice, wiring=wiring,
                      notes={"rows": ["".join(row_letters) for row_letters in letters], "nf_row": fingers,
@@ -406,7 +416,9 @@ def _wiring(spec, device, letters, row, geometry):
     """The resistance of the drawn wiring as a network, one node at every tap. Each unit is split
     from its gate node to both gate pads. The well taps between fingers are taken as the well
     terminal of both neighbouring units, so one node stands for a row's well, joined to the strap
-    through every contact column."""
+    through every contact column. The licon cuts on the gate and on the well taps are left out,
+    because the kit's cap_var_lvt model holds their resistance (rcp1 and rcn) with that of the
+    gate poly contacted at both ends."""
     ohms = kitmod.wire_resistance()
     network = Network()
     near, far = geometry["levels"]
@@ -423,8 +435,7 @@ def _wiring(spec, device, letters, row, geometry):
         # WELL OF THE ROW
         well = network.node("W")
         strap = network.node("W")
-        contacts = [1 / (ohms["licon_ntap"] / licons + ohms["mcon"] / mcons + ohms["via1"])
-                    for licons, mcons in row.column_cuts]
+        contacts = [1 / (ohms["mcon"] / mcons + ohms["via1"]) for _, mcons in row.column_cuts]
         network.resistor(well, strap, 1 / sum(contacts))
         for x in (-side, side):
             end = network.node("W")
@@ -448,8 +459,8 @@ def _wiring(spec, device, letters, row, geometry):
                 licons, mcons = cuts
                 riser = abs(levels[local] - abs(pad.center().y))
                 landing = network.node(net)
-                network.resistor(gate, landing, ohms["licon_poly"] / licons + ohms["mcon"] / mcons
-                                 + ohms["met1"] * riser / RISER + ohms["via1"])
+                network.resistor(gate, landing, ohms["mcon"] / mcons + ohms["met1"] * riser / RISER
+                                 + ohms["via1"])
                 side_sign = 1 if pad.center().y > 0 else -1
                 buses.setdefault((net, side_sign), []).append((x, landing))
             group = "near" if not halves or (y > 0) == (net == "VP") else "far"
@@ -467,14 +478,14 @@ def _wiring(spec, device, letters, row, geometry):
                 trunk_taps[(net, x)].append((bus_y, top))
             network.chain(taps, ohms["met2"], TRACK_WIDTH)
 
-    # TRUNKS UP TO THE PLATES
+    # TRUNKS UP TO THE STRAPS
     for (net, x), taps in trunk_taps.items():
         sign = 1 if net == "VP" else -1
         for y in geometry["vias"]:
             top = network.node(net)
-            network.resistor(top, net, ohms["via4"])
+            network.resistor(top, net, ohms["via4"] / geometry["via4_across"])
             taps.append((sign * y, top))
-        network.chain(taps, ohms["met4"], TRUNK_WIDTH)
+        network.chain(taps, ohms["met4"], geometry["trunk_width"])
 
     # WELL SIDE TRUNKS
     for x, taps in side_taps.items():
