@@ -2,10 +2,11 @@ PYTHON_SYSTEM ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 
-.PHONY: all cells checks signoff test pytest studies study-mim-plate clean
+.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction clean
 
-all: cells checks signoff
+all: cells checks reduced signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
@@ -20,7 +21,14 @@ checks: cells
 	$(PYTHON) -m nemo_tiles.checks.symmetry --halves VP VN build/gds/varactor_u8.gds build/gds/varactor_u16.gds
 	$(PYTHON) -m nemo_tiles.checks.ring signoff/primitives.toml
 
-signoff: cells
+# REDUCED NETLISTS OF THE MIM ARRAYS, WHICH SIGNOFF READS AS THEIR EXTRACTION
+reduced: cells
+	$(PYTHON) -m nemo_tiles.extract --mode rc --out build/extract --schematics build/spice $(MIM_ARRAYS:%=build/gds/%.gds)
+	for cell in $(MIM_ARRAYS); do \
+		$(PYTHON) -m nemo_tiles.reduce build/extract/$$cell/$$cell.spice -o build/reduced/$$cell.spice || exit 1; \
+	done
+
+signoff: cells reduced
 	$(SIGNOFF) run signoff/primitives.toml
 
 pytest: cells
@@ -29,10 +37,13 @@ pytest: cells
 test: pytest checks signoff
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate
+studies: study-mim-plate study-reduction
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
+
+study-reduction: reduced
+	$(PYTHON) -m nemo_tiles.studies.reduction --out build/studies/reduction --report doc/studies/reduced_netlists.md
 
 clean:
 	rm -rf build
