@@ -2,10 +2,12 @@ PYTHON_SYSTEM ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
+VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
 
-.PHONY: all cells checks signoff test pytest studies study-mim-plate clean
+.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction clean
 
-all: cells checks signoff
+all: cells checks reduced signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
@@ -21,7 +23,20 @@ checks: cells
 		build/gds/varactor_u2048.gds
 	$(PYTHON) -m nemo_tiles.checks.ring signoff/primitives.toml
 
-signoff: cells
+# REDUCED NETLISTS OF THE TANK ARRAYS, WHICH SIGNOFF READS AS THEIR EXTRACTION
+reduced: cells
+	$(PYTHON) -m nemo_tiles.extract --mode rc --out build/extract --schematics build/spice $(MIM_ARRAYS:%=build/gds/%.gds)
+	for cell in $(MIM_ARRAYS); do \
+		$(PYTHON) -m nemo_tiles.reduce build/extract/$$cell/$$cell.spice -o build/reduced/$$cell.spice || exit 1; \
+	done
+	$(PYTHON) -m nemo_tiles.extract --mode c --out build/extract --schematics build/spice $(VARACTORS:%=build/gds/%.gds)
+	for cell in $(VARACTORS); do \
+		$(PYTHON) -m nemo_tiles.wiring build/wiring/$$cell.spice build/extract/$$cell/$$cell.spice \
+			-o build/full/$$cell.spice || exit 1; \
+		$(PYTHON) -m nemo_tiles.reduce build/full/$$cell.spice -o build/reduced/$$cell.spice || exit 1; \
+	done
+
+signoff: cells reduced
 	$(SIGNOFF) run signoff/primitives.toml
 
 pytest: cells
@@ -30,10 +45,13 @@ pytest: cells
 test: pytest checks signoff
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate
+studies: study-mim-plate study-reduction
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
+
+study-reduction: reduced
+	$(PYTHON) -m nemo_tiles.studies.reduction --out build/studies/reduction --report doc/studies/reduced_netlists.md
 
 clean:
 	rm -rf build
