@@ -346,6 +346,15 @@ def spread(laplacian, group_nodes, other_nodes):
     return uniform - shorted, uniform, shorted
 
 
+def clamp(value, uniform, shorted, where):
+    """The spread resistor with round-off below zero taken as zero; a clearly negative one is an error,
+    because Thomson's principle keeps R_uniform at or above R_shorted."""
+    if value < -ROUND_OFF * max(uniform, shorted):
+        raise ReductionError(f"{where}: the spread resistor came out {value:.3g} ohm (R_uniform {uniform:.6g}, "
+                             f"R_shorted {shorted:.6g})")
+    return max(value, 0.0)
+
+
 # REDUCTION
 @dataclass
 class Summary:
@@ -435,12 +444,7 @@ def reduce(circuit, path="netlist"):
             own = sorted(index_of[node] for node in nodes)
             others = sorted({index_of[node] for other, (_, members) in enumerate(terminals) if other != index
                              for node in members})
-            value, uniform, shorted = spread(laplacian, own, others)
-            if value < -ROUND_OFF * max(uniform, shorted, 1e-12) - 1e-15:
-                raise ReductionError(f"{path}: net {net.name}: the spread resistor of {found[kind[0]].first}'s "
-                                     f"group came out {value:.3g} ohm (R_uniform {uniform:.6g}, "
-                                     f"R_shorted {shorted:.6g})")
-            value = max(value, 0.0)
+            value = clamp(*spread(laplacian, own, others), f"{path}: net {net.name}: {found[kind[0]].first}'s group")
             summary.spreads[kind] = value
             supernode = cluster_node[cluster_of[index]]
             if value > 0:
@@ -477,9 +481,42 @@ def reduce(circuit, path="netlist"):
     return resistors, capacitors, instances, summary
 
 
+# SERIES RESISTANCE
+def port_resistance(circuit, path="netlist"):
+    """For each port, the resistance through the wiring from the port to every device terminal on its net,
+    other terminals open: {port: {(instance, terminal position): ohm}}."""
+    net_of = nets(circuit, path)
+    found = {}
+    for port in circuit.ports:
+        net = net_of[port]
+        laplacian, index_of = _laplacian(net)
+        figures = {}
+        for device in circuit.devices:
+            for position, node in enumerate(device.nodes):
+                if net_of[node] is not net:
+                    continue
+                if node == port:
+                    figures[(device.name, position)] = 0.0
+                    continue
+                current = np.zeros(len(net.nodes))
+                current[index_of[node]] = 1.0
+                voltage = _grounded_solve(laplacian, [index_of[port]], current)
+                figures[(device.name, position)] = float(voltage[index_of[node]])
+        found[port] = figures
+    return found
+
+
+def farthest(figures):
+    """The terminal of greatest resistance and that resistance, from one port's entry of port_resistance."""
+    if not figures:
+        raise ReductionError("no device terminal lies on the port's net")
+    key = max(figures, key=lambda name: (figures[name], name))
+    return key, figures[key]
+
+
 # OUTPUT
 def _format(value):
-    return f"{value:.6g}"
+    return f"{value:.9g}"
 
 
 def write(circuit, reduced, source, target):

@@ -1,0 +1,2 @@
+* elements with no subcircuit around them
+R1 A n1 10

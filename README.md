@@ -19,7 +19,7 @@ Two commands do all of the set-up on a fresh machine:
 signoff/pending at its end.
 
 The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, GNU make, Python 3.11 with
-klayout and numpy, and `signoff`, the sign-off command of this machine. PDK_ROOT must hold sky130A.
+klayout, numpy and scipy, and `signoff`, the sign-off command of this machine. PDK_ROOT must hold sky130A.
 `signoff run` judges DRC (KLayout and Magic's full rules), LVS with sizes, extraction and the
 benches at the three locked corners. Only a last line of SIGNOFF PASS means that a configuration
 is signed off. signoff/pending lists every item that is not met yet, and CI prints it.
@@ -33,6 +33,8 @@ is signed off. signoff/pending lists every item that is not met yet, and CI prin
 | `place` | common-centroid rows with dummies at every row end |
 | `route` | straps, via stacks and point-mirrored routes |
 | `rings` | closed p-tap and n-tap rings, and the deep n-well ring, with contacts along every side |
+| `extract`, `reduce` | Magic's flat extraction of a built cell ("c" or "rc"), and the reduced netlist made from it |
+| `ac` | capacitance and Q of a netlist at one frequency from an ngspice AC analysis |
 | `netlist`, `pins` | SPICE subcircuits (no m=, every device repeated) and port labels with a pin list |
 | `primitives` | the cells below, listed in `primitives/catalog.py` |
 | `checks` | our own layout checks (`symmetry`, `ring`) |
@@ -182,23 +184,41 @@ other. The MIM spacing and via rules come from `kit`.
 | mim_array_u4 | B0: 1, B1: 2, B2: 1 | TOP, B0, B1, B2, VSS |
 | mim_array_u8 | B0: 1, B1: 2, B2: 4, B3: 1 | TOP, B0 to B3, VSS |
 
-TOP is on met4, B0 to B3 on met1 and VSS on met3. The arrays are extracted with wiring resistance
-(parasitics = "rc"), which Magic completes on these cells. The mim_spacing_cut fault moves one
-unit 0.4 um towards the other row and must fail DRC.
+TOP is on met4, B0 to B3 on met1 and VSS on met3. The mim_spacing_cut fault moves one unit 0.4 um
+towards the other row and must fail DRC.
+
+The arrays are signed off on our own reduced netlist of Magic's rc extraction (`extracted` in
+signoff/primitives.toml), because Magic's full netlist is too slow for the tile's transients.
+`make reduced` extracts each array with `nemo_tiles.extract` ("rc", flattened) and writes
+build/reduced/CELL.spice with `nemo_tiles.reduce`. Parallel fingers of one size on the same nets
+become one kit device with m=N, and each net's wiring is reduced to resistors between its port and
+each group of devices, with a spread resistor per group for the current that its devices share.
+A dummy, whose terminals all sit on one net, is tied to the port and kept out of the reduction.
+In the run recorded in doc/studies/reduced_netlists.md, mim_array_u4 went from 17,870 resistors
+and 18.6 ms a time step to 47 resistors and 0.028 ms. tests/test_reduce.py holds the reduced
+netlist of mim_array_u4 at tt within 2 % of the full one in capacitance and within 10 % in Q, at
+code 0 and at full code. Note that Magic's rc netlist moves the coupling of the bottom plates to
+TOP and to the B pins onto VSS, so it holds 262 fF of wiring capacitance against 336 fF in the
+"c" extraction.
 
 The VSS bands run on met3 and met4 and are strapped on met5 to the VSS trunk, so the return
 current does not crowd into the single VSS pin. Note that met5 therefore covers three sides of
 the cell, and the tile can reach TOP on met5 only from the side away from the VSS pin.
 
-The mim_ac bench prints, for the rc-extracted mim_array_u4 at 2.44 GHz, the capacitance from TOP
+The mim_ac bench prints, for the extracted mim_array_u4 at 2.44 GHz, the capacitance from TOP
 to VSS with every switch off and with every switch on, and the Q with every switch on. In the
-last signoff run of 2026-12-24:
+signoff run of 2026-12-24, on signoff's own rc netlist:
 
 | Corner | C at code 0 (fF) | C at full code (fF) | Q at full code |
 |---|---|---|---|
 | tt_27C_1v80 | 470 | 1240 | 33.4 |
 | ss_125C_1v62 | 523 | 1394 | 22.3 |
 | ff_n40C_1v98 | 425 | 1095 | 52.4 |
+
+On the reduced netlist (signoff run of 2026-12-25), tt gives 472.7 fF, 1240.5 fF and Q 36.4, and
+the three corners span 430 to 512 fF, 1095 to 1395 fF and Q 24.1 to 57.6. The higher Q is not the
+reduction's: Magic's own rc netlist gives Q 36.7 at tt, and signoff's rc netlist, built from the
+same extraction, gives 33.4.
 
 tests/test_mim.py compares the full-code capacitance on the schematic netlist with 4 x 296 fF from
 the kit's coefficients, and the Q with one from the mean power of a transient. The extracted Q is
@@ -243,6 +263,7 @@ Studies run outside CI, each by its own make target, and write a short report in
 | Target | Study |
 |---|---|
 | `make study-mim-plate` | the floating bottom plates of mim_array_u4 with every switch off, across two enable edges at the three locked corners, 3 us each (about 3 minutes on two cores) |
+| `make study-reduction` | the cost of a transient time step on Magic's rc netlist of mim_array_u4 and on our reduced one, 2000 steps of 5 ps at tt (about a minute on one core) |
 
 The MIM plate study probes the capacitance from TOP to VSS with a small sine in the transient and
 compares it, before the first edge, with an AC analysis at 0 V. The two agree within 14 %. The
