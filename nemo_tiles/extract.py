@@ -110,55 +110,6 @@ def _order_ports(netlist, cell, ports):
     netlist.write_text("\n".join(lines) + "\n")
 
 
-# SHEET AND CONTACT RESISTANCE OF THE KIT
-def tech_resistances(path):
-    """Sheet resistance (ohm a square) of each 'resist' type and resistance (ohm a cut) of each 'contact'
-    type, from the first style of the 'extract' section of a Magic tech file and its default variant '()',
-    where both are in milliohms."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"tech: {path} does not exist")
-    found = {"resist": {}, "contact": {}}
-    section = False
-    active = True
-    styles = 0
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        fields = raw.split("#")[0].split()
-        if not fields:
-            continue
-        if not section:
-            section = fields == ["extract"]
-            continue
-        if fields == ["end"]:
-            break
-        if fields[0] == "style":
-            styles += 1
-            if styles > 1:
-                break
-            active = True
-        if fields[0] == "variants" and len(fields) > 1:
-            active = fields[1] == "*" or "()" in fields[1].split(",")
-        if fields[0] not in found or not active:
-            continue
-        if len(fields) < 3:
-            raise ExtractError(f"tech: {path}:{number}: '{raw.strip()}' has no value")
-        if fields[2] == "None":
-            continue
-        try:
-            value = float(fields[2]) / 1000.0
-        except ValueError:
-            raise ExtractError(f"tech: {path}:{number}: '{fields[2]}' is no number") from None
-        names = fields[1].split("/")[0].strip("()").split(",")
-        for name in names:
-            found[fields[0]][name] = value
-    if not section:
-        raise ExtractError(f"tech: {path} has no extract section")
-    for kind, values in found.items():
-        if not values:
-            raise ExtractError(f"tech: the extract section of {path} has no '{kind}' line")
-    return found
-
-
 # RUN
 def extract(gds, cell, folder, mode="rc", ports=None, kit=None):
     """Magic's flat netlist of cell from gds, in mode "c" or "rc", written to folder/CELL.spice.

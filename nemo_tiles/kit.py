@@ -151,49 +151,65 @@ CUTS = {"licon_poly": "pc", "licon_ntap": "nsc", "mcon": "mcon", "via1": "m2c", 
         "via3": "via3", "via4": "via4"}
 
 
-def wire_resistance(tech=None):
-    """Sheet resistance in ohm a square and contact resistance in ohm a cut, from the typical
-    variant of the 'extract' section of the kit's Magic technology file."""
-    if tech is None:
-        tech = load().root / "libs.tech" / "magic" / "sky130A.tech"
-    tech = Path(tech)
-    try:
-        lines = tech.read_text().splitlines()
-    except OSError as error:
-        raise KitError(f"kit: cannot read {tech} ({error.strerror})") from None
-    found = {}
-    section = None
-    typical = False
-    for number, line in enumerate(lines, 1):
-        fields = line.split("#")[0].split()
+def tech_resistances(path):
+    """Sheet resistance (ohm a square) of each 'resist' type and resistance (ohm a cut) of each 'contact'
+    type, from the first style of the 'extract' section of a Magic tech file and its default variant '()',
+    where both are in milliohms."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"tech: {path} does not exist")
+    found = {"resist": {}, "contact": {}}
+    section = False
+    active = True
+    styles = 0
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        fields = raw.split("#")[0].split()
         if not fields:
             continue
-        if section is None:
-            if fields == ["extract"]:
-                section = "extract"
+        if not section:
+            section = fields == ["extract"]
             continue
         if fields == ["end"]:
             break
-        if fields[0] == "variants":
-            typical = "()" in " ".join(fields[1:]).replace(" ", "").split(",")
-            continue
-        if not typical or fields[0] not in ("resist", "contact"):
+        if fields[0] == "style":
+            styles += 1
+            if styles > 1:
+                break
+            active = True
+        if fields[0] == "variants" and len(fields) > 1:
+            active = fields[1] == "*" or "()" in fields[1].split(",")
+        if fields[0] not in found or not active:
             continue
         if len(fields) < 3:
-            raise KitError(f"kit: {tech} line {number}: '{line.strip()}' has no value")
-        types = fields[1].split("/")[0].strip("()").split(",")
+            raise KitError(f"tech: {path}:{number}: '{raw.strip()}' has no value")
+        if fields[2] == "None":
+            continue
         try:
-            value = float(fields[2]) / 1000
+            value = float(fields[2]) / 1000.0
         except ValueError:
-            raise KitError(f"kit: {tech} line {number}: '{fields[2]}' is no number") from None
-        for name in types:
-            found.setdefault((fields[0], name), value)
-    wanted = {key: ("resist", name) for key, name in SHEETS.items()}
-    wanted.update({key: ("contact", name) for key, name in CUTS.items()})
-    missing = [f"{kind} {name}" for kind, name in wanted.values() if (kind, name) not in found]
+            raise KitError(f"tech: {path}:{number}: '{fields[2]}' is no number") from None
+        names = fields[1].split("/")[0].strip("()").split(",")
+        for name in names:
+            found[fields[0]][name] = value
+    if not section:
+        raise KitError(f"tech: {path} has no extract section")
+    for kind, values in found.items():
+        if not values:
+            raise KitError(f"tech: the extract section of {path} has no '{kind}' line")
+    return found
+
+
+def wire_resistance(tech=None):
+    """The sheet and cut resistances that our own wiring uses, by layer name."""
+    if tech is None:
+        tech = load().root / "libs.tech" / "magic" / "sky130A.tech"
+    found = tech_resistances(tech)
+    table = {key: ("resist", name) for key, name in SHEETS.items()}
+    table.update({key: ("contact", name) for key, name in CUTS.items()})
+    missing = [f"{kind} {name}" for kind, name in table.values() if name not in found[kind]]
     if missing:
         raise KitError(f"kit: {tech} gives no typical value for {', '.join(missing)}")
-    return {key: found[entry] for key, entry in wanted.items()}
+    return {key: found[kind][name] for key, (kind, name) in table.items()}
 
 
 # DEVICES

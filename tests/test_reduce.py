@@ -172,24 +172,24 @@ def test_spice_numbers(text, value):
 
 # KIT RESISTANCES
 def test_tech_resistances_of_the_kit():
-    tech = extract.tech_resistances(TECH)
+    tech = kitmod.tech_resistances(TECH)
     assert tech["resist"]["allm4"] > 0 and tech["contact"]["via4"] > 0
     assert tech["resist"]["allpolynonres"] > tech["resist"]["allm1"]
 
 
 def test_tech_resistances_missing_or_garbled_fail(tmp_path):
-    with pytest.raises(extract.ExtractError, match="does not exist"):
-        extract.tech_resistances(tmp_path / "absent.tech")
+    with pytest.raises(kitmod.KitError, match="does not exist"):
+        kitmod.tech_resistances(tmp_path / "absent.tech")
     path = tmp_path / "kit.tech"
     path.write_text("tech\n name nokit\nend\n")
-    with pytest.raises(extract.ExtractError, match="no extract section"):
-        extract.tech_resistances(path)
+    with pytest.raises(kitmod.KitError, match="no extract section"):
+        kitmod.tech_resistances(path)
     path.write_text("extract\n style ngspice\n resist (allm1)/metal1 125\nend\n")
-    with pytest.raises(extract.ExtractError, match="no 'contact' line"):
-        extract.tech_resistances(path)
+    with pytest.raises(kitmod.KitError, match="no 'contact' line"):
+        kitmod.tech_resistances(path)
     path.write_text("extract\n style ngspice\n resist (allm1)/metal1 12x\n contact mcon 9300\nend\n")
-    with pytest.raises(extract.ExtractError, match="'12x' is no number"):
-        extract.tech_resistances(path)
+    with pytest.raises(kitmod.KitError, match="'12x' is no number"):
+        kitmod.tech_resistances(path)
 
 
 # EXTRACTION FAILURES
@@ -317,7 +317,7 @@ def hand():
     requests = spec.requests(kit)
     views = magic.draw(kit, requests, ROOT / "build" / "devices")
     primitive = spec.build(kit, [views[request] for request in requests])
-    return hand_resistances(spec, primitive, views[requests[1]], extract.tech_resistances(TECH))
+    return hand_resistances(spec, primitive, views[requests[1]], kitmod.tech_resistances(TECH))
 
 
 # The terminal that carries the unit's current on each port's net: the MIM's top plate, the switch's gate

@@ -9,8 +9,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from nemo_tiles import build, magic, place, route
-from nemo_tiles.checks import ring
+from nemo_tiles import build, magic, place, reduce, route
+from nemo_tiles.checks import ring, symmetry
 from nemo_tiles.kit import LAYERS
 from nemo_tiles.primitives.catalog import VARACTORS
 from nemo_tiles.primitives.varactor import VaractorSpec, rows
@@ -357,23 +357,28 @@ def _ngspice(folder, deck_text):
     return log
 
 
-def _header(built, corner="tt"):
+def _header(built, corner="tt", large=None):
     library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     netlist = built[1][MEDIUM]["spice"]
-    return f".lib {library} {corner}\n.include {netlist}\n.param vdd=1.8\n.temp 27\n"
+    extra = f".include {large}\n" if large else ""
+    return f".lib {library} {corner}\n.include {netlist}\n{extra}.param vdd=1.8\n.temp 27\n"
 
 
 @pytest.fixture(scope="module")
 def bench_run(built, tmp_path_factory):
-    """The bench deck at tt on the schematic netlist, and the picks of its post-processing."""
+    """The bench deck at tt on the schematic netlist of varactor_u8, and the picks of its
+    post-processing. varactor_u2048 takes its wiring network reduced, because its schematic
+    takes about 2 s a bias point."""
     folder = tmp_path_factory.mktemp("varactor_ac")
+    large = folder / "varactor_u2048.spice"
+    reduce.reduce_file(built[1]["varactor_u2048"]["wiring"], large)
     title, body = BENCH.read_text().split("\n", 1)
-    _ngspice(folder, f"{title}\n{_header(built)}{body}")
+    _ngspice(folder, f"{title}\n{_header(built, large=large)}{body}")
     post = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     assert post.returncode == 0, post.stderr
     printed = dict(re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M))
-    picks = cv.pick(cv.parse((folder / "run.log").read_text()))
+    picks = cv.pick(cv.parse((folder / "run.log").read_text())["u8"])
     return {name: float(value) for name, value in printed.items()}, picks
 
 
@@ -398,8 +403,12 @@ def test_greatest_capacitance_matches_the_model_by_hand(bench_run):
 
 def test_bench_prints_every_figure_once(bench_run):
     printed, picks = bench_run
-    assert set(printed) == {"cmin_u8_ff", "q_cmin_u8", "cmid_u8_ff", "q_cmid_u8", "cmax_u8_ff", "q_cmax_u8"}
-    assert printed["cmin_u8_ff"] < printed["cmid_u8_ff"] < printed["cmax_u8_ff"]
+    names = {f"{kind}_{cell}{unit}" for cell in ("u8", "u2048")
+             for kind, unit in (("cmin", "_ff"), ("cmid", "_ff"), ("cmax", "_ff"), ("q_cmin", ""), ("q_cmid", ""),
+                                ("q_cmax", ""))}
+    assert set(printed) == names
+    for cell in ("u8", "u2048"):
+        assert printed[f"cmin_{cell}_ff"] < printed[f"cmid_{cell}_ff"] < printed[f"cmax_{cell}_ff"]
     assert picks["cmin"].bias == pytest.approx(-0.9) and picks["cmax"].bias == pytest.approx(0.9)
 
 
@@ -448,3 +457,17 @@ def test_q_at_the_middle_matches_a_transient(bench_run, built, tmp_path):
     c_ff = 1e15 * admittance.imag / (2 * math.pi * FREQUENCY)
     assert c_ff == pytest.approx(middle.c_ff, rel=0.03)
     assert q == pytest.approx(middle.q, rel=0.1)
+
+
+# UNIT WIDTH
+@pytest.mark.parametrize("width", [2.0, 5.0])
+def test_wider_units_build_and_keep_the_halves_apart(tmp_path, width):
+    cache = ROOT / "build" / "devices"
+    if cache.is_dir():
+        shutil.copytree(cache, tmp_path / "devices", ignore=shutil.ignore_patterns("run.*"))
+    spec = VaractorSpec(f"wide_{int(width)}", 16, width, 0.18, row_units=4)
+    paths = build.build_all([spec], tmp_path)[spec.name]
+    result = symmetry.check(paths["gds"], ("VP", "VN"))
+    assert result.ok, result.reason
+    channels = _channels(paths["gds"])
+    assert sorted(owner for owner, _, _ in channels).count("VP") == spec.units // 2

@@ -84,7 +84,7 @@ def test_full_netlist_of_a_small_case(tmp_path):
     ((MAGIC, ".subckt cell VP VN W B", ".subckt cell VP VN W"), "ports"),
     ((WIRING, "R2 VN VN__1 2.5", "R2 VN VN__1 2.5\nC9 VN W 1f"), "holds no capacitor"),
     ((WIRING, "XB1 VN__1 W B", "XB1 VQ__1 W B"), "on no port"),
-    ((MAGIC, "C0 VP VN 1.5f", "C0 VP VN 1.5q"), "1.5q"),
+    ((MAGIC, "C0 VP VN 1.5f", "C0 VP VN x1.5f"), "x1.5f"),
 ])
 def test_mismatched_or_garbled_inputs_fail(tmp_path, change, words):
     original, old, new = change
@@ -111,6 +111,7 @@ Vw w 0 dc 0.9
 Vp p 0 dc {gate} ac 0.5
 Vn n 0 dc {gate} ac 0.5 180
 Xdut p n w 0 {cell}
+.options klu
 .control
 ac lin 1 {frequency} {frequency}
 let y = (i(vn) - i(vp)) / 2
@@ -123,7 +124,9 @@ echo "differential $&c $&q"
 
 
 def differential(netlist, cell, bias, folder):
-    """Differential capacitance in fF and Q at 2.44 GHz, the well held at 0.9 V, at tt."""
+    """Differential capacitance in fF and Q at 2.44 GHz, the well held at 0.9 V, at tt. KLU is
+    asked for, because ngspice's default solver took over five minutes on the full netlist of
+    varactor_u2048 where KLU takes ten seconds."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")

@@ -23,7 +23,7 @@ PATCH = 0.16                           # half height of a met1 via patch: via1 h
 NEAR_GAP = 0.15                        # gate pad edge to the near bus
 BUS_PITCH = 1.0                        # near bus to far bus, both met2; at 0.5 the pair added 0.08 fF a unit between VP and VN
 STRAP_WIDTH = 0.9                      # well strap on met2 along the row's middle
-ROW_PITCH = 5.0                        # row centre to row centre
+ROW_GAP = 0.32                         # far bus of one row to the far bus of the next
 SIDE_GAP = 1.0                         # last well column to the centre of a side trunk
 SIDE_WIDTH = 0.8                       # well side trunks on met3
 
@@ -309,7 +309,8 @@ def build(spec, kit, view):
 
     # ROWS, EVERY ODD ONE TURNED WITH VP AND VN EXCHANGED
     count = len(patterns)
-    centres = [snap(((count - 1) / 2 - index) * ROW_PITCH) for index in range(count)]
+    pitch = snap(2 * (_levels(row)[1] + TRACK_WIDTH / 2) + ROW_GAP)
+    centres = [snap(((count - 1) / 2 - index) * pitch) for index in range(count)]
     drawing = Drawing()
     placed = []
     turns = []
