@@ -12,8 +12,8 @@ Two commands do all of the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist into build/, runs our own layout checks and signs the cells off |
-| `make test` | builds, runs the pytest suites and our own checks, then runs `signoff run signoff/primitives.toml` |
+| `make` | builds every layout and netlist into build/, with the reduced extracted netlists of the tank arrays, runs our own layout checks and signs the cells off |
+| `make test` | the same build, the pytest suites and our own checks, then `signoff run signoff/primitives.toml` |
 
 `bash .ci/run` is the CI job. It installs what the project uses, runs `make test` and prints
 signoff/pending at its end.
@@ -34,6 +34,7 @@ is signed off. signoff/pending lists every item that is not met yet, and CI prin
 | `route` | straps, via stacks and point-mirrored routes |
 | `rings` | closed p-tap and n-tap rings, and the deep n-well ring, with contacts along every side |
 | `extract`, `reduce` | Magic's flat extraction of a built cell ("c" or "rc"), and the reduced netlist made from it |
+| `wiring` | a cell's full netlist from the resistance of its drawn wiring and Magic's "c" capacitances |
 | `ac` | capacitance and Q of a netlist at one frequency from an ngspice AC analysis |
 | `netlist`, `pins` | SPICE subcircuits (no m=, every device repeated) and port labels with a pin list |
 | `primitives` | the cells below, listed in `primitives/catalog.py` |
@@ -123,49 +124,94 @@ and 1.62 V. The tile will need wider units or pfet_01v8_lvt for its 0.6 mA refer
 
 ### Varactor arrays
 
-cap_var_lvt units share one n-well, in two rows with a dummy at each row end (a single ABBA row at
-4 units). A is the VP half and B the VN half, so the array is differential about the common well
-W. Each row holds one run of B between two runs of A (ABBA over BAAB at 8 units, AABBBBAA over
-BBAAAABB at 16), and the lower row and its wiring are the upper turned by 180 degrees with VP and
-VN exchanged. The symmetry check confirms this for varactor_u8 and varactor_u16. The single row of
-varactor_u4 cannot be wired that way, and its VP half sees 1.46 fF to W against 0.99 fF for VN. The unit is the shortest that the kit's rules allow (w = 1 um, l = 0.18 um,
-rules varac.2 and varac.1), because that unit has by far the highest Q at 2.44 GHz. Every gate is
-contacted at both ends, as the model assumes.
+cap_var_lvt units share one n-well in a grid of rows, with a dummy at each row end. A is the VP
+half and B the VN half, so the array is differential about the common well W. Every row is a run
+of ABBA groups, and every second row is the row above turned by 180 degrees with VP and VN
+exchanged (BAAB groups). Each pair of rows is therefore the two-row ABBA/BAAB block, and the whole
+array, wiring included, is point-symmetric about its centre with the halves exchanged. The
+symmetry check confirms this from li to met5 on varactor_u8, varactor_u16 and varactor_u2048. The
+single row of varactor_u4 cannot be its own half turn, and its test is kept as a listed miss.
+The unit is w = 1 um and l = 0.18 um, the shortest that the kit's rules allow (varac.2 and
+varac.1). The width is a parameter of the cell, and widths of 2 and 5 um are built in the tests.
 
-| Cell | Units (VP + VN) | Dummies |
-|---|---|---|
-| varactor_u4 | 2 + 2 | 2 |
-| varactor_u8 | 4 + 4 | 4 |
-| varactor_u16 | 8 + 8 | 4 |
+| Cell | Rows x units a row (VP + VN) | Dummies | Area (um2) |
+|---|---|---|---|
+| varactor_u4 | 1 x 4 | 2 | 144 |
+| varactor_u8 | 2 x 4 | 4 | 194 |
+| varactor_u16 | 4 x 4 | 8 | 295 |
+| varactor_u2048 | 16 x 128 | 32 | 10,429 |
+
+The areas are signoff's figures from the run of 2026-12-25 that the table below also comes from.
+varactor_u2048 is 116.7 um wide and 89.4 um tall over its ring.
+
+The wiring is drawn as follows.
+
+- Each gate is contacted at both ends, as the kit's model assumes (its poly term is that of a
+  gate fed from both ends). Every gate pad has its own met1 riser and via1 to a met2 bus on its
+  side of the row. Each row side holds a VP bus next to the pads and a VN bus 1 um further out,
+  which the VN risers pass under.
+- The well taps between the fingers are strapped on met2 along the middle of every row and taken
+  to met3 trunks at both ends of the rows, which carry W.
+- The VP and VN buses rise through two via2 and two via3 cuts to met4 trunks that cross every row,
+  alternating VP and VN about every eight fingers (3 um wide in varactor_u2048, narrower in the
+  short rows). The VP trunks end in a met5 strap above the rows and the VN trunks in one below,
+  so no VP metal lies over VN metal. The two straps carry the VP and VN ports.
 
 | Port | Layer | Net |
 |---|---|---|
-| VP, VN | met3 | gates of the two halves |
+| VP, VN | met5 | gates of the two halves |
 | W | met3 | common n-well |
 | B | met1 | p-tap ring |
 
-The varactor_ac bench sweeps gate minus well from -0.9 V to +0.9 V on the extracted varactor_u8
-and prints the differential capacitance and Q at 2.44 GHz at the least, middle and greatest
-capacitance. In the last signoff run of 2026-12-24:
+Magic's resistance extraction exits on signal 11 on every varactor array. The study "Magic
+extresist crash on the varactor arrays" traces it to Magic reading a fourth terminal of the
+three-terminal cap_var_lvt when the device's substrate carries a port label (our B), so no change
+of drawing that keeps B a port avoids it. tests/test_magic_rc_crash.py keeps the smallest crashing
+layout as a listed miss.
 
-| Corner | Cmin (fF), Q | Cmid (fF), Q | Cmax (fF), Q |
-|---|---|---|---|
-| tt_27C_1v80 | 5.51, 360 | 6.75, 27.0 | 8.02, 60.1 |
-| ss_125C_1v62 | 5.32, 239 | 6.42, 20.8 | 7.40, 39.0 |
-| ff_n40C_1v98 | 5.71, 608 | 7.29, 34.8 | 8.69, 98.2 |
+The arrays are therefore signed off on our own extracted netlist (`extracted` in
+signoff/primitives.toml). The builder writes every unit with the resistance of the drawn wiring
+as build/wiring/CELL.spice, with sheet and cut resistances read from the kit's Magic technology
+file. The licon cuts on the gates and the well taps are left out of it, because the kit's
+cap_var_lvt model holds their resistance. `make reduced` adds the capacitances of Magic's "c"
+extraction between the ports (`nemo_tiles.wiring`, build/full/CELL.spice) and reduces that full
+netlist with `nemo_tiles.reduce`. The units of each half are grouped by the half of the array
+that they sit in, near or far from their strap, so varactor_u2048 simulates as four instances with
+m=512 and one of dummies with m=32, with eleven resistors.
+
+tests/test_varactor_pex.py checks the reduction at tt on varactor_u8 and varactor_u2048, at -0.9,
+0 and +0.9 V of gate minus well. The reduced netlist's differential capacitance at 2.44 GHz is
+within 2 % of the full netlist's and its Q within 10 %. The series resistance from VP and from VN
+to the farther group of its half is within 30 % of a hand calculation of the pads, buses, taps,
+trunks and via4 cuts, and a netlist reduced from Magic's "c" extraction alone fails that
+comparison. On the reduced netlists of `make reduced` that resistance is 5.89 ohm for
+varactor_u8 and 0.155 ohm for varactor_u2048, against 5.74 ohm and 0.163 ohm by hand.
+
+The varactor_ac bench sweeps gate minus well from -0.9 V to +0.9 V on the extracted varactor_u8
+and varactor_u2048 and prints the differential capacitance and Q at 2.44 GHz at the least,
+middle and greatest capacitance. In the signoff run of 2026-12-25:
+
+| Corner | Cell | Cmin (fF), Q | Cmid (fF), Q | Cmax (fF), Q |
+|---|---|---|---|---|
+| tt_27C_1v80 | varactor_u8 | 7.41, 467 | 8.65, 34.5 | 9.92, 73.1 |
+| ss_125C_1v62 | varactor_u8 | 7.21, 317 | 8.32, 26.8 | 9.30, 48.5 |
+| ff_n40C_1v98 | varactor_u8 | 7.61, 755 | 9.19, 43.5 | 10.59, 116 |
+| tt_27C_1v80 | varactor_u2048 | 1551, 312 | 1869, 28.2 | 2194, 57.1 |
+| ss_125C_1v62 | varactor_u2048 | 1502, 227 | 1783, 22.0 | 2035, 39.2 |
+| ff_n40C_1v98 | varactor_u2048 | 1603, 440 | 2007, 35.4 | 2364, 84.1 |
 
 tests/test_varactor.py compares the bench's Cmax on the schematic netlist with a hand calculation
-from the model's terms, and its Q with a small-signal transient. Note that the wiring still adds
-about 0.38 fF of fixed capacitance per unit in varactor_u8 (0.27 fF in varactor_u16) against
-0.31 fF of tuning per unit, so the extracted Cmax/Cmin is 1.46 where the schematic gives 2.0. The
-generator's gate shield is left out (gshield = 0), because it alone added about 0.3 fF between
-VP and W.
+from the model's terms, and its Q with a small-signal transient. The generator's gate shield is
+left out (gshield = 0), because it alone added about 0.3 fF between VP and W.
 
-Two tool problems stand open for these cells. Magic's full DRC rules flag the channel of every
-cap_var_lvt as a tap with no licon (licon.16), the kit generator's own unit included, while the
-KLayout deck passes. Magic's resistance extraction exits on signal 11 for a cap_var_lvt beside a
-labelled p-tap ring, so the varactor arrays are extracted with "c" and the tank's wiring
-resistance will need our own extraction.
+Note that the wiring still adds more fixed capacitance than the unit tunes. In varactor_u2048
+Magic finds 653 fF between VP and VN and 492 fF from each half to W, about 0.32 fF and 0.24 fF
+a unit, so the extracted Cmax/Cmin at ss is 1.36. Most of it is the dense row wiring at the
+0.86 um finger pitch (the risers, the two buses and the crossings), which costs about the same
+for a wider unit. The tile's analysis must weigh a wider unit, whose tuning grows with its width
+while its Q falls. Magic's full DRC rules also flag the channel of every cap_var_lvt as a tap with
+no licon (licon.16), the kit generator's own unit included, while the KLayout deck passes, and
+that row stands open in signoff/pending as a tool problem.
 
 ### Switched MIM arrays
 
@@ -194,7 +240,7 @@ build/reduced/CELL.spice with `nemo_tiles.reduce`. Parallel fingers of one size 
 become one kit device with m=N, and each net's wiring is reduced to resistors between its port and
 each group of devices, with a spread resistor per group for the current that its devices share.
 A dummy, whose terminals all sit on one net, is tied to the port and kept out of the reduction.
-In the run recorded in doc/studies/reduced_netlists.md, mim_array_u4 went from 17,870 resistors
+In the run recorded in the study "Cost of a time step on the reduced MIM array netlist", mim_array_u4 went from 17,870 resistors
 and 18.6 ms a time step to 47 resistors and 0.028 ms. tests/test_reduce.py holds the reduced
 netlist of mim_array_u4 at tt within 2 % of the full one in capacitance and within 10 % in Q, at
 code 0 and at full code. Note that Magic's rc netlist moves the coupling of the bottom plates to
