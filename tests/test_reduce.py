@@ -343,7 +343,7 @@ def within(value, reference, tolerance=0.30):
 
 
 SERIES_MISSES = {
-    "VSS": ("1.28 ohm from VSS to the farthest switch source in the reduced netlist against 0.89 ohm by hand; "
+    "VSS": ("1.28 ohm from VSS to the farthest switch source in the reduced netlist against 0.89 ohm from the closed-form calculation; "
             "Magic's rc netlist puts 17 to 20 ohm of li between each diffusion contact and its mcon, which the "
             "hand figure leaves out"),
 }
@@ -355,7 +355,7 @@ def test_series_resistance_matches_the_drawn_wiring(netlists, hand, port, reques
         request.applymarker(pytest.mark.xfail(strict=True, reason=SERIES_MISSES[port]))
     _, found = netlists
     value = series(found["rc"][1])[port]
-    assert within(value, hand[port]), f"{port}: {value:.4g} ohm reduced, {hand[port]:.4g} ohm by hand"
+    assert within(value, hand[port]), f"{port}: {value:.4g} ohm reduced, {hand[port]:.4g} ohm calculated"
 
 
 def test_series_resistance_of_a_netlist_without_wiring_resistance_fails(netlists, hand):

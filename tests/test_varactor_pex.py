@@ -201,7 +201,7 @@ def test_series_resistance_to_the_farthest_group_matches_the_buses(netlists, nam
     for port in ("VP", "VN"):
         figures = reduce.port_resistance(reduce.read(netlists[name]["reduced"]))[port]
         _, farthest = reduce.farthest(figures)
-        assert within(farthest, hand), f"{port}: {farthest:.4g} ohm against {hand:.4g} ohm by hand"
+        assert within(farthest, hand), f"{port}: {farthest:.4g} ohm against {hand:.4g} ohm calculated"
 
 
 @pytest.mark.parametrize("name", CHECKED)

@@ -20,7 +20,7 @@ if [ "${1:-}" = "--array" ]; then
     source_gds=$(cd "$root" && readlink -f "$2")
     shift 2
     printf '%s\n' "$source_gds" "$@" > edits.txt
-    /opt/eda/bin/python "$here/array_variant.py" "$source_gds" flat.gds "$@" > draw.log 2>&1
+    "${PYTHON_EXE:-python3}" "$here/array_variant.py" "$source_gds" flat.gds "$@" > draw.log 2>&1
 else
     printf '%s\n' "$@" > params.tcl
     cp "$here/bisect_draw.tcl" draw.tcl

@@ -185,7 +185,8 @@ within 2 % of the full netlist's and its Q within 10 %. The series resistance fr
 to the farther group of its half is within 30 % of a hand calculation of the pads, buses, taps,
 trunks and via4 cuts, and a netlist reduced from Magic's "c" extraction alone fails that
 comparison. On the reduced netlists of `make reduced` that resistance is 5.89 ohm for
-varactor_u8 and 0.155 ohm for varactor_u2048, against 5.74 ohm and 0.163 ohm by hand.
+varactor_u8 and 0.155 ohm for varactor_u2048, against 5.74 ohm and 0.163 ohm from the
+closed-form calculation.
 
 The varactor_ac bench sweeps gate minus well from -0.9 V to +0.9 V on the extracted varactor_u8
 and varactor_u2048 and prints the differential capacitance and Q at 2.44 GHz at the least,
