@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
 
-.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction clean
+.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction study-varactor-wiring clean
 
 all: cells checks reduced signoff
 
@@ -45,13 +45,17 @@ pytest: cells
 test: pytest checks signoff
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction
+studies: study-mim-plate study-reduction study-varactor-wiring
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
 
 study-reduction: reduced
 	$(PYTHON) -m nemo_tiles.studies.reduction --out build/studies/reduction --report doc/studies/reduced_netlists.md
+
+study-varactor-wiring: cells
+	$(PYTHON) -m nemo_tiles.studies.varactor_wiring --out build/studies/varactor_wiring \
+		--report doc/studies/varactor_wiring.md
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Study: the cost of a transient time step on Magic's full rc netlist of mim_array_u4 and on our reduced one."""
+"""Study: the cost of a transient time step on the full netlists of mim_array_u4 and varactor_u2048 and on our reduced ones."""
 
 import argparse
 import os
@@ -13,10 +13,9 @@ from .. import ac, extract
 from .. import reduce as reducer
 
 ROOT = Path(__file__).resolve().parents[2]
-CELL = "mim_array_u4"
 STEP = "5p"
+STEP_S = 5e-12
 STEPS = 2000
-STOP = "10n"                # STEPS x STEP
 TIMEOUT_S = 1800
 COMMAND = "make study-reduction"
 
@@ -25,83 +24,163 @@ class StudyError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    drive: str              # words for the report
+    lines: tuple            # instance and sources of the deck
+    probe: str              # source whose current is printed
+
+
+MIM = Case("mim_array_u4", "every switch on and a 10 mV sine at 2.44 GHz on TOP",
+           ("Xon top bon bon bon 0 mim_array_u4",
+            "Vtop top 0 dc 0 sin(0 10m 2.44e9)",
+            "Vbon bon 0 1.8"), "vtop")
+VARACTOR = Case("varactor_u2048", "VP and VN driven by opposite 10 mV sines at 2.44 GHz about 0.9 V, "
+                "W held at 0.9 V and B at 0",
+                ("Xvar vp vn w 0 varactor_u2048",
+                 "Vp vp 0 dc 0.9 sin(0.9 10m 2.44e9 0 0 0)",
+                 "Vn vn 0 dc 0.9 sin(0.9 10m 2.44e9 0 0 180)",
+                 "Vw w 0 dc 0.9"), "vp")
+
+
+
+class StepFailure(StudyError):
+    """ngspice gave up on a transient with its own 'timestep too small' message."""
+
+
 @dataclass
 class Timing:
+    cell: str
     name: str
     netlist: Path
     resistors: int
     devices: int
-    points: int
-    seconds: float
+    steps: int
+    points: int = 0
+    seconds: float = 0.0
+    failure: str = ""
 
     @property
     def ms_per_step(self):
+        if self.failure:
+            raise StudyError(f"{self.cell} {self.name}: no time a step, the run failed ({self.failure})")
         return 1e3 * self.seconds / self.points
 
 
-def deck(netlist):
+def stop(steps):
+    return f"{steps * STEP_S * 1e9:.6g}n"
+
+
+def deck(case, netlist, steps):
+    # KLU is asked for in every deck, because ngspice's default sparse solver took over five
+    # minutes for one AC point of the full varactor_u2048 netlist where KLU took ten seconds.
     return "\n".join([
-        f"reduction_tran: {CELL} from {netlist.name}, {STEPS} steps of {STEP}, every switch on",
+        f"reduction_tran: {case.cell} from {netlist.name}, {steps} steps of {STEP}",
         f".lib \"{ac.library('tt')}\" tt",
         f".include \"{netlist.resolve()}\"",
-        f"Xon top bon bon bon 0 {CELL}",
-        "Vtop top 0 dc 0 sin(0 10m 2.44e9)",
-        "Vbon bon 0 1.8",
-        ".options acct",
-        f".tran {STEP} {STOP} 0 {STEP}",
-        ".print tran i(vtop)",
+        *case.lines,
+        ".options klu acct",
+        f".tran {STEP} {stop(steps)} 0 {STEP}",
+        f".print tran i({case.probe})",
         ".end",
     ]) + "\n"
 
 
-def run(name, netlist, folder):
+def statistics(output, steps, where):
+    """ngspice's count of transient time points and its transient analysis time in s, from the
+    statistics that `.options acct` prints."""
+    points = re.search(r"^Transient timepoints\s*=?\s*(\S+)\s*$", output, re.M)
+    seconds = re.search(r"^Transient analysis time\s*=\s*(\S+)\s*$", output, re.M)
+    if not points or not seconds:
+        raise StudyError(f"ngspice: no transient statistics in {where}")
+    try:
+        count, time = int(points.group(1)), float(seconds.group(1))
+    except ValueError:
+        raise StudyError(f"ngspice: unreadable statistics '{points.group(1)}' time points and "
+                         f"'{seconds.group(1)}' s in {where}") from None
+    if count < steps:
+        raise StudyError(f"ngspice: {count} time points in {where}, under the {steps} asked for")
+    if not time > 0:
+        raise StudyError(f"ngspice: a transient analysis time of {time} s in {where}")
+    return count, time
+
+
+def run(case, name, netlist, folder, steps=STEPS):
     """ngspice's own count of time points and its transient time for one netlist, one thread."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "tran.spice").write_text(deck(netlist))
+    (folder / "tran.spice").write_text(deck(case, netlist, steps))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "tran.spice"], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT_S, env=environment)
+    except FileNotFoundError as error:
+        raise StudyError(f"ngspice: cannot start ({error})") from error
     except subprocess.TimeoutExpired as error:
         raise StudyError(f"ngspice: no answer in {TIMEOUT_S} s on {netlist}") from error
     output = result.stdout + result.stderr
     (folder / "tran.log").write_text(output)
+    stuck = re.search(r"Timestep too small; (.*)$", output, re.M)
+    if result.returncode != 0 and stuck:
+        raise StepFailure(f"timestep too small, {stuck.group(1).strip()}")
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise StudyError(f"ngspice: the run on {netlist} failed; see {folder / 'tran.log'}")
-    points = re.search(r"^Transient timepoints\s*=?\s*(\d+)", output, re.M)
-    seconds = re.search(r"^Transient analysis time\s*=\s*([\d.eE+-]+)", output, re.M)
-    if not points or not seconds:
-        raise StudyError(f"ngspice: no transient statistics in {folder / 'tran.log'}")
+    points, seconds = statistics(output, steps, folder / "tran.log")
     circuit = reducer.read(netlist)
-    if int(points.group(1)) < STEPS:
-        raise StudyError(f"ngspice: {points.group(1)} time points on {netlist}, under the {STEPS} asked for")
-    return Timing(name, netlist, len(circuit.resistors), len(circuit.devices), int(points.group(1)),
-                  float(seconds.group(1)))
+    return Timing(case.cell, name, netlist, len(circuit.resistors), len(circuit.devices), steps, points, seconds)
+
+
+def attempt(case, name, netlist, folder, steps=STEPS):
+    """A timing, or a failed one when ngspice stopped on a time step too small. Every other
+    failure stops the study."""
+    try:
+        return run(case, name, netlist, folder, steps)
+    except StepFailure as error:
+        circuit = reducer.read(netlist)
+        return Timing(case.cell, name, netlist, len(circuit.resistors), len(circuit.devices), steps,
+                      failure=str(error))
 
 
 def report(timings, today=None):
-    full, reduced = timings
+    cells = list(dict.fromkeys(timing.cell for timing in timings))
+    pairs = {cell: [timing for timing in timings if timing.cell == cell] for cell in cells}
+    for cell, pair in pairs.items():
+        if len(pair) != 2:
+            raise StudyError(f"report: {len(pair)} timings of {cell}; a cell needs its full and reduced netlist")
     lines = [
-        "# Cost of a time step on the reduced MIM array netlist",
+        "# Cost of a time step on the reduced netlists",
         "",
         f"Written by nemo_tiles.studies.reduction (`{COMMAND}`) from its run of {today or date.today()}. "
-        f"Each netlist of {CELL} at tt was run in an ngspice transient of {STOP} with the step held to {STEP} "
-        f"({STEPS} steps), one thread, every switch on and a 10 mV sine at 2.44 GHz on TOP. The time is "
-        "ngspice's own transient analysis time (`.options acct`) over its count of time points.",
+        f"Each netlist was run at tt in an ngspice transient with the step held to {STEP}, on one thread and "
+        "with the KLU solver (`.options klu`). The time is ngspice's own transient analysis time "
+        "(`.options acct`) over its count of time points.",
         "",
-        "| Netlist | Devices | Resistors | Time points | Transient analysis time (s) | ms a step |",
-        "|---|---|---|---|---|---|",
+        f"- {MIM.cell} has {MIM.drive}. Its full netlist is Magic's rc netlist.",
+        f"- {VARACTOR.cell} has {VARACTOR.drive}. Its full netlist is the drawn wiring network with Magic's "
+        "\"c\" capacitances, and both netlists are those that `make reduced` wrote.",
+        "",
+        "| Cell | Netlist | Devices | Resistors | Steps asked | Time points | Transient analysis time (s) "
+        "| ms a step |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for timing in timings:
-        lines.append(f"| {timing.name} | {timing.devices} | {timing.resistors} | {timing.points} | "
-                     f"{timing.seconds:.3f} | {timing.ms_per_step:.3f} |")
-    lines += [
-        "",
-        f"The reduced netlist costs {reduced.ms_per_step / full.ms_per_step * 100:.1f} % of the full one a step "
-        f"({full.ms_per_step / reduced.ms_per_step:.0f} times faster).",
-        "",
-    ]
+        if timing.failure:
+            lines.append(f"| {timing.cell} | {timing.name} | {timing.devices} | {timing.resistors} | {timing.steps} | "
+                         "failed | failed | none |")
+        else:
+            lines.append(f"| {timing.cell} | {timing.name} | {timing.devices} | {timing.resistors} | {timing.steps} | "
+                         f"{timing.points} | {timing.seconds:.3f} | {timing.ms_per_step:.3f} |")
+    lines.append("")
+    for cell, (full, reduced) in pairs.items():
+        failed = [timing for timing in (full, reduced) if timing.failure]
+        for timing in failed:
+            lines.append(f"- The {timing.name} netlist of {cell} gave no figure: ngspice stopped with "
+                         f"{timing.failure}. The study exits with an error for it.")
+        if not failed:
+            lines.append(f"- The reduced netlist of {cell} costs {reduced.ms_per_step / full.ms_per_step * 100:.2g} % "
+                         f"of the full one a step ({full.ms_per_step / reduced.ms_per_step:.0f} times faster).")
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -110,15 +189,28 @@ def main(argv=None):
     parser.add_argument("--out", default="build/studies/reduction")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--schematics", default="build/spice")
+    parser.add_argument("--full", default="build/full", help="full varactor netlists from `make reduced`")
+    parser.add_argument("--reduced", default="build/reduced", help="reduced netlists from `make reduced`")
     parser.add_argument("--report", help="write the report here as well as to the screen")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     try:
-        ports = extract.schematic_ports(Path(args.schematics) / f"{CELL}.spice", CELL)
-        full = extract.extract(Path(args.gds) / f"{CELL}.gds", CELL, out / "extract", "rc", ports)
-        reduced = out / f"{CELL}_reduced.spice"
+        # MIM ARRAY
+        ports = extract.schematic_ports(Path(args.schematics) / f"{MIM.cell}.spice", MIM.cell)
+        full = extract.extract(Path(args.gds) / f"{MIM.cell}.gds", MIM.cell, out / "extract", "rc", ports)
+        reduced = out / f"{MIM.cell}_reduced.spice"
         reducer.reduce_file(full, reduced)
-        timings = [run("Magic's rc netlist", full, out / "full"), run("reduced", reduced, out / "reduced")]
+        timings = [run(MIM, "Magic's rc netlist", full, out / "full"),
+                   run(MIM, "reduced", reduced, out / "reduced")]
+
+        # VARACTOR ARRAY
+        netlists = {}
+        for kind, folder in (("full", args.full), ("reduced", args.reduced)):
+            netlists[kind] = Path(folder).resolve() / f"{VARACTOR.cell}.spice"
+            if not netlists[kind].is_file():
+                raise StudyError(f"{netlists[kind]} does not exist; run `make reduced` first")
+        timings += [attempt(VARACTOR, "full", netlists["full"], out / f"{VARACTOR.cell}_full"),
+                    attempt(VARACTOR, "reduced", netlists["reduced"], out / f"{VARACTOR.cell}_reduced")]
     except (StudyError, extract.ExtractError, reducer.ReductionError, ac.SimulationError) as error:
         print(f"nemo_tiles: {error}", file=sys.stderr)
         return 1
@@ -127,6 +219,10 @@ def main(argv=None):
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
+    failed = [f"{timing.cell} {timing.name}" for timing in timings if timing.failure]
+    if failed:
+        print(f"nemo_tiles: no figure for {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -263,7 +263,8 @@ Studies run outside CI, each by its own make target, and write a short report in
 | Target | Study |
 |---|---|
 | `make study-mim-plate` | the floating bottom plates of mim_array_u4 with every switch off, across two enable edges at the three locked corners, 3 us each (about 3 minutes on two cores) |
-| `make study-reduction` | the cost of a transient time step on Magic's rc netlist of mim_array_u4 and on our reduced one, 2000 steps of 5 ps at tt (about a minute on one core) |
+| `make study-reduction` | the cost of a transient time step on the full and reduced netlists of mim_array_u4 and varactor_u2048, 2000 steps of 5 ps at tt with KLU (a few minutes on one core; ngspice cannot yet run the full varactor_u2048 netlist, so the target ends in an error) |
+| `make study-varactor-wiring` | the wiring capacitance of a 16-unit varactor array at unit widths of 1, 2 and 5 um against the model's tuning, and the Q at mid-range (about a minute on one core) |
 
 The MIM plate study probes the capacitance from TOP to VSS with a small sine in the transient and
 compares it, before the first edge, with an AC analysis at 0 V. The two agree within 14 %. The
