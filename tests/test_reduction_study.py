@@ -42,7 +42,7 @@ def test_time_points_just_under_the_steps_fail(points, ok):
 
 
 # DECKS
-@pytest.mark.parametrize("case", [reduction.MIM, reduction.VARACTOR])
+@pytest.mark.parametrize("case", [reduction.MIM, *reduction.VARACTORS])
 def test_every_deck_asks_for_klu_and_the_fixed_step(case, monkeypatch, tmp_path):
     monkeypatch.setattr(reduction.ac, "library", lambda corner: tmp_path / "sky130.lib.spice")
     text = reduction.deck(case, tmp_path / "cell.spice", reduction.STEPS)

@@ -36,12 +36,18 @@ MIM = Case("mim_array_u4", "every switch on and a 10 mV sine at 2.44 GHz on TOP"
            ("Xon top bon bon bon 0 mim_array_u4",
             "Vtop top 0 dc 0 sin(0 10m 2.44e9)",
             "Vbon bon 0 1.8"), "vtop")
-VARACTOR = Case("varactor_u2048", "VP and VN driven by opposite 10 mV sines at 2.44 GHz about 0.9 V, "
-                "W held at 0.9 V and B at 0",
-                ("Xvar vp vn w 0 varactor_u2048",
+VARACTOR_DRIVE = "VP and VN driven by opposite 10 mV sines at 2.44 GHz about 0.9 V, W held at 0.9 V and B at 0"
+
+
+def varactor(cell):
+    return Case(cell, VARACTOR_DRIVE,
+                (f"Xvar vp vn w 0 {cell}",
                  "Vp vp 0 dc 0.9 sin(0.9 10m 2.44e9 0 0 0)",
                  "Vn vn 0 dc 0.9 sin(0.9 10m 2.44e9 0 0 180)",
                  "Vw w 0 dc 0.9"), "vp")
+
+
+VARACTORS = (varactor("varactor_u8"), varactor("varactor_u2048"))
 
 
 
@@ -157,8 +163,8 @@ def report(timings, today=None):
         "(`.options acct`) over its count of time points.",
         "",
         f"- {MIM.cell} has {MIM.drive}. Its full netlist is Magic's rc netlist.",
-        f"- {VARACTOR.cell} has {VARACTOR.drive}. Its full netlist is the drawn wiring network with Magic's "
-        "\"c\" capacitances, and both netlists are those that `make reduced` wrote.",
+        f"- {' and '.join(case.cell for case in VARACTORS)} have {VARACTOR_DRIVE}. Their full netlist is the drawn "
+        "wiring network with Magic's \"c\" capacitances, and both netlists are those that `make reduced` wrote.",
         "",
         "| Cell | Netlist | Devices | Resistors | Steps asked | Time points | Transient analysis time (s) "
         "| ms a step |",
@@ -203,14 +209,15 @@ def main(argv=None):
         timings = [run(MIM, "Magic's rc netlist", full, out / "full"),
                    run(MIM, "reduced", reduced, out / "reduced")]
 
-        # VARACTOR ARRAY
-        netlists = {}
-        for kind, folder in (("full", args.full), ("reduced", args.reduced)):
-            netlists[kind] = Path(folder).resolve() / f"{VARACTOR.cell}.spice"
-            if not netlists[kind].is_file():
-                raise StudyError(f"{netlists[kind]} does not exist; run `make reduced` first")
-        timings += [attempt(VARACTOR, "full", netlists["full"], out / f"{VARACTOR.cell}_full"),
-                    attempt(VARACTOR, "reduced", netlists["reduced"], out / f"{VARACTOR.cell}_reduced")]
+        # VARACTOR ARRAYS
+        for case in VARACTORS:
+            netlists = {}
+            for kind, folder in (("full", args.full), ("reduced", args.reduced)):
+                netlists[kind] = Path(folder).resolve() / f"{case.cell}.spice"
+                if not netlists[kind].is_file():
+                    raise StudyError(f"{netlists[kind]} does not exist; run `make reduced` first")
+            timings += [attempt(case, "full", netlists["full"], out / f"{case.cell}_full"),
+                        attempt(case, "reduced", netlists["reduced"], out / f"{case.cell}_reduced")]
     except (StudyError, extract.ExtractError, reducer.ReductionError, ac.SimulationError) as error:
         print(f"nemo_tiles: {error}", file=sys.stderr)
         return 1

@@ -177,7 +177,12 @@ cap_var_lvt model holds their resistance. `make reduced` adds the capacitances o
 extraction between the ports (`nemo_tiles.wiring`, build/full/CELL.spice) and reduces that full
 netlist with `nemo_tiles.reduce`. The units of each half are grouped by the half of the array
 that they sit in, near or far from their strap, so varactor_u2048 simulates as four instances with
-m=512 and one of dummies with m=32, with eleven resistors.
+m=512 and one of dummies with m=32, with eleven resistors. In the run of `make study-reduction`
+recorded in the study "Cost of a time step on the reduced netlists", a transient step of the
+reduced varactor_u2048 cost 0.18 ms, and varactor_u8 went from 3.9 ms a step on its full netlist to
+0.23 ms. ngspice could not start a transient on the full varactor_u2048 netlist at all (the
+model's cosh overflows at the first time point, with or without KLU), although it runs its AC
+analysis, so that cell has no full-netlist cost.
 
 tests/test_varactor_pex.py checks the reduction at tt on varactor_u8 and varactor_u2048, at -0.9,
 0 and +0.9 V of gate minus well. The reduced netlist's differential capacitance at 2.44 GHz is
@@ -209,10 +214,14 @@ Note that the wiring still adds more fixed capacitance than the unit tunes. In v
 Magic finds 653 fF between VP and VN and 492 fF from each half to W, about 0.32 fF and 0.24 fF
 a unit, so the extracted Cmax/Cmin at ss is 1.36. Most of it is the dense row wiring at the
 0.86 um finger pitch (the risers, the two buses and the crossings), which costs about the same
-for a wider unit. The tile's analysis must weigh a wider unit, whose tuning grows with its width
-while its Q falls. Magic's full DRC rules also flag the channel of every cap_var_lvt as a tap with
-no licon (licon.16), the kit generator's own unit included, while the KLayout deck passes, and
-that row stands open in signoff/pending as a tool problem.
+for a wider unit. The study "Wiring capacitance of the varactor grid against unit width" puts the
+fixed capacitance of a 16-unit array at 1.80, 0.98 and 0.47 times the model's tuning for units of
+1, 2 and 5 um, while the model's Q at mid-range falls from 15.0 to 13.3 and 10.1. The tile's
+analysis must choose the unit width from these figures.
+
+Magic's full DRC rules flag the channel of every cap_var_lvt as a tap with no licon (licon.16),
+the kit generator's own unit included, while the KLayout deck passes. That row stands open in
+signoff/pending as a tool problem.
 
 ### Switched MIM arrays
 
@@ -241,8 +250,8 @@ build/reduced/CELL.spice with `nemo_tiles.reduce`. Parallel fingers of one size 
 become one kit device with m=N, and each net's wiring is reduced to resistors between its port and
 each group of devices, with a spread resistor per group for the current that its devices share.
 A dummy, whose terminals all sit on one net, is tied to the port and kept out of the reduction.
-In the run recorded in the study "Cost of a time step on the reduced MIM array netlist", mim_array_u4 went from 17,870 resistors
-and 18.6 ms a time step to 47 resistors and 0.028 ms. tests/test_reduce.py holds the reduced
+In the run recorded in the study "Cost of a time step on the reduced netlists", mim_array_u4 went from 17,870 resistors
+and 9.2 ms a time step to 47 resistors and 0.028 ms. tests/test_reduce.py holds the reduced
 netlist of mim_array_u4 at tt within 2 % of the full one in capacitance and within 10 % in Q, at
 code 0 and at full code. Note that Magic's rc netlist moves the coupling of the bottom plates to
 TOP and to the B pins onto VSS, so it holds 262 fF of wiring capacitance against 336 fF in the
@@ -310,7 +319,7 @@ Studies run outside CI, each by its own make target, and write a short report in
 | Target | Study |
 |---|---|
 | `make study-mim-plate` | the floating bottom plates of mim_array_u4 with every switch off, across two enable edges at the three locked corners, 3 us each (about 3 minutes on two cores) |
-| `make study-reduction` | the cost of a transient time step on the full and reduced netlists of mim_array_u4 and varactor_u2048, 2000 steps of 5 ps at tt with KLU (a few minutes on one core; ngspice cannot yet run the full varactor_u2048 netlist, so the target ends in an error) |
+| `make study-reduction` | the cost of a transient time step on the full and reduced netlists of mim_array_u4, varactor_u8 and varactor_u2048, 2000 steps of 5 ps at tt with KLU (a few minutes on one core; ngspice cannot run the full varactor_u2048 netlist in a transient, so the target ends in an error) |
 | `make study-varactor-wiring` | the wiring capacitance of a 16-unit varactor array at unit widths of 1, 2 and 5 um against the model's tuning, and the Q at mid-range (about a minute on one core) |
 
 The MIM plate study probes the capacitance from TOP to VSS with a small sine in the transient and
