@@ -181,8 +181,8 @@ m=512 and one of dummies with m=32, with eleven resistors. In the run of `make s
 recorded in the study "Cost of a time step on the reduced netlists", a transient step of the
 reduced varactor_u2048 cost 0.18 ms, and varactor_u8 went from 3.9 ms a step on its full netlist to
 0.23 ms. ngspice could not start a transient on the full varactor_u2048 netlist at all (the
-model's cosh overflows at the first time point, with or without KLU), although it runs its AC
-analysis, so that cell has no full-netlist cost.
+model's cosh overflows at the first time point with KLU, and a trial without KLU gave no answer
+in five minutes), although it runs its AC analysis, so that cell has no full-netlist cost.
 
 tests/test_varactor_pex.py checks the reduction at tt on varactor_u8 and varactor_u2048, at -0.9,
 0 and +0.9 V of gate minus well. The reduced netlist's differential capacitance at 2.44 GHz is
