@@ -244,6 +244,20 @@ VARACTORS = {
 }
 
 
+# BIPOLARS
+@dataclass(frozen=True)
+class Bipolar:
+    name: str            # sky130_fd_pr model name; the kit holds the device only as a fixed layout
+    emitter: float       # um, side of the square emitter
+    area: float          # um2, emitter area that Magic's extraction finds
+
+
+BIPOLARS = {
+    "pnp_05v5_W3p40L3p40": Bipolar("sky130_fd_pr__pnp_05v5_W3p40L3p40", 3.4, 11.56),
+}
+BIPOLAR_MODELS = frozenset(device.name for device in BIPOLARS.values())
+
+
 @dataclass
 class Kit:
     name: str
@@ -289,3 +303,10 @@ def varactor(flavour):
         known = ", ".join(sorted(VARACTORS))
         raise KitError(f"device: '{flavour}' is not a varactor of the kit that this library draws ({known})")
     return VARACTORS[flavour]
+
+
+def bipolar(name):
+    if name not in BIPOLARS:
+        known = ", ".join(sorted(BIPOLARS))
+        raise KitError(f"device: '{name}' is not a bipolar of the kit that this library draws ({known})")
+    return BIPOLARS[name]

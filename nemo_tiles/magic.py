@@ -90,6 +90,7 @@ def _script(jobs):
             f"  set merged [dict merge [sky130::{request.device}_defaults] {{{params}}}]",
             f"  sky130::{request.device}_draw $merged",
             f"  gds write {{{folder}/{cell}.gds}}",
+            f"  extract path {{{folder}}}",       # a kit cell that a fixed device uses is extracted here, not in the kit
             "  extract all",
             f"}} message]}} {{ puts \"NEMO_FAILED {key} $message\" }} else {{ puts \"NEMO_DRAWN {key}\" }}",
         ]
@@ -121,7 +122,14 @@ def _run_magic(kit, jobs, workdir):
 
 # EXTRACTION
 def parse_ext(path):
-    """Nodes and devices of a Magic .ext file, in um."""
+    """Nodes and devices of a Magic .ext file, in um, with those of the cells that it uses."""
+    view = _parse_ext(Path(path))
+    if not view["devices"]:
+        raise MagicError(f"extraction: {path} holds no device")
+    return view
+
+
+def _parse_ext(path, depth=0):
     text = Path(path).read_text()
     scale = re.search(r"^scale (\S+) (\S+) (\S+)$", text, re.M)
     if not scale:
@@ -133,8 +141,13 @@ def parse_ext(path):
         if line.startswith("node ") or line.startswith("substrate "):
             fields = _split(line)
             nodes[fields[1]] = {"layer": fields[6], "x": int(fields[4]) * unit, "y": int(fields[5]) * unit}
+        elif line.startswith("use "):
+            _use(path, line, unit, depth, nodes, devices)
         elif line.startswith("device "):
             fields = _split(line)
+            if fields[2] in kitmod.BIPOLAR_MODELS:
+                devices.append(_bipolar(path, fields, unit))
+                continue
             params = {}
             index = 7
             while "=" in fields[index]:
@@ -159,9 +172,66 @@ def parse_ext(path):
                 "gate": terminals[0],
                 "terminals": terminals[1:3],
             })
-    if not devices:
-        raise MagicError(f"extraction: {path} holds no device")
     return {"nodes": nodes, "devices": devices}
+
+
+# BIPOLARS AND USED CELLS IN AN EXTRACTION
+USE_DEPTH = 4
+
+
+def _bipolar(path, fields, unit):
+    """A bipolar's device line: its region (the base), one terminal (the emitter) and the substrate
+    (the collector), as the kit's technology file declares the pnp; no l or w, the emitter's area instead."""
+    index = 7
+    while index < len(fields) and "=" in fields[index]:
+        index += 1
+    groups = [fields[start:start + 3] for start in range(index + 1, len(fields), 3)]
+    if len(groups) != 3 or any(len(group) != 3 for group in groups):
+        raise MagicError(f"extraction: bipolar {fields[2]} in {path} has {len(groups)} terminals, not base, "
+                         "emitter and collector")
+    (base, _, _), (emitter, _, sizes), (collector, _, _) = groups
+    area, _, perimeter = sizes.partition(",")
+    try:
+        area, perimeter = int(area) * unit * unit, int(perimeter or 0) * unit
+    except ValueError:
+        raise MagicError(f"extraction: bipolar {fields[2]} in {path}: emitter size '{sizes}' is no area") from None
+    return {"model": fields[2], "kind": "bipolar", "x": int(fields[3]) * unit, "y": int(fields[4]) * unit,
+            "l": None, "w": None, "area": area, "perimeter": perimeter, "substrate": fields[index],
+            "base": base, "emitter": emitter, "collector": collector,
+            "gate": base, "terminals": [emitter, collector]}
+
+
+def _use(path, line, unit, depth, nodes, devices):
+    """Nodes and devices of a used cell, read from its .ext beside path, named by the use and moved into
+    the parent's coordinates (Magic's transform a b c d e f: x' = a x + b y + c, y' = d x + e y + f)."""
+    fields = _split(line)
+    if len(fields) < 9:
+        raise MagicError(f"extraction: use line with {len(fields)} fields in {path}")
+    cell, name = fields[1], fields[2]
+    if "[" in name:
+        raise MagicError(f"extraction: {path} uses an array of {cell}, which this reader does not expand")
+    if depth >= USE_DEPTH:
+        raise MagicError(f"extraction: {path} uses cells more than {USE_DEPTH} deep")
+    child = Path(path).parent / f"{cell}.ext"
+    if not child.is_file():
+        raise MagicError(f"extraction: {path} uses {cell}, but {child} was not written")
+    a, b, c, d, e, f = (int(value) for value in fields[3:9])
+    sub = _parse_ext(child, depth + 1)
+
+    def moved(x, y):
+        return a * x + b * y + c * unit, d * x + e * y + f * unit
+
+    for node, entry in sub["nodes"].items():
+        x, y = moved(entry["x"], entry["y"])
+        nodes[f"{name}/{node}"] = dict(entry, x=x, y=y)
+    for device in sub["devices"]:
+        x, y = moved(device["x"], device["y"])
+        renamed = dict(device, x=x, y=y, gate=f"{name}/{device['gate']}",
+                       terminals=[f"{name}/{terminal}" for terminal in device["terminals"]])
+        for key in ("base", "emitter", "collector"):
+            if key in device:
+                renamed[key] = f"{name}/{device[key]}"
+        devices.append(renamed)
 
 
 def _split(line):
@@ -202,7 +272,8 @@ def _store(key, request, folder, final):
     view.update({"device": request.device, "params": dict(request.params), "cell": cell})
     final.mkdir(parents=True, exist_ok=True)
     shutil.copy(gds, final / f"{cell}.gds")
-    shutil.copy(ext, final / f"{cell}.ext")
+    for written in folder.glob("*.ext"):           # the device's own and those of kit cells that it uses
+        shutil.copy(written, final / written.name)
     (final / "view.json").write_text(json.dumps(view, indent=1))
 
 

@@ -3,6 +3,7 @@
 from .mim import MimSpec
 from .mirror import MirrorSpec
 from .pair import PairSpec
+from .pnp import PnpSpec
 from .ring import RingSpec
 from .varactor import VaractorSpec
 
@@ -60,4 +61,13 @@ MIMS = [
     MimSpec("mim_array_u8", 8, MIM_UNIT, MIM_UNIT, 7.0, SWITCH_FINGERS, 0.15),
 ]
 
-CELLS = PAIRS + MIRRORS + RINGS + VARACTORS + MIMS
+# PNP ARRAYS
+# pnp_05v5_W3p40L3p40, the device that the plan's bias figures were run with.
+PNP_DEVICE = "pnp_05v5_W3p40L3p40"
+PNPS = [
+    PnpSpec("pnp_u1", PNP_DEVICE, 1, (1,)),
+    PnpSpec("pnp_u4", PNP_DEVICE, 4, (1, 1)),
+    PnpSpec("pnp_u9", PNP_DEVICE, 9, (1, 8)),
+]
+
+CELLS = PAIRS + MIRRORS + RINGS + VARACTORS + MIMS + PNPS
