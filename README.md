@@ -294,6 +294,83 @@ signoff cannot judge LVS of a ring, because the cell holds no device. That row s
 signoff/pending with a 'tool:' reason, and tests/test_ring.py checks in its place that each
 ring's port label sits on the met1 net that holds the whole ring.
 
+### PNP arrays
+
+The units are pnp_05v5_W3p40L3p40, with an emitter 3.4 um square, the device that the plan's bias
+figures were run with. Magic's generator places the kit's fixed layout of it, which brings its own
+n-well base ring and p-tap collector ring, and nothing of the kit is copied into the repository. The
+units sit in a square grid at 6.44 um, the generator's own array step, where neighbouring collector
+rings abut and share their tap. Each group's centroid is the cell centre.
+
+- pnp_u1 is one unit.
+- pnp_u4 is a 2 x 2 cross-quad of two groups of two, E2A on one diagonal and E2B on the other, a
+  matched 1:1 pair. A 1:3 grouping was not chosen, because in a 2 x 2 grid its single unit must sit
+  in a corner, off the centroid of the other three.
+- pnp_u9 is the 1:8 pair of the PTAT leg: E1 is the centre unit and E8 the eight around it.
+
+No cell has dummies. A unit's current is set by its emitter, which lies inside the unit's own base
+well and collector ring, so every emitter has the same surroundings out to 1.5 um in any position. In
+pnp_u9 only units of E8 face the array's edge, each on one or two sides, and E1 is enclosed by its
+eight twins; in pnp_u4 every unit is a corner unit, the four turned copies of one another. A row of
+dummies round pnp_u9 would take 16 more units, 2.8 times the area.
+
+The collector is the substrate. A p-tap ring 0.5 um clear of the units closes the array, li joins
+it to the units' collector rings, and one p implant fills the gap between them.
+
+The wiring is drawn as follows.
+
+- Each emitter's met1, the kit's own, has nine via1 cuts to a met2 pad. A group on met3 has eight
+  via2 cuts around those to a met3 pad.
+- In pnp_u4, E2A runs on met2 and E2B on met3, each an S from one unit of its diagonal through the
+  centre to the other. Each route is its own half turn, and the two are mirror images about the
+  vertical centre line that differ only in their layer.
+- In pnp_u9, E8 is a met2 square ring through the centres of the eight outer units, and E1 rises to
+  met3 at the centre.
+- Every unit's base li ring is contacted all round to a met1 ring, and met1 bridges join each base
+  to its neighbours' across the shared collector.
+
+| Cell | Grid | Groups (units) | Area (um2) |
+|---|---|---|---|
+| pnp_u1 | 1 x 1 | E: 1 | 76.9 |
+| pnp_u4 | 2 x 2 | E2A: 2, E2B: 2 | 231.3 |
+| pnp_u9 | 3 x 3 | E1: 1, E8: 8 | 468.7 |
+
+| Port | Layer | Net |
+|---|---|---|
+| E | met3 | emitter of pnp_u1 |
+| E2A, E2B | met2, met3 | emitters of the two diagonals of pnp_u4 |
+| E1 | met3 | emitter of the centre unit of pnp_u9 |
+| E8 | met2 | emitters of the eight outer units of pnp_u9 |
+| B | met1 | shared base (the units' n-tap rings) |
+| C | met1 | collector: the p-tap ring and the substrate (VSS in the tile) |
+
+The generator instances the kit's cell inside the device cell that it draws. Magic now writes the
+extraction of that kit cell beside the device (`extract path`); before, it wrote it into the kit's
+own libs.ref folder. `magic.parse_ext` reads the cells that an extraction uses, and a bipolar's
+device line, whose region is the base, its terminal the emitter and its substrate the collector,
+with the emitter's area (11.56 um2) in place of l and w. The unit's pnp marker covers its own
+collector ring, so the ring check never takes a unit's own guard ring for its ring; the array's
+outer ring is that ring, and tests/test_pnp.py confirms that the check fails on all nine units of
+pnp_u9 without it.
+
+The pnp_dc bench grounds every base and collector, puts 10 uA into the emitter of pnp_u1 and 10 uA
+into each of E1 and E8 of pnp_u9, and prints VBE of pnp_u1 and VBE(E1) - VBE(E8) of pnp_u9. In the
+signoff run of 2026-12-25, on the extracted cells:
+
+| Corner | VBE of pnp_u1 (V) | VBE(E1) - VBE(E8) (mV) | kT/q ln 8 (mV) |
+|---|---|---|---|
+| tt_27C_1v80 | 0.7403 | 54.88 | 53.78 |
+| ss_125C_1v62 | 0.5708 | 73.12 | 71.35 |
+| ff_n40C_1v98 | 0.8473 | 42.52 | 41.78 |
+
+The difference reads 1.8 % to 2.5 % above kT/q ln 8. At tt the collector currents keep 8.003:1, and
+the rest is the model's base charge, which grows with VBE and with current: its reverse Early voltage
+(4.3 V) adds about 0.4 mV to the single unit, its knee current (0.39 mA) about 0.45 mV, and the base
+and emitter resistances about 0.1 mV. tests/test_pnp.py runs the bench at tt on the schematic
+netlists and compares the difference with kT/q ln 8 within 5 %. A copy of pnp_u9 with its two groups
+swapped reads -54.9 mV, and one with only one of the eight wired to E8 (1:1) reads 0.00 mV; both
+fail the comparison.
+
 ### Ring check
 
 `python -m nemo_tiles.checks.ring signoff/primitives.toml` reads the GDS of every cell that the
