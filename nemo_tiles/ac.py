@@ -53,6 +53,25 @@ def deck(netlist, cell, nodes, drive, supplies, frequency, corner):
     return "\n".join(lines) + "\n"
 
 
+def run_ngspice(folder, name, text, timeout=TIMEOUT_S):
+    """ngspice in batch on the deck text, written as folder/NAME.spice, on one thread; its exit code
+    and its output, which is also kept as folder/NAME.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / f"{name}.spice").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError as error:
+        raise SimulationError(f"ngspice: cannot start ({error})") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice: no answer in {timeout} s in {folder}") from error
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    return result.returncode, output
+
+
 def ac_point(netlist, cell, nodes, drive, folder, supplies=None, frequency=2.44e9, corner="tt"):
     """C and Q seen from the drive node against ground, with the cell's ports tied to nodes ('0' is ground)
     and each supply node held at its DC voltage. The run has its own folder and one thread."""
@@ -60,26 +79,13 @@ def ac_point(netlist, cell, nodes, drive, folder, supplies=None, frequency=2.44e
         raise SimulationError(f"ngspice: netlist {netlist} does not exist")
     if drive not in nodes:
         raise SimulationError(f"ngspice: drive node {drive} is on no port of {cell}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    path = folder / "ac_point.spice"
-    path.write_text(deck(netlist, cell, nodes, drive, supplies or {}, frequency, corner))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=environment)
-    except FileNotFoundError as error:
-        raise SimulationError(f"ngspice: cannot start ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice: no answer in {TIMEOUT_S} s in {folder}") from error
-    output = result.stdout + result.stderr
-    (folder / "ac_point.log").write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice: exit {result.returncode} in {folder}; see ac_point.log")
+    code, output = run_ngspice(folder, "ac_point", deck(netlist, cell, nodes, drive, supplies or {}, frequency,
+                                                         corner))
+    if code != 0:
+        raise SimulationError(f"ngspice: exit {code} in {folder}; see ac_point.log")
     if re.search(r"^\s*Error", output, re.M | re.I):
         raise SimulationError(f"ngspice: an error in {folder}; see ac_point.log")
-    match = re.search(r"^ac_point c = (\S+) g = (\S+)\s*$", result.stdout, re.M)
+    match = re.search(r"^ac_point c = (\S+) g = (\S+)\s*$", output, re.M)
     if not match:
         raise SimulationError(f"ngspice: no result printed in {folder}; see ac_point.log")
     try:

@@ -1,9 +1,7 @@
 """Study: the cost of a transient time step on the full netlists of mim_array_u4 and varactor_u2048 and on our reduced ones."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from datetime import date
@@ -114,23 +112,14 @@ def statistics(output, steps, where):
 
 def run(case, name, netlist, folder, steps=STEPS):
     """ngspice's own count of time points and its transient time for one netlist, one thread."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "tran.spice").write_text(deck(case, netlist, steps))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "tran.spice"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=environment)
-    except FileNotFoundError as error:
-        raise StudyError(f"ngspice: cannot start ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise StudyError(f"ngspice: no answer in {TIMEOUT_S} s on {netlist}") from error
-    output = result.stdout + result.stderr
-    (folder / "tran.log").write_text(output)
+        code, output = ac.run_ngspice(folder, "tran", deck(case, netlist, steps), TIMEOUT_S)
+    except ac.SimulationError as error:
+        raise StudyError(str(error)) from error
     stuck = re.search(r"Timestep too small; (.*)$", output, re.M)
-    if result.returncode != 0 and stuck:
+    if code != 0 and stuck:
         raise StepFailure(f"timestep too small, {stuck.group(1).strip()}")
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+    if code != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise StudyError(f"ngspice: the run on {netlist} failed; see {folder / 'tran.log'}")
     points, seconds = statistics(output, steps, folder / "tran.log")
     circuit = reducer.read(netlist)

@@ -2,10 +2,8 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from datetime import date
@@ -200,21 +198,14 @@ def run(netlist, cell, folder, points):
     if not Path(netlist).is_file():
         raise StudyError(f"ngspice: netlist {netlist} does not exist")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "sweep.spice").write_text(deck(netlist, cell, points))
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.spice"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError as error:
-        raise StudyError(f"ngspice: cannot start ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise StudyError(f"ngspice: no answer in {TIMEOUT_S} s in {folder}") from error
+        code, output = ac.run_ngspice(folder, "sweep", deck(netlist, cell, points), TIMEOUT_S)
+    except ac.SimulationError as error:
+        raise StudyError(str(error)) from error
     log = folder / "sweep.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
+    if code != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise StudyError(f"ngspice: the sweep of {netlist} failed; see {log}")
-    return parse(result.stdout, log, len(points))
+    return parse(output, log, len(points))
 
 
 def study(width, out):
