@@ -289,3 +289,43 @@ def varactor(flavour):
         known = ", ".join(sorted(VARACTORS))
         raise KitError(f"device: '{flavour}' is not a varactor of the kit that this library draws ({known})")
     return VARACTORS[flavour]
+
+
+# POLY RESISTORS
+LAYERS.update({
+    "urpm": (79, 20),
+})
+
+RULES.update(_rules(
+    ("poly_res_space", "poly.9", 0.48, "poly resistor spacing to poly, and to diffusion or tap"),
+))
+
+
+@dataclass(frozen=True)
+class PolyResistor:
+    name: str            # family of sky130_fd_pr models, one for each fixed width
+    widths: dict         # um -> model name
+    l_min: float         # least length that Magic's generator draws (its lmin)
+
+    def model(self, width):
+        if width not in self.widths:
+            known = ", ".join(f"{value:g}" for value in sorted(self.widths))
+            raise KitError(f"width: {width} um is not a width of {self.name}; the kit draws {known} um only")
+        return self.widths[width]
+
+
+POLY_RESISTORS = {
+    "res_xhigh_po": PolyResistor(
+        "sky130_fd_pr__res_xhigh_po",
+        {0.35: "sky130_fd_pr__res_xhigh_po_0p35", 0.69: "sky130_fd_pr__res_xhigh_po_0p69",
+         1.41: "sky130_fd_pr__res_xhigh_po_1p41", 2.85: "sky130_fd_pr__res_xhigh_po_2p85",
+         5.73: "sky130_fd_pr__res_xhigh_po_5p73"},
+        0.5),
+}
+
+
+def poly_resistor(flavour):
+    if flavour not in POLY_RESISTORS:
+        known = ", ".join(sorted(POLY_RESISTORS))
+        raise KitError(f"device: '{flavour}' is not a poly resistor of the kit that this library draws ({known})")
+    return POLY_RESISTORS[flavour]

@@ -89,8 +89,9 @@ def _script(jobs):
             "  box values 0 0 0 0",
             f"  set merged [dict merge [sky130::{request.device}_defaults] {{{params}}}]",
             f"  sky130::{request.device}_draw $merged",
-            f"  gds write {{{folder}/{cell}.gds}}",
+            # Extraction comes first: after a gds write Magic finds no device in a res_xhigh_po unit.
             "  extract all",
+            f"  gds write {{{folder}/{cell}.gds}}",
             f"}} message]}} {{ puts \"NEMO_FAILED {key} $message\" }} else {{ puts \"NEMO_DRAWN {key}\" }}",
         ]
     lines.append("quit -noprompt")
@@ -146,6 +147,9 @@ def parse_ext(path):
             if fields[1] == "csubckt":
                 # A capacitor has two terminals, its top plate first; the top plate takes the gate's place.
                 terminals = terminals[:1] + terminals
+            if fields[1] == "rsubckt":
+                # A resistor's body takes the gate's place. Magic gives its l alone, the width is in the model's name.
+                params.setdefault("w", "0")
             least = 2 if fields[1] == "subckt" else 3        # a varactor is its gate and its well
             if len(terminals) < least:
                 raise MagicError(f"extraction: device line with {len(terminals)} terminals in {path}")
@@ -212,8 +216,17 @@ def _load(request, key, folder):
 
 
 # TERMINAL SHAPES
-_START_LAYER = {"ndif": "diff", "pdif": "diff", "ndiff": "diff", "pdiff": "diff", "p": "poly", "poly": "poly"}
+_START_LAYER = {"ndif": "diff", "pdif": "diff", "ndiff": "diff", "pdiff": "diff", "p": "poly", "poly": "poly",
+                "xpc": "poly"}
 _STACK = [("licon", "li"), ("mcon", "met1")]
+
+
+def _nearest(region, box):
+    pieces = list(region.each())
+    if not pieces:
+        return db.Region()
+    centre = box.center()
+    return db.Region(min(pieces, key=lambda polygon: polygon.bbox().center().sq_distance(centre)))
 
 
 def terminal_shapes(device, layout=None):
@@ -228,7 +241,8 @@ def terminal_shapes(device, layout=None):
         index = layout.find_layer(*kitmod.LAYERS[name])
         return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
 
-    poly = region("poly").merged()
+    # A poly resistor's body is cut out, so that each end is a poly shape of its own.
+    poly = (region("poly") - region("poly_res")).merged()
     diff = region("diff").merged()
     starts = {"poly": poly, "diff": (diff - poly).merged()}
     cuts = {name: region(name) for name in ("licon", "li", "mcon", "met1")}
@@ -240,6 +254,9 @@ def terminal_shapes(device, layout=None):
         probe = db.Region(db.Box(round(node["x"] / dbu), round(node["y"] / dbu),
                                  round(node["x"] / dbu) + 1, round(node["y"] / dbu) + 1))
         reached = starts[start].interacting(probe)
+        if reached.is_empty() and node["layer"] == "xpc":
+            # Magic's resistor ends start 0.08 um inside the GDS body marker that is cut out above.
+            reached = _nearest(starts[start], probe.bbox())
         if reached.is_empty():
             raise MagicError(f"extraction: node {name} of {device.cell} lies on no {start} shape")
         for cut, metal in _STACK:

@@ -3,6 +3,7 @@
 from .mim import MimSpec
 from .mirror import MirrorSpec
 from .pair import PairSpec
+from .resistor import ResistorSpec
 from .ring import RingSpec
 from .varactor import VaractorSpec
 
@@ -60,4 +61,14 @@ MIMS = [
     MimSpec("mim_array_u8", 8, MIM_UNIT, MIM_UNIT, 7.0, SWITCH_FINGERS, 0.15),
 ]
 
-CELLS = PAIRS + MIRRORS + RINGS + VARACTORS + MIMS
+# POLY RESISTORS
+# Two units give about 1.1 kohm at tt, the resistor of a VBE/R reference near 0.6 mA.
+RESISTOR_WIDTH = 5.73       # um, the widest unit: least mismatch and the smallest share of end resistance
+RESISTOR_LENGTH = 1.47      # um
+RESISTORS = [
+    ResistorSpec("res_xhigh_u2", 2, RESISTOR_WIDTH, RESISTOR_LENGTH),
+    ResistorSpec("res_xhigh_u4", 4, RESISTOR_WIDTH, RESISTOR_LENGTH),
+    ResistorSpec("res_xhigh_u8", 8, RESISTOR_WIDTH, RESISTOR_LENGTH),
+]
+
+CELLS = PAIRS + MIRRORS + RINGS + VARACTORS + MIMS + RESISTORS
