@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
 
-.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction clean
+.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction study-res-temperature clean
 
 all: cells checks reduced signoff
 
@@ -45,13 +45,17 @@ pytest: cells
 test: pytest checks signoff
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction
+studies: study-mim-plate study-reduction study-res-temperature
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
 
 study-reduction: reduced
 	$(PYTHON) -m nemo_tiles.studies.reduction --out build/studies/reduction --report doc/studies/reduced_netlists.md
+
+study-res-temperature: cells
+	$(PYTHON) -m nemo_tiles.studies.res_temperature --out build/studies/res_temperature \
+		--report doc/studies/res_temperature.md
 
 clean:
 	rm -rf build
