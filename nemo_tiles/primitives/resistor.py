@@ -100,8 +100,14 @@ def columns(spec, unit):
 
 
 def _via1_pad(drawing, box, net):
-    """Via1 cuts over the met1 of one end, under a met2 pad of the same size."""
+    """Via1 cuts over the met1 of one end, under a met2 pad of the same size. The met1 of a 0.35 um
+    unit's end is too narrow for a via1, so it is widened about its centre."""
     size = rule("via1_size")
+    least = size + 2 * VIA1_MARGIN
+    if box.width() < least:
+        centre = box.center().x
+        box = db.DBox(snap(centre - least / 2), box.bottom, snap(centre + least / 2), box.top)
+        drawing.rect("met1", box.left, box.bottom, box.right, box.top, net)
     across = int(math.floor((box.width() - 2 * VIA1_MARGIN - size) / VIA1_PITCH + 1e-9)) + 1
     along = int(math.floor((box.height() - 2 * VIA1_END - size) / VIA1_PITCH + 1e-9)) + 1
     if across < 1 or along < 1:
@@ -113,6 +119,7 @@ def _via1_pad(drawing, box, net):
             x, y = x0 + i * VIA1_PITCH, y0 + j * VIA1_PITCH
             drawing.rect("via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
     drawing.rect("met2", box.left, box.bottom, box.right, box.top, net)
+    return box
 
 
 def build(spec, view):
@@ -137,7 +144,7 @@ def build(spec, view):
     last_side = "bottom" if spec.units % 2 == 0 else "top"
     terminals = {ENDS[0]: end(active[0], "bottom"), ENDS[1]: end(active[-1], last_side)}
     for net, box in terminals.items():
-        _via1_pad(drawing, box, net)
+        terminals[net] = _via1_pad(drawing, box, net)
 
     # IMPLANTS ACROSS THE ROW
     # The units' urpm and psdm stand closer than their spacing rules, so each is drawn as one piece.
