@@ -278,6 +278,66 @@ junction and 43 fF of bottom plate to VSS sit in series with the MIM. Note also 
 that is off leaves its bottom plate without a DC path. The tile must bias each plate (see the
 VCO tile note).
 
+### Poly resistors
+
+The resistor cells are res_xhigh_po units (about 2 kohm a square) in one row, joined in series on
+met1 at their top and bottom ends in turn, with a dummy unit at each end of the row. Both ends of
+each dummy are tied to the ring, so no dummy floats. The row sits in one p-tap ring, 0.48 um from
+the poly (poly.9, which also sets the gap between units). Magic's generator draws each unit
+(guard 0, the ring is ours), and the widths are the kit's fixed ones (0.35, 0.69, 1.41, 2.85 and
+5.73 um). Width, length and unit count are parameters of the cell.
+
+The unit is 5.73 um wide and 1.47 um long, so two units give 1.10 kohm at tt, the resistor of a
+VBE/R reference near 0.6 mA. We took the widest unit for matching. The kit's body mismatch falls
+as one over the root of the area, and the end resistance, which is less well controlled than the
+body, is 10 % of a 5.73 um unit against 16 % of a 2.85 um unit of the same value. A 550 ohm unit
+of 1.41 um or less would be shorter than the generator's least length of 0.5 um.
+
+| Cell | Units in series | Dummies | Size over the implant (um) |
+|---|---|---|---|
+| res_xhigh_u2 | 2 | 2 | 26.4 x 7.7 |
+| res_xhigh_u4 | 4 | 2 | 38.8 x 7.7 |
+| res_xhigh_u8 | 8 | 2 | 63.7 x 7.7 |
+
+| Port | Layer | Net |
+|---|---|---|
+| P | met2 | first unit's free end |
+| N | met2 | last unit's free end |
+| B | met1 | p-tap ring, dummies and substrate |
+
+The plate and varactor bias resistors of the tile need tens to hundreds of kohm, where matching
+matters little and area a great deal. They are the same cell with a narrow, long unit. Eight units
+of 0.69 um by 20 um give about 505 kohm, and eight of 0.69 um by 5 um about 126 kohm, from the
+kit's figures. tests/test_resistor.py builds a 0.35 um and a 0.69 um unit. The met1 end of a
+0.35 um unit is widened under its via1, and both narrow forms pass DRC and LVS in signoff.
+
+signoff's LVS merges the series units into one resistor and compares its summed length, and it
+drops the dummies, whose ends are both on B. It does not compare the resistor bodies (the
+substrate terminal), so a unit whose body were on another net would pass. The schematic netlist
+writes every unit and both dummies as kit resistors, with no m=.
+
+The res_dc bench holds P 0.6 V above N, with N and B at ground, and prints the resistance from P
+to N. In the signoff run of 2026-12-25:
+
+| Corner | res_xhigh_u2 (ohm) | res_xhigh_u4 (ohm) | res_xhigh_u8 (ohm) |
+|---|---|---|---|
+| tt_27C_1v80 | 1098.1 | 2199.9 | 4401.7 |
+| ss_125C_1v62 | 1239.5 | 2483.4 | 4969.1 |
+| ff_n40C_1v98 | 933.65 | 1870.4 | 3742.4 |
+
+ss and ff differ by the resistor's process corner alone (1.33 times), because ngspice drops the
+temperature coefficient of the body (see the study "Temperature drift of the res_xhigh_po
+resistor"). `nemo_tiles.resistance` evaluates a unit from the kit's model files, its sheet
+resistance, its end resistance and its chain of resistors, at zero bias. In the combined models
+that signoff uses a unit is 497.3 ohm of body and two ends of 26.6 ohm, 550.4 ohm in all, so two
+units are 1100.8 ohm against the bench's 1098.1 ohm (the rest is the body's voltage coefficient
+at 0.3 V a unit). tests/test_resistor.py holds the bench within 1 % of that figure for all three
+cells, which a missing end (4.8 %) cannot pass. It also runs the bench on the older models under
+libs.tech/ngspice, where a unit is 513.1 ohm of body and one end term of 77.0 ohm, and holds that
+result (1180.9 ohm for two units) within 1 % of its own hand figure. Note that the two model sets
+of the kit differ by 7 % on this unit, and the tile should take the combined models, as signoff
+does.
+
 ### Rings
 
 The rings are primitives of their own, and the pairs draw theirs with the same code.
@@ -311,12 +371,18 @@ Studies run outside CI, each by its own make target, and write a short report in
 |---|---|
 | `make study-mim-plate` | the floating bottom plates of mim_array_u4 with every switch off, across two enable edges at the three locked corners, 3 us each (about 3 minutes on two cores) |
 | `make study-reduction` | the cost of a transient time step on Magic's rc netlist of mim_array_u4 and on our reduced one, 2000 steps of 5 ps at tt (about a minute on one core) |
+| `make study-res-temperature` | the resistance of res_xhigh_u2 at -40, 27 and 125 C at tt in ngspice, against the drift that the kit's temperature coefficients imply (seconds on one core) |
 
 The MIM plate study probes the capacitance from TOP to VSS with a small sine in the transient and
 compares it, before the first edge, with an AC analysis at 0 V. The two agree within 14 %. The
 gap comes from ngspice itself, which gives one off switch finger about 12 % more drain
 capacitance in a transient than in an AC analysis. tests/test_mim_plate.py holds a 5 % form of
 that comparison as an expected failure.
+
+The temperature study ran res_xhigh_u2 at tt with the combined models. ngspice prints 1095.4,
+1098.2 and 1079.8 ohm at -40, 27 and 125 C (-0.3 % and -1.7 %), which is the drift of the two ends
+alone. The kit's coefficients (body tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2 about 25 C) give 1274.9,
+1100.8 and 867.6 ohm (+15.8 % and -21.2 %), and the bias analysis must take those.
 
 ## Layout
 
