@@ -234,12 +234,12 @@ def _resistors(subckt, scope, subckts, prefix, pieces):
             pieces[prefix + words[0].lower()] = ohm
             edges.append((words[1].lower(), words[2].lower(), ohm, prefix + words[0].lower()))
         elif kind == "x":
-            head = line.split("=", 1)[0].split()
-            name = next((word.lower() for word in head[1:] if word.lower() in subckts), None)
-            if name is None:
+            head = [word.lower() for word in line.split("=", 1)[0].split()]
+            position = next((index for index, word in enumerate(head) if index and word in subckts), None)
+            if position is None:
                 continue
-            child = subckts[name]
-            nodes = [word.lower() for word in head[1:head.index(next(w for w in head[1:] if w.lower() == name))]]
+            child = subckts[head[position]]
+            nodes = head[1:position]
             given = {key: str(evaluate(value, scope)) for key, value in assignments(line).items()}
             inner = Scope({**child.defaults, **child.params, **given}, scope.root())
             mapping = dict(zip(child.ports, nodes))
