@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
 
-.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction study-varactor-wiring clean
+.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
 
 all: cells checks reduced signoff
 
@@ -45,7 +45,7 @@ pytest: cells
 test: pytest checks signoff
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction study-varactor-wiring
+studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
@@ -56,6 +56,10 @@ study-reduction: reduced
 study-varactor-wiring: cells
 	$(PYTHON) -m nemo_tiles.studies.varactor_wiring --out build/studies/varactor_wiring \
 		--report doc/studies/varactor_wiring.md
+
+study-res-temperature: cells
+	$(PYTHON) -m nemo_tiles.studies.res_temperature --out build/studies/res_temperature \
+		--report doc/studies/res_temperature.md
 
 clean:
 	rm -rf build
