@@ -39,7 +39,7 @@ reduced: cells
 signoff: cells reduced
 	$(SIGNOFF) run signoff/primitives.toml
 
-pytest: cells
+pytest: cells reduced
 	$(PYTHON) -m pytest -q
 
 test: pytest checks signoff
