@@ -322,10 +322,11 @@ class VaractorUnit:
 
 
 def bias_window(corner):
-    """Gate minus well from VTUNE at VDD to VTUNE at 0 V, on the bench's 25 mV grid."""
+    """Gate minus well from VTUNE at VDD to VTUNE at 0 V, on the bench's 25 mV grid with VDD's end added."""
     low, high = GATE_V - corner.vdd, GATE_V
-    count = round((high - low) / BIAS_STEP_V)
-    return [round(high - BIAS_STEP_V * step, 6) for step in range(count, -1, -1)]
+    count = math.floor((high - low) / BIAS_STEP_V + 1e-6)
+    grid = [round(high - BIAS_STEP_V * step, 6) for step in range(count, -1, -1)]
+    return grid if grid[0] - low < 1e-6 else [round(low, 6)] + grid
 
 
 def varactor_deck(widths, corner):
