@@ -39,10 +39,10 @@ reduced: cells
 signoff: cells reduced
 	$(SIGNOFF) run signoff/primitives.toml
 
-pytest: cells reduced
+pytest: cells reduced signoff
 	$(PYTHON) -m pytest -q
 
-test: pytest checks signoff
+test: signoff pytest checks
 
 # STUDIES, OUTSIDE CI
 studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature
