@@ -22,7 +22,6 @@ FLAVOUR = "res_xhigh_po"
 WIDTH = 5.73                    # um, the unit of res_xhigh_u2
 LENGTH = 1.47                   # um
 BODY = "rbody"                  # the chain's body resistor in the kit's sky130_fd_pr__res_xhigh_po
-END = "rend1"
 PTAT_RATIO = 8
 TRIM_BOUND = 0.5                # of the reference current at the corner of greatest current
 UNIT_TOLERANCE = 0.05           # a resistor in ohms must be this close to a whole number of units
@@ -181,7 +180,7 @@ def _pnp_model(name):
 
 
 def _chain(label, top, bottom, resistor):
-    """The units in series from top to bottom, bodies on ground, with a nodeset down the chain."""
+    """The units in series from top to bottom with their bodies on ground, and the nodes between them."""
     nodes = [top] + [f"{label}_j{index}" for index in range(1, resistor.units)] + [bottom]
     lines = [f"X{label}_r{index + 1} {nodes[index]} {nodes[index + 1]} 0 {resistor.model} "
              f"w={resistor.width:g} l={resistor.length:g}" for index in range(resistor.units)]
