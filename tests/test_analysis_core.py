@@ -303,9 +303,11 @@ def test_lvt_headroom_matches_an_operating_point_of_the_stack(crossing, tmp_path
     assert _pair_sum(lvt) == pytest.approx(vcm + vsg, abs=3e-3)
 
 
-def test_tail_must_be_p_channel(tmp_path):
-    with pytest.raises(core.CoreError, match="p-channel"):
-        core.tail_vdsat("nfet_01v8_lvt", 192, 0.5, 1e-3, CROSSING, tmp_path)
+@pytest.mark.parametrize("flavour, words", [("nfet_01v8_lvt", "p-channel"), ("pfet_nokit", "pfet_nokit")])
+def test_tail_must_be_a_p_channel_kit_device(tmp_path, flavour, words):
+    with pytest.raises(core.CoreError, match=words):
+        core.tail_vdsat(flavour, 192, 0.5, 1e-3, CROSSING, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
 
 
 @pytest.mark.xfail(strict=True, reason="miss: the lvt pairs of 160/320 um at 2 mA give about 1.36 kohm of "

@@ -309,7 +309,7 @@ def pair_point(flavour, width_um, length_um, drain_current_a, corner, folder, vd
 
 def tail_vdsat(flavour, width_um, length_um, current_a, corner, folder):
     """The model's saturation voltage of the tail at current_a with its drain at half the supply."""
-    if kit.mosfet(flavour).polarity != "p":
+    if _request(flavour, width_um, length_um, current_a, None).device.polarity != "p":
         raise CoreError(f"tail: flavour = {flavour}; the tail is a p-channel mirror unit")
     return pair_point(flavour, width_um, length_um, current_a, corner, folder).vdsat
 
