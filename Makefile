@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
 
-.PHONY: all cells checks reduced signoff test pytest studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
+.PHONY: all cells checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
 
 all: cells checks reduced signoff
 
@@ -43,6 +43,10 @@ pytest: cells reduced signoff
 	$(PYTHON) -m pytest -q
 
 test: signoff pytest checks
+
+# HAND ANALYSIS, WRITTEN TO doc/analysis.md
+analysis: reduced signoff
+	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md
 
 # STUDIES, OUTSIDE CI
 studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature

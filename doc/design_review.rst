@@ -23,23 +23,28 @@ runs, not of our own runs.
      - high
      - A PTAT leg from a 1:8 pnp pair flattens the drift, and a bounded amplitude control takes up the
        remaining spread. The hand analysis takes every device figure from kit runs.
-     - Step 5 (analysis test against ngspice operating points at three corners) and step 8 (startup
-       core_ma at ff, swing_vpp at ss). The pnp array and resistor primitives land in step 4.
+     - tests/test_analysis_bias.py::test_vbe_r_alone_spreads_far_more_than_the_sum (operating points
+       of the kit's pnp and resistor at three corners, with and without the body's drift), and step 8
+       (startup core_ma at ff, swing_vpp at ss). With the kit's drift VBE/R spreads 1.16 times, and
+       1.73 times in ngspice, which drops it.
    * - 2
      - Tank Q at ss is about 11, not 14. The default cap_var_lvt unit has Q near 3 at 2.44 GHz.
      - high
      - Tank Q budgeted at 11, varactor built from the shortest units (w = 1 um, l = 0.18 um), loss
        ledger built from kit AC runs of the varactor, the pair and the switch at every corner.
-     - Step 3 (AC bench of the varactor and MIM arrays at three corners) and step 6 (AC bench of the
-       tank at ss compared with the analysis).
+     - The varactor_ac and mim_ac benches at three corners,
+       tests/test_analysis_tank.py::test_ledger_against_an_ac_run_of_the_reduced_netlists (the ledger
+       at ss against an AC run of the reduced primitives) and
+       tests/test_analysis_core.py::test_pair_output_resistance_at_ss_meets_the_plan, a listed miss
+       (1.36 kohm at ss against the plan's 1.7 kohm).
    * - 3
      - The tuning range at code 3 is 6.5 to 7.6 %, so neighbouring codes overlap by less than the
        band at ss.
      - high
      - Varactor change sized at code 3 at ss (about 0.6 pF), overlap at least the band plus margin,
        code-0 residue of the switches budgeted.
-     - Step 6 (tune bench range at ss) and step 5 (analysis test that picks the least code, values
-       in both orders).
+     - tests/test_analysis_tank.py::test_finding_3_code_3_is_least_and_short_at_ss and the least-code
+       picks in both orders, and step 6 (tune bench range at ss).
    * - 4
      - Start-up was measured at VDD/2, where the varactor loss is lowest, and not at the lossy end.
      - medium
@@ -78,8 +83,10 @@ runs, not of our own runs.
      - The core uses nfet_01v8_lvt and pfet_01v8_lvt. The pair primitive takes the flavour as a
        parameter, and one medium pair of each lvt flavour is signed off now.
      - tests/test_pair.py::test_lvt_flavour_draws_the_lvt_implant, the gneg_nfet_lvt_f4 and
-       gneg_pfet_lvt_f4 rows of signoff/primitives.toml. The headroom analysis lands in step 5 and
-       the crossing run in step 9.
+       gneg_pfet_lvt_f4 rows of signoff/primitives.toml,
+       tests/test_analysis_core.py::test_regular_devices_need_more_headroom_than_lvt_at_the_crossing
+       and ::test_lvt_headroom_matches_an_operating_point_of_the_stack. The crossing run lands in
+       step 9.
    * - 9
      - A pending list that copied the locked fault rows before any [[fault]] entry existed failed
        the faults check.
@@ -102,6 +109,50 @@ runs, not of our own runs.
      - The pair_quartered fault is run on the schematic at three corners first, and its entry names
        the row that really fails. A miss is listed. The gm margin is not weakened.
      - Step 6 (schematic run of the fault) and step 8 (signoff's fault check on the tile).
+   * - 12
+     - At ss and 2400 MHz the inductor gives 413 ohm and 0.1 ohm of tank wiring 5.3 kohm, so with the
+       primitives' figures the tank is near 217 ohm and 1.2 Vpp needs 2.17 mA. A fixed 1.35 Vpp loop
+       target breaks the current row at tt.
+     - high
+     - The ledger is written at 2400 and 2480 MHz with the inductor's Q at each and the wiring line.
+       The sizing must reach 235 ohm at ss and 2400 MHz and aims at 248 ohm, and the loop target comes
+       from the ledger.
+     - tests/test_analysis_tank.py::test_ledger_against_an_ac_run_of_the_reduced_netlists and the
+       floor cases at 234 and 236 ohm. The analysis (``make analysis``) does not reach the floor with
+       pairs sized for a start-up margin of 2.5 (214.9 ohm), and says so.
+   * - 13
+     - The range row and the current row cannot both be met with the primitives as first drawn: a
+       varactor of 1.1 pF Cmin gives 0.43 pF of change at ss, and sizing it for 0.6 pF takes the tank
+       to 210 ohm.
+     - high
+     - Range and current are sized together, the varactor array is redrawn, its unit width is chosen
+       from runs, and the bank is no larger than the code overlap needs.
+     - tests/test_analysis_tank.py::test_finding_13_trial_set_holds_range_and_current_at_ss and
+       ::test_finding_13_plan_set_misses_range_or_current, and the search of ``make analysis``.
+   * - 14
+     - The AC-coupled varactor bias settles in about 134 ns through 3 kohm per side, which does not
+       fit the 70 ns slot of the start-up budget.
+     - high
+     - A switch across each bias resistor closed early in the run, or the nodes held at their running
+       values while EN is low. The same for the bank's switched plates.
+     - Step 6 (core start-up study with the bias nodes' settling). Not built yet.
+   * - 15
+     - Either extraction route can lose the tank's wiring resistance: an own netlist with no
+       resistance added still matches the schematic and holds half of Magic's capacitance.
+     - high
+     - A test fails when the series resistance from a port to its farthest group is more than 30 %
+       from a hand calculation, and the MIM arrays' rc netlists are reused.
+     - tests/test_varactor_pex.py::test_a_netlist_without_wiring_resistance_fails_the_comparison and
+       ::test_series_resistance_to_the_farthest_group_matches_the_buses, and the MIM form in
+       tests/test_reduce.py. The tile's form lands in step 8.
+   * - 16
+     - About 2,000 varactor units each carry the model's behavioural sources, so an extracted
+       start-up run could take several minutes.
+     - medium
+     - The tile is simulated on reduced netlists with parallel units merged as m=N, and the count of
+       instances is an output of the sizing.
+     - tests/test_analysis_cost.py (a timed slice of the reduced core and tank) and the cost section
+       of ``make analysis``. The timed run of the sized core on the schematic lands in step 6.
 
 Second review
 -------------

@@ -375,18 +375,25 @@ def size_pairs(tank_conductance_s, tail_current_a, corner, folder, margin=MARGIN
     counts = sorted(set(fingers))
     if not counts or counts[0] < 1:
         raise CoreError(f"{where.name}: fingers {list(fingers)}; a side needs at least one unit finger")
+    candidates = pair_sweep(tail_current_a, where, folder, counts, flavour_n, flavour_p, length_n, length_p, ratio)
+    chosen, pairs, reached = least_size(candidates, tank_conductance_s, margin, where.name)
+    table = tuple((count, margin_of(pairs, tank_conductance_s)) for count, pairs in candidates)
+    return Sizing(where.name, chosen, ratio * chosen, chosen * UNIT_FINGER_WIDTH,
+                  ratio * chosen * UNIT_FINGER_WIDTH, pairs, reached, tank_conductance_s, table)
+
+
+def pair_sweep(tail_current_a, corner, folder, counts, flavour_n="nfet_01v8_lvt", flavour_p="pfet_01v8_lvt",
+               length_n=0.15, length_p=0.35, ratio=2):
+    """(nMOS unit fingers a side, Pairs) for every count, all run in one ngspice deck."""
+    where = _corner_of(corner)
     side = tail_current_a / 2
     requests = []
     for count in counts:
         requests += [_request(flavour_n, count * UNIT_FINGER_WIDTH, length_n, side, DIODE),
                      _request(flavour_p, ratio * count * UNIT_FINGER_WIDTH, length_p, side, DIODE)]
     points = _points(requests, where, folder, "size_pairs")
-    candidates = [(count, combine(points[2 * index], points[2 * index + 1], tail_current_a, where.name))
-                  for index, count in enumerate(counts)]
-    chosen, pairs, reached = least_size(candidates, tank_conductance_s, margin, where.name)
-    table = tuple((count, margin_of(pairs, tank_conductance_s)) for count, pairs in candidates)
-    return Sizing(where.name, chosen, ratio * chosen, chosen * UNIT_FINGER_WIDTH,
-                  ratio * chosen * UNIT_FINGER_WIDTH, pairs, reached, tank_conductance_s, table)
+    return [(count, combine(points[2 * index], points[2 * index + 1], tail_current_a, where.name))
+            for index, count in enumerate(counts)]
 
 
 def largest_size(sizings):

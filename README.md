@@ -13,7 +13,7 @@ Two commands do all of the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist into build/, with the reduced extracted netlists of the tank arrays, runs our own layout checks and signs the cells off |
-| `make test` | the same build, the pytest suites and our own checks, then `signoff run signoff/primitives.toml` |
+| `make test` | the same build, `signoff run signoff/primitives.toml`, then the pytest suites (the analysis tests read signoff's report) and our own checks |
 
 `bash .ci/run` is the CI job. It installs what the project uses, runs `make test` and prints
 signoff/pending at its end.
@@ -297,7 +297,8 @@ the poly (poly.9, which also sets the gap between units). Magic's generator draw
 5.73 um). Width, length and unit count are parameters of the cell.
 
 The unit is 5.73 um wide and 1.47 um long, so two units give 1.10 kohm at tt, the resistor of a
-VBE/R reference near 0.6 mA. We took the widest unit for matching. The kit's body mismatch falls
+VBE/R reference near 0.6 mA in the plan. The hand analysis finds 0.81 mA at tt through two units,
+because VBE is 0.885 V at that current. We took the widest unit for matching. The kit's body mismatch falls
 as one over the root of the area, and the end resistance, which is less well controlled than the
 body, is 10 % of a 5.73 um unit against 16 % of a 2.85 um unit of the same value. A 550 ohm unit
 of 1.41 um or less would be shorter than the generator's least length of 0.5 um.
@@ -448,6 +449,32 @@ MIM, resistor, bipolar or diode marker) lies wholly inside the hole of one close
 stretch of tap counts as ring only within 1.0 um of a licon. The ring_deleted fault in
 signoff/primitives.toml removes the pairs' rings in a copy and expects the check to print
 RING FAIL.
+
+## Hand analysis
+
+`make analysis` sizes the tile and writes doc/analysis.md, which is generated and committed with
+its generator (`nemo_tiles.analysis.report`, about three minutes on one core after signoff). It
+takes device figures from ngspice runs of the kit's models and the primitives' figures from
+signoff's report, and it writes the sizing table, the figures at each corner with their margins,
+the tank ledger at ss and 2400 MHz, the start-up margin and headroom, the bias spread, the
+simulation cost, and a second simulation of each kind of figure.
+
+| Module | Role |
+|---|---|
+| `analysis.tank` | inductor, varactor unit and bank figures, the loss and capacitance ledger, code ranges, current and swing target, and an AC run of the reduced primitives as a second figure |
+| `analysis.core` | the pairs' gm, output conductance and capacitance from kit runs, their sizing for a start-up margin, headroom at the crossing, growth time |
+| `analysis.bias` | VBE/R and PTAT currents of an ideal loop at the corners, with ngspice's resistor and with the kit's body drift, and the trim range |
+| `analysis.noise` | Leeson's expression and the FOM of expression (1) |
+| `analysis.cost` | the core-seconds of a start-up run from a timed slice of the reduced netlist |
+| `analysis.report` | the search over varactor count, bank size and pair size, and the report |
+
+The analysis of 2026-12-25 does not close the budget, and says where. With the pairs sized for a
+start-up margin of 2.5 at ss (168 um and 336 um a side), the tank at ss and 2400 MHz is 214.9 ohm
+against the 235 ohm floor, and 1.2 Vpp needs 2.19 mA at ss against the 2.1 mA row. The largest
+losses there are the inductor, the varactor and the pairs' own output conductance. The varactor
+wiring's fixed capacitance (about 0.45 fF a unit) takes a third of the tank. With the kit's body
+drift the VBE/R current spreads only 1.16 times over the corners, but ngspice drops that drift
+and shows 1.73, which the benches will see.
 
 ## Studies
 
