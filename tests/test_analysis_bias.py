@@ -151,7 +151,7 @@ def test_ratio_needs_both_corners():
 def test_locked_corners_and_their_passive_corners():
     corners = {corner.name: corner for corner in bias.locked_corners()}
     assert list(corners) == [TT, SS, FF]
-    assert [corners[name].res for name in (TT, SS, FF)] == ["typ", "high", "low"]
+    assert [corners[name].res for name in (TT, SS, FF)] == ["typical", "high", "low"]
     root = bias.kit_root()
     ss_lines = "\n".join(bias.model_lines(corners[SS], root))
     assert "parameters_res_high.spice" in ss_lines and "res_nom" not in ss_lines

@@ -5,12 +5,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit as kitmod
 from .. import resistance
+from .corners import CornerError, locked_corners as read_corners
 from ..ac import SimulationError, run_ngspice
 from ..capacitance import FigureError
 from ..studies.res_temperature import factor
@@ -43,34 +43,11 @@ class BiasError(ValueError):
 
 
 # CORNERS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str                    # passive corner: typ, low or high
-
-
 def locked_corners(path=LIMITS):
-    """The [[corner]] tables of the locked limits file, in its order."""
-    path = Path(path)
-    if not path.is_file():
-        raise BiasError(f"limits: {path} does not exist")
     try:
-        tables = tomllib.loads(path.read_text()).get("corner", [])
-    except tomllib.TOMLDecodeError as error:
-        raise BiasError(f"limits: {path} is no TOML file ({error})") from None
-    if not tables:
-        raise BiasError(f"limits: {path} names no [[corner]]")
-    corners = []
-    for table in tables:
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in table]
-        if missing:
-            raise BiasError(f"limits: a corner of {path} gives no {', '.join(missing)}")
-        corners.append(Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]),
-                              table.get("res", "typ")))
-    return corners
+        return read_corners(path)
+    except CornerError as error:
+        raise BiasError(str(error)) from None
 
 
 def find_corner(name, path=LIMITS):
@@ -97,7 +74,7 @@ def model_lines(corner, root):
     if not library.is_file():
         raise BiasError(f"kit: the model library {library} does not exist")
     lines = list(_section(library, corner.process))
-    if corner.res != "typ":
+    if corner.res != "typical":
         if not any("res_nom" in line for line in lines):
             raise BiasError(f"kit: section {corner.process} of {library} names no passive corner to replace")
         lines = [line.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.res}")
@@ -150,7 +127,7 @@ def resistor_for(ohm_tt, root, width=WIDTH, length=LENGTH, flavour=FLAVOUR):
 def unit_body(root, corner, resistor):
     """Body resistance of one unit at the corner's passive corner and zero bias, from the kit's files."""
     files = [Path(str(path).replace("parameters_res_nom", f"parameters_res_{corner.res}"))
-             if corner.res != "typ" else path for path in resistance.model_files(root, "combined")]
+             if corner.res != "typical" else path for path in resistance.model_files(root, "combined")]
     for path in files:
         if not path.is_file():
             raise BiasError(f"kit: {path} does not exist")

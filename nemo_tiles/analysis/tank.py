@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .. import reduce as reducer
 from ..ac import SimulationError, run_ngspice
+from .corners import Corner, CornerError, locked_corners
 
 ROOT = Path(__file__).resolve().parents[2]
 VCO_LIMITS = ROOT / "signoff" / "vco.limits.toml"
@@ -52,16 +53,6 @@ class TankError(ValueError):
 
 # LIMITS AND CORNERS
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typical"
-    cap: str = "typical"
-
-
-@dataclass(frozen=True)
 class Limits:
     range_min_pct: float
     current_max_a: float
@@ -93,11 +84,9 @@ def limits(path=VCO_LIMITS):
         current_max = float(current["max"]) * 1e-3
         edges = sorted(float(value) * 1e6 for value in current["at"]["target_mhz"])
         swing_min = float(_spec_row(rows, "swing", path)["min"])
-        corners = {}
-        for entry in data["corner"]:
-            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                            float(entry["temp"]), entry.get("res", "typical"),
-                                            entry.get("cap", "typical"))
+        corners = {corner.name: corner for corner in locked_corners(path)}
+    except CornerError as error:
+        raise TankError(str(error)) from None
     except (KeyError, TypeError, ValueError) as error:
         raise TankError(f"{path}: a row or corner lacks a field or a number ({error})") from None
     if len(edges) != 2 or not corners:
