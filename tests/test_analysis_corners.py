@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from nemo_tiles.analysis import corners
@@ -21,7 +23,7 @@ def test_locked_corners_in_their_order():
 def test_garbled_limits_fail(tmp_path, text, words):
     path = tmp_path / "limits.toml"
     path.write_text(text)
-    with pytest.raises(CornerError, match=words):
+    with pytest.raises(CornerError, match=re.escape(words)):
         corners.locked_corners(path)
 
 
