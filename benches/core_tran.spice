@@ -1,0 +1,41 @@
+VCO core transient from an EN edge, on the schematic
+* Run folder files: header.spice (models, .temp, vdd), varactor.spice (the array's view),
+* core.spice (the core's netlist) and params.spice (the point below).
+.include "header.spice"
+.include "varactor.spice"
+.include "core.spice"
+.include "params.spice"
+
+* SUPPLIES AND CONTROLS
+Vdd vdd 0 {vdd}
+Ven en 0 pulse(0 {vdd} {t_edge} 100p 100p 1 2)
+Vb0 b0 0 {b0 * vdd}
+Vb1 b1 0 {b1 * vdd}
+Vtune vtune 0 {v_tune}
+Iref iref 0 pulse(0 {i_ref} {t_edge} 100p 100p 1 2)
+
+* TANK AND LOADS
+* The seed is a 3 uA sine at the band centre that lasts the whole run.
+Iseed tankp tankn sin(0 {i_seed} 2.44g)
+Lt tankp lx 1.53n
+Rt lx tankn 1.29
+Cop outp 0 100f
+Con outn 0 100f
+
+Xdut vdd 0 en b0 b1 vtune tankp tankn outp outn iref vco_core
+
+.save v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(iref) v(xdut.vp) v(xdut.vn) v(xdut.bp0) v(xdut.bp1)
++ v(xdut.p) @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* 80 points a period up to 2.5 GHz
+.tran 5p {t_stop} 0 5p
+
+.control
+run
+* tail current in the sign of a supply source's current
+let i_core = -@m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(iref) v(xdut.vp) v(xdut.vn) v(xdut.bp0) v(xdut.bp1) v(xdut.p) i_core
+.endc
+.end

@@ -1,0 +1,99 @@
+"""One transient of the VCO core from an EN edge, in its own run folder, for the core's studies."""
+
+import re
+import shutil
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from nemo_tiles import ac, reduce
+from nemo_tiles.analysis import corners, tank
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "core_tran.spice"
+CORE_NETLIST = ROOT / "build" / "xschem" / "vco_core.spice"
+VARACTOR_CELL = "varactor_u2048"
+VARACTOR_VIEWS = {
+    "extracted": ROOT / "build" / "reduced" / f"{VARACTOR_CELL}.spice",
+    "schematic": ROOT / "build" / "spice" / f"{VARACTOR_CELL}.spice",
+}
+EDGE_S = 10e-9
+SEED_A = 3e-6
+CURRENT = "i_core"            # column of the tail current
+TIMEOUT_S = 1800
+CODES = (0, 1, 2, 3)
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: corners.Corner
+    code: int                   # B1 B0 as a number, B1 the larger capacitor
+    v_tune: float               # V
+    i_ref: float                # A, stepped at the EN edge
+    t_stop: float               # s
+    i_seed: float = SEED_A      # A, sine at the band centre for the whole run
+    t_edge: float = EDGE_S
+
+    def params(self):
+        if self.code not in CODES:
+            raise ac.SimulationError(f"code {self.code}: the bank has codes 0 to 3")
+        if not 0 <= self.v_tune <= self.corner.vdd + 1e-9:
+            raise ac.SimulationError(f"VTUNE {self.v_tune} V lies outside 0 V to VDD ({self.corner.vdd} V)")
+        return (f".param t_edge={self.t_edge:.6g} t_stop={self.t_stop:.6g} i_ref={self.i_ref:.6g} "
+                f"v_tune={self.v_tune:.6g} b0={self.code & 1} b1={self.code >> 1} i_seed={self.i_seed:.6g}\n")
+
+
+def corner(name):
+    """A locked corner of the tile by its full name or its process."""
+    found = [entry for entry in corners.locked_corners() if name in (entry.name, entry.process)]
+    if len(found) != 1:
+        raise ac.SimulationError(f"corner '{name}' is not one of the tile's locked corners")
+    return found[0]
+
+
+def varactor_view(folder, view):
+    """The varactor array's netlist for the run: its signed-off extraction, or its schematic with the
+    units merged into one instance a net (the same circuit at the cost of three instances)."""
+    if view not in VARACTOR_VIEWS:
+        raise ac.SimulationError(f"varactor view '{view}'; the views are {', '.join(VARACTOR_VIEWS)}")
+    source = VARACTOR_VIEWS[view]
+    if not source.is_file():
+        raise ac.SimulationError(f"{source} does not exist; run make first")
+    target = Path(folder) / "varactor.spice"
+    if view == "extracted":
+        shutil.copyfile(source, target)
+    else:
+        reduce.reduce_file(source, target)
+    return target
+
+
+def write_run(folder, point, core=CORE_NETLIST, view="extracted"):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    core = Path(core)
+    if not core.is_file():
+        raise ac.SimulationError(f"core netlist {core} does not exist; run make first")
+    (folder / "header.spice").write_text(tank.header(point.corner) + "\n")
+    varactor_view(folder, view)
+    shutil.copyfile(core, folder / "core.spice")
+    (folder / "params.spice").write_text(point.params())
+    shutil.copyfile(DECK, folder / "core_tran.spice")
+    return folder
+
+
+def run(folder, point, core=CORE_NETLIST, view="extracted", timeout=TIMEOUT_S):
+    """The waveform file of one run and the run's wall time in seconds (one thread)."""
+    folder = write_run(folder, point, core, view)
+    started = time.monotonic()
+    code, output = ac.run_ngspice(folder, "run", (folder / "core_tran.spice").read_text(), timeout=timeout)
+    seconds = time.monotonic() - started
+    if code != 0:
+        raise ac.SimulationError(f"ngspice: exit {code} in {folder}; see run.log")
+    if re.search(r"^\s*Error", output, re.M | re.I):
+        raise ac.SimulationError(f"ngspice: an error in {folder}; see run.log")
+    wave = folder / "wave.txt"
+    if not wave.is_file() or wave.stat().st_size == 0:
+        raise ac.SimulationError(f"ngspice: no waveform written in {folder}")
+    return wave, seconds
