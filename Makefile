@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
-VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
+VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048 varactor_w2_u1536
 
 .PHONY: all cells checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
 
@@ -20,7 +20,7 @@ cells: $(VENV)/installed
 checks: cells
 	$(PYTHON) -m nemo_tiles.checks.symmetry build/gds/pair_*.gds
 	$(PYTHON) -m nemo_tiles.checks.symmetry --halves VP VN build/gds/varactor_u8.gds build/gds/varactor_u16.gds \
-		build/gds/varactor_u2048.gds
+		build/gds/varactor_u2048.gds build/gds/varactor_w2_u1536.gds
 	$(PYTHON) -m nemo_tiles.checks.ring signoff/primitives.toml
 
 # REDUCED NETLISTS OF THE TANK ARRAYS, WHICH SIGNOFF READS AS THEIR EXTRACTION

@@ -1,4 +1,4 @@
-varactor_ac: differential capacitance and Q of varactor_u8 and varactor_u2048 at 2.44 GHz over gate bias
+varactor_ac: differential capacitance and Q of varactor_u8, varactor_u2048 and varactor_w2_u1536 at 2.44 GHz over gate bias
 
 * The gates VP and VN of each array share one bias and are driven with 0.5 V of opposite phase.
 * The well W is held at 0.9 V and is an AC ground, so the admittance between VP and VN is that of
@@ -17,6 +17,11 @@ Vp_u2048 p_u2048 0 dc {vwell} ac 0.5
 Vn_u2048 n_u2048 0 dc {vwell} ac 0.5 180
 Xvaractor_u2048 p_u2048 n_u2048 w_u2048 0 varactor_u2048
 
+Vw_w2_u1536 w_w2_u1536 0 dc {vwell}
+Vp_w2_u1536 p_w2_u1536 0 dc {vwell} ac 0.5
+Vn_w2_u1536 n_w2_u1536 0 dc {vwell} ac 0.5 180
+Xvaractor_w2_u1536 p_w2_u1536 n_w2_u1536 w_w2_u1536 0 varactor_w2_u1536
+
 .control
 let omega = 2 * pi * 2.44e9
 let step = 0
@@ -27,6 +32,8 @@ while step <= 72
   alter vn_u8 dc = gate
   alter vp_u2048 dc = gate
   alter vn_u2048 dc = gate
+  alter vp_w2_u1536 dc = gate
+  alter vn_w2_u1536 dc = gate
   ac lin 1 2.44e9 2.44e9
   let y = (i(vn_u8) - i(vp_u8)) / 2
   let c = 1e15 * imag(y) / omega
@@ -36,6 +43,10 @@ while step <= 72
   let c = 1e15 * imag(y) / omega
   let q = imag(y) / real(y)
   echo "cv_point u2048 $&bias $&c $&q"
+  let y = (i(vn_w2_u1536) - i(vp_w2_u1536)) / 2
+  let c = 1e15 * imag(y) / omega
+  let q = imag(y) / real(y)
+  echo "cv_point w2_u1536 $&bias $&c $&q"
   destroy
   let step = step + 1
 end

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PREFIX = "cv_point"
-CELLS = ("u8", "u2048")
+CELLS = ("u8", "u2048", "w2_u1536")
 SWEEP = (-0.9, 0.9)             # V, gate minus well
 END_TOLERANCE = 1e-6            # V
 MIDDLE_TOLERANCE = 0.05         # share of the tuning range between the middle pick and the middle capacitance

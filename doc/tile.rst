@@ -3,23 +3,48 @@ The VCO tile
 
 The tile is the complementary cross-coupled LC oscillator of "A Low-Power Low-Phase-Noise LC VCO
 With MEMS Cu Inductors" (section II), moved to 1.8 V SKY130 and duty-cycled. It is not laid out
-yet. This note holds the rules that its schematic, layout and benches must follow beyond those of
-the plan, so that they are in place before the tile is drawn. Each rule comes from a case of the
+yet. This note describes the core as drawn and holds the rules that the tile's schematic, layout
+and benches must follow beyond those of the plan. Each rule comes from a case of the
 second review of the plan (see the design review table), and each stays open under the
 nemo:block:vco row of signoff/pending until the tile and its benches exist.
 
 Core
 ----
 
-- An nfet_01v8_lvt pair and a pfet_01v8_lvt pair (the pair primitives) are cross-coupled across
-  TANKP and TANKN. The inductor is off the tile.
-- A pfet_01v8 tail mirror (the mirror primitive) keeps the 50:150:200 ratio of M6, M5 and M7 of
-  that paper (section III).
-- The varactor array is AC coupled to the tank and biased through res_xhigh_po resistors. The
-  2-bit switched MIM bank sets the coarse code from B0 and B1.
-- A buffer pair, AC coupled to the tank, drives OUTP and OUTN.
-- A VBE/R bias with a PTAT leg and a two-stage Miller op-amp sets the reference current, and an
-  amplitude control trims it.
+The core is drawn in xschem (xschem/vco_core.sch) and takes its reference current at IREF, where
+the bias will sink it. It is not laid out yet. Every part is a kit device at a size that the
+primitives can draw, with m=N for parallel units, except the varactor array, which is an instance
+of the varactor_u2048 primitive.
+
+- An nfet_01v8_lvt pair (42 units of 4 um, l 0.15 um) and a pfet_01v8_lvt pair (42 units of 8 um,
+  l 0.35 um, its well on the common source CS) are cross-coupled across TANKP and TANKN. These are
+  the hand analysis's sizes. The inductor is off the tile.
+- A pfet_01v8_lvt mirror of 8 um units at l 0.5 um keeps the 50:150:200 ratio of M6, M5 and M7 of
+  that paper (section III): 16 units in the diode-connected reference leg on IREF, 48 in the tail
+  and 32 in each buffer leg. The tail therefore carries three times the reference current.
+- varactor_u2048 (1024 units of cap_var_lvt, w 1 um, l 0.18 um, a side) is AC coupled to each tank
+  node through 12 cap_mim_m3_1 units of 30 um (21.8 pF at tt). Its gates (VP, VN) are biased to VDD
+  through 258 kohm of res_xhigh_po (0.35 um by 35 um) and its wells sit on VTUNE, so the gate minus
+  the well runs from VDD (Cmax) down to 0 V.
+- The 2-bit bank puts one 12 um cap_mim_m3_1 unit a side under B0 and two under B1, each unit with
+  an nfet_01v8 switch of 28 fingers of 7 um to VSS, as in the MIM array primitive. Each switched
+  plate is pulled to VSS through 258 kohm of res_xhigh_po.
+- The buffer is a pair of pfet_01v8_lvt source followers (8 units of 5 um, l 0.35 um) fed by the
+  buffer legs. Their gates are coupled to the tank through 7 um cap_mim_m3_1 units (102 fF) and
+  biased to VSS through 66 kohm.
+- With EN low a pfet_01v8 pulls IREF to VDD, which turns every leg of the mirror off.
+- A one-shot made from EN closes switches across the bias resistors for the first part of each run
+  (design review finding 14). EN charges a 0.73 pF MIM through 383 kohm, and two inverters and a
+  NOR gate with the inverted EN make a pulse P (about 175 ns at tt). P closes a 4 um pfet_01v8 from
+  VP and from VN to VDD and a 1 um nfet_01v8 from each plate to VSS, so the common-mode step of the
+  tank at wake is taken up at once and the nodes are at their running values when P falls.
+
+The varactor's gates are biased to VDD because the cap_var_lvt capacitance changes between 0 V and
+about 0.7 V of gate minus well. A reference near mid-supply would have to draw current while EN is
+low, or charge 2 x 24 pF at wake through a weak source, and the mirror's gate (tried first) slowed
+the tail's settling and gave a smaller range (5.5 % against 7.2 % at code 0, tt, in the draft runs).
+Note that the tuning therefore happens in the upper 0.8 V of VTUNE, and that supply noise reaches
+the varactor directly.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +73,9 @@ Core
    * - OUTP, OUTN
      - output
      - buffered differential output into the stated load
+   * - IREF
+     - analog
+     - the core's reference current, sunk by the bias (a port of the core only)
 
 Output load and swing
 ---------------------

@@ -144,7 +144,7 @@ def test_command_line_names_the_failing_cell(built, tmp_path, capsys):
 
 # VARACTOR HALVES
 @pytest.mark.parametrize("name", [
-    "varactor_u8", "varactor_u16", "varactor_u2048",
+    "varactor_u8", "varactor_u16", "varactor_u2048", "varactor_w2_u1536",
     pytest.param("varactor_u4", marks=pytest.mark.xfail(strict=True, reason="miss: the single ABBA row of "
                  "varactor_u4 cannot be wired as the half turn of itself with VP and VN exchanged")),
 ])

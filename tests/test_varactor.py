@@ -294,7 +294,7 @@ def test_figures_name_the_cell_and_unit():
 def test_two_arrays_are_read_apart_in_either_order():
     small, large = _sweep(RISING), _sweep([value * 100 for value in RISING[::-1]])
     for text in (_log(small, "u8") + _log(large, "u2048"), _log(large, "u2048") + _log(small, "u8")):
-        sweeps = cv.parse(text)
+        sweeps = cv.parse(text, ("u8", "u2048"))
         assert cv.pick(sweeps["u8"])["cmax"].c_ff == 4.0
         assert cv.pick(sweeps["u2048"])["cmax"].c_ff == 400.0
         assert cv.pick(sweeps["u2048"])["cmax"].bias == pytest.approx(-0.9)
@@ -360,18 +360,20 @@ def _ngspice(folder, deck_text):
 def _header(built, corner="tt", large=None):
     library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     netlist = built[1][MEDIUM]["spice"]
-    extra = f".include {large}\n" if large else ""
+    extra = "".join(f".include {path}\n" for path in large or ())
     return f".lib {library} {corner}\n.include {netlist}\n{extra}.param vdd=1.8\n.temp 27\n"
 
 
 @pytest.fixture(scope="module")
 def bench_run(built, tmp_path_factory):
     """The bench deck at tt on the schematic netlist of varactor_u8, and the picks of its
-    post-processing. varactor_u2048 takes its wiring network reduced, because its schematic
-    takes about 2 s a bias point."""
+    post-processing. The tile-scale arrays take their wiring networks reduced, because their
+    schematics take about 2 s a bias point."""
     folder = tmp_path_factory.mktemp("varactor_ac")
-    large = folder / "varactor_u2048.spice"
-    reduce.reduce_file(built[1]["varactor_u2048"]["wiring"], large)
+    large = []
+    for name in ("varactor_u2048", "varactor_w2_u1536"):
+        large.append(folder / f"{name}.spice")
+        reduce.reduce_file(built[1][name]["wiring"], large[-1])
     title, body = BENCH.read_text().split("\n", 1)
     _ngspice(folder, f"{title}\n{_header(built, large=large)}{body}")
     post = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
@@ -403,11 +405,11 @@ def test_greatest_capacitance_matches_the_model_by_hand(bench_run):
 
 def test_bench_prints_every_figure_once(bench_run):
     printed, picks = bench_run
-    names = {f"{kind}_{cell}{unit}" for cell in ("u8", "u2048")
+    names = {f"{kind}_{cell}{unit}" for cell in cv.CELLS
              for kind, unit in (("cmin", "_ff"), ("cmid", "_ff"), ("cmax", "_ff"), ("q_cmin", ""), ("q_cmid", ""),
                                 ("q_cmax", ""))}
     assert set(printed) == names
-    for cell in ("u8", "u2048"):
+    for cell in cv.CELLS:
         assert printed[f"cmin_{cell}_ff"] < printed[f"cmid_{cell}_ff"] < printed[f"cmax_{cell}_ff"]
     assert picks["cmin"].bias == pytest.approx(-0.9) and picks["cmax"].bias == pytest.approx(0.9)
 

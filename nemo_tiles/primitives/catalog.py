@@ -51,6 +51,8 @@ VARACTORS = [
     VaractorSpec("varactor_u8", 8, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=4),
     VaractorSpec("varactor_u16", 16, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=4),
     VaractorSpec("varactor_u2048", 2048, VARACTOR_WIDTH, VARACTOR_LENGTH, row_units=128),
+    # The core's array: 2 um units tune about twice the capacitance of 1 um units for the same wiring.
+    VaractorSpec("varactor_w2_u1536", 1536, 2.0, VARACTOR_LENGTH, row_units=128),
 ]
 
 # MIM ARRAYS
