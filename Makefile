@@ -4,10 +4,12 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
+SCHEMATICS := vco_core
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all cells checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
+.PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
 
-all: cells checks reduced signoff
+all: cells netlist checks reduced signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv --system-site-packages $(VENV)
@@ -16,6 +18,19 @@ $(VENV)/installed: pyproject.toml
 
 cells: $(VENV)/installed
 	$(PYTHON) -m nemo_tiles.build --out build
+
+# SCHEMATIC NETLISTS
+# xschem gets a home of its own with .xschem made first, because it crashes with HOME unset and has
+# exited without a netlist where .xschem was missing. Undo in memory keeps runs started together apart.
+netlist: $(VENV)/installed
+	mkdir -p build/xschem/home/.xschem
+	for cell in $(SCHEMATICS); do \
+		rm -f build/xschem/$$cell.spice; \
+		HOME=$(CURDIR)/build/xschem/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+			xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+			-o build/xschem -N $$cell.spice xschem/$$cell.sch || exit 1; \
+		$(PYTHON) -m nemo_tiles.checks.ideal build/xschem/$$cell.spice || exit 1; \
+	done
 
 checks: cells
 	$(PYTHON) -m nemo_tiles.checks.symmetry build/gds/pair_*.gds
@@ -39,7 +54,7 @@ reduced: cells
 signoff: cells reduced
 	$(SIGNOFF) run signoff/primitives.toml
 
-pytest: cells reduced signoff
+pytest: cells netlist reduced signoff
 	$(PYTHON) -m pytest -q
 
 test: signoff pytest checks

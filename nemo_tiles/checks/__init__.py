@@ -1,1 +1,1 @@
-"""Layout checks on built cells."""
+"""Our own checks on built cells and netlists."""

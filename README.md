@@ -12,13 +12,13 @@ Two commands do all of the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist into build/, with the reduced extracted netlists of the tank arrays, runs our own layout checks and signs the cells off |
+| `make` | builds every layout and netlist into build/, with the schematics' netlists and the reduced extracted netlists of the tank arrays, runs our own checks and signs the cells off |
 | `make test` | the same build, `signoff run signoff/primitives.toml`, then the pytest suites (the analysis tests read signoff's report) and our own checks |
 
 `bash .ci/run` is the CI job. It installs what the project uses, runs `make test` and prints
 signoff/pending at its end.
 
-The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, GNU make, Python 3.11 with
+The project needs these tools on PATH: Magic, Netgen, KLayout, ngspice, xschem, GNU make, Python 3.11 with
 klayout, numpy and scipy, and `signoff`, the sign-off command of this machine. PDK_ROOT must hold sky130A.
 `signoff run` judges DRC (KLayout and Magic's full rules), LVS with sizes, extraction and the
 benches at the three locked corners. Only a last line of SIGNOFF PASS means that a configuration
@@ -38,7 +38,7 @@ is signed off. signoff/pending lists every item that is not met yet, and CI prin
 | `ac` | capacitance and Q of a netlist at one frequency from an ngspice AC analysis |
 | `netlist`, `pins` | SPICE subcircuits (no m=, every device repeated) and port labels with a pin list |
 | `primitives` | the cells below, listed in `primitives/catalog.py` |
-| `checks` | our own layout checks (`symmetry`, `ring`) |
+| `checks` | our own layout checks (`symmetry`, `ring`) and the netlist check `ideal` |
 
 A bad parameter stops the build with a message that names the parameter and the rule, and nothing
 is written for that cell. A failed Magic run, or one that writes no GDS, is an error.
@@ -450,6 +450,51 @@ stretch of tap counts as ring only within 1.0 um of a licon. The ring_deleted fa
 signoff/primitives.toml removes the pairs' rings in a copy and expects the check to print
 RING FAIL.
 
+## Schematics
+
+The VCO core is drawn in xschem as xschem/vco_core.sch, with its symbol xschem/vco_core.sym for the
+tile and the benches. Every device is a symbol of the kit's sky130_fd_pr library. The varactor
+array is an instance of our varactor_u2048 through its own symbol, xschem/primitives/varactor_u2048.sym,
+which writes the instance line alone, so a bench includes the array from build/spice or build/reduced.
+
+`make netlist` writes build/xschem/vco_core.spice and runs the ideal-element check on it. xschem
+runs in batch (`-n -s -q -x`) with the kit's xschemrc, xschem/ added to its library path through
+XSCHEM_USER_LIBRARY_PATH, and `top_is_subckt` set, so the core is written as `.subckt vco_core`
+with the ports in the order of its symbol. It needs no display, and it gets a home of its own under
+build/xschem, because xschem has crashed with HOME unset. A netlist that names a symbol xschem did
+not find fails the check.
+
+| Order | Port | Pin |
+|---|---|---|
+| 1, 2 | VDD, VSS | iopin |
+| 3 to 6 | EN, B0, B1, VTUNE | ipin |
+| 7, 8 | TANKP, TANKN | iopin |
+| 9, 10 | OUTP, OUTN | opin |
+| 11 | IREF | iopin |
+
+Every MOSFET keeps the kit model's own ad, as, pd and ps (0) and nrd and nrs (0.14 / W), as the
+primitives' netlists do, in place of the values in the kit symbols' template. The template's nrd and
+nrs of 0.29 / W move the supply current by 0.13 % and OUTP by 0.33 % at the test's operating point at
+tt, and the junction capacitance comes with the layout's extraction.
+
+tests/test_xschem.py compares the built netlist with the core's draft netlist
+(tests/cases/xschem/vco_core_draft.spice), which the benches ran on before the schematic existed.
+The ports must come in order, and every instance must have the same name, model, nodes, w, l and m,
+with ad, as, pd and ps at 0. Copies of the draft with one net swapped, one m changed or one device
+of the regular flavour each fail that comparison. An operating point at tt of both netlists, with
+the varactor array's schematic, agrees within 1e-6.
+
+### Ideal-element check
+
+`python -m nemo_tiles.checks.ideal NETLIST...` passes a netlist only if every element is an X
+instance of a kit device (sky130_fd_pr__*), of one of our primitives, of a subcircuit defined in the
+file or of a name given with `--allow`. Every other element (R, C, L, V, I, E, F, G, H, B, K, D, Q,
+M, S, W, T, A or any other letter) fails with its line. So do a missing or empty file, a file with
+no .subckt, a line that cannot be parsed, a card other than .subckt, .ends, .end, .param and
+.global, and xschem's comment in place of an instance whose symbol it did not find. Continuation
+lines are joined first, so an element carried on a '+' line is found too. tests/test_ideal.py runs
+it on the core's netlist and on the cases in tests/cases/ideal.
+
 ## Hand analysis
 
 `make analysis` sizes the tile and writes doc/analysis.md, which is generated and committed with
@@ -503,6 +548,7 @@ alone. The kit's coefficients (body tc1 = -2.47e-3/K, tc2 = 2.7e-6/K2 about 25 C
 | Folder | Holds |
 |---|---|
 | `nemo_tiles/` | the library |
+| `xschem/` | schematics and symbols, with the symbols of our primitives in `xschem/primitives` |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `primitives.toml`, the locked limits files and the pending list |
 | `doc/` | design review table, the VCO tile note, study reports |
