@@ -191,7 +191,7 @@ def test_netlist_repeats_every_unit_and_dummy(built, spec):
     devices = [line.split() for line in lines if line.startswith("X")]
     kinds = {"A": 0, "B": 0, "D": 0}
     for fields in devices:
-        assert fields[4:] == ["sky130_fd_pr__cap_var_lvt", "w=1", "l=0.18"]
+        assert fields[4:] == ["sky130_fd_pr__cap_var_lvt", f"w={spec.width:g}", f"l={spec.length:g}"]
         gate, well, substrate = fields[1:4]
         assert (well, substrate) == ("W", "B")
         assert gate == {"A": "VP", "B": "VN", "D": "W"}[fields[0][1]]
