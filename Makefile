@@ -6,8 +6,12 @@ MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048 varactor_w2_u1536
 SCHEMATICS := vco_core
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+TUNING_JSON := build/studies/core_tuning/tuning.json
+CORE_STARTUP_RUNS := build/studies/core_startup/runs.json
+STUDY_WORKERS ?= 3
 
 .PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
+.PHONY: study-core-startup study-core-faults study-core-powerdown
 
 all: cells netlist checks reduced signoff
 
@@ -64,7 +68,8 @@ analysis: reduced signoff
 	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature
+studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-startup \
+	study-core-faults study-core-powerdown
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
@@ -79,6 +84,23 @@ study-varactor-wiring: cells
 study-res-temperature: cells
 	$(PYTHON) -m nemo_tiles.studies.res_temperature --out build/studies/res_temperature \
 		--report doc/studies/res_temperature.md
+
+# The core studies run STUDY_WORKERS ngspice runs at a time, one thread each. The fault and power-down
+# studies take the good core's points from the start-up study's runs.json.
+study-core-startup: reduced netlist $(TUNING_JSON)
+	$(PYTHON) -m nemo_tiles.studies.core_startup --tuning $(TUNING_JSON) --out build/studies/core_startup \
+		--workers $(STUDY_WORKERS) --report doc/studies/core_startup.md
+
+$(CORE_STARTUP_RUNS):
+	$(MAKE) study-core-startup
+
+study-core-faults: reduced netlist $(CORE_STARTUP_RUNS)
+	$(PYTHON) -m nemo_tiles.studies.core_faults --startup $(CORE_STARTUP_RUNS) --out build/studies/core_faults \
+		--workers $(STUDY_WORKERS) --report doc/studies/core_faults.md
+
+study-core-powerdown: reduced netlist $(CORE_STARTUP_RUNS)
+	$(PYTHON) -m nemo_tiles.studies.core_powerdown --startup $(CORE_STARTUP_RUNS) --out build/studies/core_powerdown \
+		--workers $(STUDY_WORKERS) --report doc/studies/core_powerdown.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,262 @@
+"""Study: supply current of the VCO core with EN low and no reference current, from operating points."""
+
+import argparse
+import json
+import math
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import date
+from pathlib import Path
+
+from .. import ac
+from ..analysis import tank
+from ..capacitance import FigureError, read_figures
+from . import core_bench, spec_rows
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "core_powerdown.spice"
+COMMAND = "make study-core-powerdown"
+CORNERS = ("tt", "ss", "ff")
+CODES = (0, 3)
+ROWS = ("powerdown_tt", "powerdown_ff")
+FIGURES = ("idd_a", "itune_a", "iref_v", "p_v", "tail_a", "buffers_a")
+WORKERS = 3
+TIMEOUT_S = 300
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: object          # analysis.corners.Corner
+    code: int
+    v_tune: float           # V
+
+    def params(self):
+        if self.code not in core_bench.CODES:
+            raise StudyError(f"code {self.code}: the bank has codes 0 to 3")
+        if not 0 <= self.v_tune <= self.corner.vdd + 1e-9:
+            raise StudyError(f"VTUNE {self.v_tune} V lies outside 0 V to VDD ({self.corner.vdd} V)")
+        return f".param v_tune={self.v_tune:.6g} b0={self.code & 1} b1={self.code >> 1}\n"
+
+
+@dataclass(frozen=True)
+class Current:
+    point: Point
+    idd: float              # A drawn from VDD
+    itune: float            # A drawn from VTUNE
+    iref_v: float           # V on the mirror gate
+    p_v: float              # V on the one-shot
+    tail: float             # A in the tail device
+    buffers: float          # A in both buffer devices
+
+
+# RUN
+def operating_point(folder, point, core=core_bench.CORE_NETLIST, view="extracted"):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    core = Path(core)
+    if not core.is_file():
+        raise StudyError(f"core netlist {core} does not exist; run make first")
+    try:
+        (folder / "header.spice").write_text(tank.header(point.corner) + "\n")
+        core_bench.varactor_view(folder, view)
+        shutil.copyfile(core, folder / "core.spice")
+        (folder / "params.spice").write_text(point.params())
+        code, output = ac.run_ngspice(folder, "powerdown", DECK.read_text(), timeout=TIMEOUT_S)
+    except ac.SimulationError as error:
+        raise StudyError(str(error)) from None
+    return currents(point, code, output, folder)
+
+
+def currents(point, code, output, folder):
+    if code != 0:
+        raise StudyError(f"ngspice: exit {code} in {folder}; see powerdown.log")
+    try:
+        figures = read_figures(output)
+    except FigureError as error:
+        raise StudyError(f"{folder}: {error}") from None
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise StudyError(f"{folder}: ngspice printed no {', '.join(missing)}; see powerdown.log")
+    return Current(point, figures["idd_a"], figures["itune_a"], figures["iref_v"], figures["p_v"],
+                   figures["tail_a"], figures["buffers_a"])
+
+
+# STUDY
+def grid(corner_names=CORNERS, codes=CODES):
+    points = []
+    for name in corner_names:
+        corner = core_bench.corner(name)
+        points += [Point(corner, code, v_tune) for code in codes for v_tune in (0.0, corner.vdd)]
+    return points
+
+
+def folder_name(point):
+    return f"code{point.code}_vtune{point.v_tune:.3f}"
+
+
+def run_all(out, points, workers=WORKERS, core=core_bench.CORE_NETLIST):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(operating_point, Path(out) / point.corner.name / folder_name(point), point, core)
+                for point in points]
+        return [job.result() for job in jobs]
+
+
+@dataclass(frozen=True)
+class Verdict:
+    corner: str
+    worst: Current
+    row: object             # spec_rows.Row, or None where no row bounds the corner
+
+
+def worst_by_corner(results, rows):
+    """The largest VDD current of each corner with the row that bounds it."""
+    verdicts = []
+    for name in dict.fromkeys(result.point.corner.name for result in results):
+        mine = [result for result in results if result.point.corner.name == name]
+        bounding = [row for row in rows if row.corners and name in row.corners]
+        if len(bounding) > 1:
+            raise StudyError(f"{name}: rows {', '.join(row.name for row in bounding)} all bound it")
+        verdicts.append(Verdict(name, max(mine, key=lambda result: result.idd), bounding[0] if bounding else None))
+    return verdicts
+
+
+def spread_by_corner(results):
+    """Largest over smallest VDD current less one, for each corner."""
+    spreads = {}
+    for name in dict.fromkeys(result.point.corner.name for result in results):
+        currents = [result.idd for result in results if result.point.corner.name == name]
+        if min(currents) <= 0:
+            raise StudyError(f"{name}: an operating point draws {min(currents)} A from VDD")
+        spreads[name] = max(currents) / min(currents) - 1
+    return spreads
+
+
+# BEFORE THE EDGE OF THE START-UP RUNS
+def read_startup_runs(path):
+    """(corner, code, VTUNE, supply current before the EN edge in A) of each start-up run."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise StudyError(f"{path}: cannot be read ({error.strerror or error}); run make study-core-startup") from None
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path}: not JSON ({error})") from None
+    runs = data.get("runs") if isinstance(data, dict) else None
+    if not isinstance(runs, list) or not runs:
+        raise StudyError(f"{path}: no runs")
+    found = []
+    for entry in runs:
+        try:
+            values = (str(entry["corner"]), int(entry["code"]), float(entry["v_tune"]), float(entry["idd_before_a"]))
+        except (KeyError, TypeError, ValueError):
+            raise StudyError(f"{path}: a run lacks corner, code, v_tune or idd_before_a") from None
+        if not all(math.isfinite(value) for value in values[2:]):
+            raise StudyError(f"{path}: a run of {values[0]} holds a value that is not a number")
+        found.append(values)
+    return found
+
+
+def agreement(before, operating):
+    """Relative difference of the current before the edge from the operating point's."""
+    if not operating > 0:
+        raise StudyError(f"the operating point draws {operating} A from VDD; a powered-down core still leaks")
+    return before / operating - 1
+
+
+# REPORT
+def _na(amps):
+    return "0" if abs(amps) < 1e-15 else f"{amps * 1e9:.4g}"
+
+
+def report(results, verdicts, checks, folder, day=None):
+    day = day or date.today().isoformat()
+    lines = ["# Power-down current of the VCO core", "",
+             "With EN low the pull-up holds the mirror gate (IREF) at VDD, so the reference, tail and buffer legs "
+             "of the mirror are off and the core's pairs carry no current. The one-shot stays low, so its switches "
+             "are open, and the varactor gates sit at VDD through their bias resistors. What the supply still "
+             "draws is the leakage of the off devices.", "",
+             f"Written by nemo_tiles.studies.core_powerdown (`{COMMAND}`) from its operating points of {day} in "
+             f"{folder}. Each point is one ngspice operating point of the core (EN at 0 V, no current into IREF) "
+             "with the varactor array as its signed-off reduced extraction, the inductor across the tank and "
+             "100 fF on OUTP and OUTN, at the three locked corners, with the bank at code 0 and code 3 and VTUNE at "
+             "0 V and VDD. The VDD current is that of the core alone; B0, B1, EN and VTUNE have their own sources.", "",
+             "| Corner | Code | VTUNE (V) | VDD current (nA) | Tail device (nA) | Buffer devices (nA) | IREF (V) | "
+             "One-shot P (V) |", "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        point = result.point
+        lines.append(f"| {point.corner.name} | {point.code} | {point.v_tune:.2f} | {_na(result.idd)} | "
+                     f"{_na(result.tail)} | {_na(result.buffers)} | {result.iref_v:.3f} | {result.p_v:.3f} |")
+    lines += ["", "The largest current of each corner against its row:", "",
+              "| Corner | Row | Limit | Largest (uA) | Margin (uA) |", "|---|---|---|---|---|"]
+    for verdict in verdicts:
+        worst = verdict.worst.idd * 1e6
+        if verdict.row is None:
+            lines.append(f"| {verdict.corner} | none | | {worst:.4f} | |")
+        else:
+            lines.append(f"| {verdict.corner} | {verdict.row.name} | {verdict.row.limit_text} | {worst:.4f} | "
+                         f"{verdict.row.margin(worst):.4f} |")
+    lines.append("")
+    failing = [verdict for verdict in verdicts if verdict.row is not None and not verdict.row.holds(verdict.worst.idd * 1e6)]
+    if failing:
+        lines.append("The rows " + ", ".join(f"{verdict.row.name} ({verdict.corner})" for verdict in failing)
+                     + " fail.")
+    else:
+        lines.append("Both rows hold. The specification bounds the current at tt and ff only, so ss is given "
+                     "without a row.")
+    shares = [(result.tail + result.buffers) / result.idd for result in results if result.idd > 0]
+    if shares:
+        lines.append(f"The tail and buffer devices carry {100 * min(shares):.1f} to {100 * max(shares):.1f} % of "
+                     "the supply current.")
+    spread = max(spread_by_corner(results).values())
+    tune = max(abs(result.itune) for result in results)
+    lines.append(f"Within a corner, the code and VTUNE move the VDD current by at most {100 * spread:.2f} %. "
+                 f"VTUNE itself draws at most {_na(tune)} nA.")
+    if checks:
+        worst = max(checks, key=lambda check: abs(check[2]))
+        lines += ["", f"Before the EN edge the start-up runs of the core study draw from VDD within "
+                      f"{100 * abs(worst[2]):.2f} % of the operating point at the same corner, code and VTUNE "
+                      f"(largest difference at {worst[0]}, {_na(worst[1])} nA in the run, averaged from 1 ns to "
+                      "0.1 ns before the edge)."]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nemo_tiles.studies.core_powerdown", description=__doc__)
+    parser.add_argument("--out", default="build/studies/core_powerdown")
+    parser.add_argument("--startup", help="runs.json of the start-up study, for the current before its EN edge")
+    parser.add_argument("--report", help="write the report here as well as to the screen")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    args = parser.parse_args(argv)
+    try:
+        rows = [spec_rows.row(name) for name in ROWS]
+        results = run_all(args.out, grid(), args.workers)
+        verdicts = worst_by_corner(results, rows)
+        checks = []
+        if args.startup:
+            runs = read_startup_runs(args.startup)
+            points = [Point(core_bench.corner(name), code, v_tune) for name, code, v_tune, _ in runs]
+            again = run_all(Path(args.out) / "startup_points", points, args.workers)
+            for (name, _, _, before), result in zip(runs, again):
+                checks.append((name, before, agreement(before, result.idd)))
+    except (StudyError, spec_rows.RowError, ac.SimulationError) as error:
+        print(f"core_powerdown: {error}", file=sys.stderr)
+        return 1
+    text = report(results, verdicts, checks, args.out)
+    print(text, end="")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
