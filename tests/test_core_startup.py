@@ -464,6 +464,7 @@ def test_report_gives_figures_margins_and_no_value_reasons():
     assert "| 20.0 / not settled |" in text
     assert "| 0.2 to 188.0 | 1.0 |" in text and "settle_ns lies +1.0 to +1.0 ns from the one-shot's fall" in text
     assert "At code 3 both bank switches are on" in text
+    assert "falls latest at tt_27C_1v80, 188.0 ns after the edge, 102.0 ns before the latest settling" in text
     assert "moves the half swing by -2.50 ns, against ln(10) growth time constants of the 3 uA run, 2.53 ns" in text
     assert "settle_ns moves by -1.00 ns" in text
     assert "reaches half its final value +3.00 ns from the 3 uA run" in text

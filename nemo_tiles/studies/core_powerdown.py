@@ -181,8 +181,7 @@ def report(results, verdicts, checks, folder, day=None):
     lines = ["# Power-down current of the VCO core", "",
              "With EN low the pull-up holds the mirror gate (IREF) at VDD, so the reference, tail and buffer legs "
              "of the mirror are off and the core's pairs carry no current. The one-shot stays low, so its switches "
-             "are open, and the varactor gates sit at VDD through their bias resistors. What the supply still "
-             "draws is the leakage of the off devices.", "",
+             "are open. What the supply still draws is the leakage of the off devices.", "",
              f"Written by nemo_tiles.studies.core_powerdown (`{COMMAND}`) from its operating points of {day} in "
              f"{folder}. Each point is one ngspice operating point of the core (EN at 0 V, no current into IREF) "
              "with the varactor array as its signed-off reduced extraction, the inductor across the tank and "

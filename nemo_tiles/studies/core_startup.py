@@ -502,6 +502,7 @@ class Study:
     skipped: list                       # (corner, reason) of corners with no start-up run
     wall_s: float
     workers: int
+    core: str = str(core_bench.CORE_NETLIST)
 
 
 def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CORE_NETLIST, workers=WORKERS,
@@ -550,7 +551,7 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
         unseeded = [job.result() for job in again]
         for run in unseeded:
             log(describe(run))
-    return Study(chains, seeds, unseeded, first.runs[0], skipped, time.monotonic() - started, workers)
+    return Study(chains, seeds, unseeded, first.runs[0], skipped, time.monotonic() - started, workers, str(core))
 
 
 def record(result, day):
@@ -595,6 +596,11 @@ def failures(runs, rows):
     return found
 
 
+def _relative(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def _spread(run):
     return _value(run.wobble_pct, 4)
 
@@ -611,7 +617,8 @@ def report(result, rows, folder, tuning_path, day):
         "pairs are biased.",
         "",
         f"Written by nemo_tiles.studies.core_startup (`{COMMAND}`) from its runs of {day} in {folder}. Every run "
-        f"is the core's transient bench: {T_STOP * 1e9:g} ns, EN and IREF ({I_REF * 1e3:g} mA) stepped at "
+        f"is the core's transient bench on the netlist {_relative(result.core)}: {T_STOP * 1e9:g} ns, EN and IREF "
+        f"({I_REF * 1e3:g} mA) stepped at "
         f"{core_bench.EDGE_S * 1e9:g} ns, a {_seed(core_bench.SEED_A)} seed at 2.44 GHz across the tank for the "
         "whole run, 1.53 nH with 1.29 ohm across TANKP and TANKN, 100 fF on OUTP and OUTN, a largest step of "
         "5 ps, and the varactor array as its signed-off reduced extraction. The figures are those of the startup "
@@ -771,6 +778,16 @@ def bias_section(chains):
     if lags:
         lines.append(f"In every run with a value, settle_ns lies {min(lags):+.1f} to {max(lags):+.1f} ns from the "
                      "one-shot's fall.")
+    falls = [run for run in runs if run.one_shot.get("fall_ns") is not None]
+    if falls:
+        latest = max(falls, key=lambda run: run.one_shot["fall_ns"])
+        room = (latest.t_stop - measure.END_MARGIN_S - core_bench.EDGE_S) * 1e9 - latest.one_shot["fall_ns"]
+        lines.append(f"The one-shot falls latest at {latest.corner}, {latest.one_shot['fall_ns']:.1f} ns after the "
+                     f"edge, {room:.1f} ns before the latest settling that a {latest.t_stop * 1e9:g} ns run can "
+                     f"report ({measure.END_MARGIN_S * 1e9:g} ns before its end).")
+    if len(falls) < len(runs):
+        lines.append("In " + ", ".join(f"{run.corner} {run.target_mhz} MHz" for run in runs if run not in falls)
+                     + " the one-shot is still high at the run's end or never rises.")
     if runs and all(run.code == 3 for run in runs):
         lines.append("At code 3 both bank switches are on and hold BP0 and BP1 at VSS, so the plates move only "
                      "at the lower codes, which these runs do not use.")
