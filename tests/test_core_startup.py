@@ -463,7 +463,7 @@ def test_report_gives_figures_margins_and_no_value_reasons():
     assert "- core_current fails at tt_27C_1v80 2480 MHz (2.200), ss_125C_1v62 2400 MHz (no value)." in text
     assert "| 20.0 / not settled |" in text
     assert "| 0.2 to 188.0 | 1.0 |" in text and "settle_ns lies +1.0 to +1.0 ns from the one-shot's fall" in text
-    assert "At code 3 both bank switches are on" in text
+    assert "a plate moves only where its bit is low: in none of these runs." in text
     assert "falls latest at tt_27C_1v80, 188.0 ns after the edge, 102.0 ns before the latest settling" in text
     assert "moves the half swing by -2.50 ns, against ln(10) growth time constants of the 3 uA run, 2.53 ns" in text
     assert "settle_ns moves by -1.00 ns" in text
@@ -486,6 +486,16 @@ def test_refinements_count_the_reruns_of_a_chain():
     runs = [run_of(), run_of(), run_of()]
     assert chain_of(runs[-1], runs=runs).refinements == 2
     assert chain_of(runs[0]).refinements == 0
+
+
+def test_plates_with_their_switch_off_are_named():
+    runs = [run_of(), run_of("ff_n40C_1v98")]
+    runs[1].code = 2
+    text = "\n".join(core_startup.bias_section([chain_of(run) for run in runs]))
+    assert "a plate moves only where its bit is low: BP0 at ff_n40C_1v98 2400 MHz." in text
+    runs[1].code = 0
+    text = "\n".join(core_startup.bias_section([chain_of(run) for run in runs]))
+    assert "BP0 at ff_n40C_1v98 2400 MHz, BP1 at ff_n40C_1v98 2400 MHz." in text
 
 
 def test_output_condition_no_value_low_and_late_in_turn():

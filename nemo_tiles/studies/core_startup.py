@@ -616,16 +616,16 @@ def report(result, rows, folder, tuning_path, day):
         "and then leaves them to their bias resistors. The oscillation grows from the lasting seed as soon as the "
         "pairs are biased.",
         "",
-        f"Written by nemo_tiles.studies.core_startup (`{COMMAND}`) from its runs of {day} in {folder}. Every run "
-        f"is the core's transient bench on the netlist {_relative(result.core)}: {T_STOP * 1e9:g} ns, EN and IREF "
+        f"Written by nemo_tiles.studies.core_startup (`{COMMAND}`) from its runs of {day} in {folder}. We ran "
+        f"the core's transient bench on the netlist {_relative(result.core)}: {T_STOP * 1e9:g} ns, EN and IREF "
         f"({I_REF * 1e3:g} mA) stepped at "
         f"{core_bench.EDGE_S * 1e9:g} ns, a {_seed(core_bench.SEED_A)} seed at 2.44 GHz across the tank for the "
         "whole run, 1.53 nH with 1.29 ohm across TANKP and TANKN, 100 fF on OUTP and OUTN, a largest step of "
         "5 ps, and the varactor array as its signed-off reduced extraction. The figures are those of the startup "
         "bench's measurement, with core_ma and swing_vpp averaged over the last 20 ns. Each corner's code and "
         f"VTUNE come from the tuning study ({tuning_path}). Where a run's frequency over its last 20 ns is more "
-        f"than {100 * TARGET_TOLERANCE:g} % from the target, VTUNE is moved by a secant step (first on the code's "
-        f"tuning curve, then through the last two runs) and the run repeated, at most {REFINEMENTS} times. Each "
+        f"than {100 * TARGET_TOLERANCE:g} % from the target, we moved VTUNE by a secant step (first on the code's "
+        f"tuning curve, then through the last two runs) and repeated the run, at most {REFINEMENTS} times. Each "
         f"ngspice run has one thread and its own folder, with {result.workers} runs at a time.",
         "",
         "## Code and frequency",
@@ -730,9 +730,9 @@ def unseeded_section(result):
     if not result.unseeded:
         return []
     lines = ["", "## Runs without the seed", "",
-             "Where a run gives no value, the same point was run again with no seed. These runs are no bench "
-             "figure. They tell whether the core itself settles, because the seed at 2.44 GHz beats with an "
-             "oscillation at a band edge.", "",
+             "Where a run gives no value, we ran the same point again with no seed. These runs are no bench "
+             "figure. They tell whether the core itself settles, since the seed stays on at 2.44 GHz and beats with "
+             "an oscillation at either band edge.", "",
              "| Corner | Target (MHz) | settle_ns | core_ma | swing_vpp | Frequency (MHz) | Spread with the seed (%) | "
              "Spread without (%) | Run folder |", "|---|---|---|---|---|---|---|---|---|"]
     seeded = {(chain.corner, chain.target_mhz): chain.reported for chain in result.chains}
@@ -788,9 +788,11 @@ def bias_section(chains):
     if len(falls) < len(runs):
         lines.append("In " + ", ".join(f"{run.corner} {run.target_mhz} MHz" for run in runs if run not in falls)
                      + " the one-shot is still high at the run's end or never rises.")
-    if runs and all(run.code == 3 for run in runs):
-        lines.append("At code 3 both bank switches are on and hold BP0 and BP1 at VSS, so the plates move only "
-                     "at the lower codes, which these runs do not use.")
+    if runs:
+        off = [f"BP{bit} at {run.corner} {run.target_mhz} MHz" for bit in (0, 1) for run in runs
+               if not run.code >> bit & 1]
+        lines.append("A bank switch that is on holds its plate at VSS, so a plate moves only where its bit is low: "
+                     + (", ".join(off) if off else "in none of these runs") + ".")
     lines += ["", "Cycle averages (V) against time after the edge:", "",
               "| Corner | Target (MHz) | Node | " + " | ".join(f"{value} ns" for value in BIAS_TIMES_NS)
               + " | last 20 ns |", "|---|---|---|" + "---|" * (len(BIAS_TIMES_NS) + 1)]
