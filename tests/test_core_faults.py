@@ -229,3 +229,20 @@ def test_report_of_a_fault_compares_frequency_with_the_good_core():
                               "2026-01-02")
     assert "| tt_27C_1v80 | 2400 | 3 | 1.3500 | 189.0 | 4.000 | 1.780 | no value | -2.50 | 189.0 / 2.050 / 1.780 |" in text
     assert "tail_doubled really fails core_current at tt_27C_1v80 2400 MHz (4.000 against 2.050)" in text
+
+
+def test_netlisting_follows_the_makefiles_netlist_target():
+    recipe = (core_faults.ROOT / "Makefile").read_text()
+    command = core_faults.xschem_command("vco_core.sch", "out", "xschemrc")
+    assert " ".join(command[:command.index("--rcfile")]) + " --rcfile $(XSCHEMRC)" in recipe
+    assert f"--tcl '{command[command.index('--tcl') + 1]}'" in recipe
+    assert "-N $$cell.spice" in recipe and command[command.index("-N") + 1] == "vco_core.spice"
+    assert "HOME=$(CURDIR)/build/xschem/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem" in recipe
+
+
+def test_netlist_of_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    schematic = core_faults.apply("tail_doubled", "run")
+    assert not schematic.is_absolute()
+    netlist = core_faults.netlist(schematic, "run")
+    assert core_faults.devices(netlist.read_text())["XMTAIL"][1] == (8.0, 0.5, 96.0)

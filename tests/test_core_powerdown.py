@@ -120,11 +120,14 @@ def test_agreement_with_the_operating_point():
 def test_report_gives_each_row_its_margin_and_the_check_before_the_edge():
     results = [current(TT, 38e-9), current(SS, 1.35e-6), current(FF, 2e-9)]
     verdicts = core_powerdown.worst_by_corner(results, rows())
-    text = core_powerdown.report(results, verdicts, [("tt_27C_1v80", 38.1e-9, 0.001), ("ff_n40C_1v98", 2e-9, -0.02)],
-                                 "out", "2026-01-01")
+    checks = [("tt_27C_1v80", 38.1e-9, 38.0e-9), ("ff_n40C_1v98", 1.96e-9, 2e-9)]
+    text = core_powerdown.report(results, verdicts, checks, "out", "2026-01-01")
     assert "| tt_27C_1v80 | powerdown_tt | max 1 uA | 0.0380 | 0.9620 |" in text
     assert "| ss_125C_1v62 | none | | 1.3500 | |" in text
-    assert "within 2.00 % of the operating point" in text and "largest difference at ff_n40C_1v98" in text
+    assert "within 2.00 % of the operating point" in text and "largest difference at ff_n40C_1v98, 1.96 nA" in text
+    assert "against 2 nA" in text
+    reversed_text = core_powerdown.report(results, verdicts, checks[::-1], "out", "2026-01-01")
+    assert "largest difference at ff_n40C_1v98" in reversed_text
 
 
 # ROWS

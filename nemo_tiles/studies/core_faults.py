@@ -112,12 +112,12 @@ def rcfile():
 
 def netlist(schematic, folder):
     """The core's netlist from a schematic, written by xschem as the Makefile's netlist target writes it."""
-    folder = Path(folder)
+    folder, schematic = Path(folder).resolve(), Path(schematic).resolve()
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     out = folder / f"{CELL}.spice"
     out.unlink(missing_ok=True)
-    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(Path(schematic).parent))
+    environment = dict(os.environ, HOME=str(home), XSCHEM_USER_LIBRARY_PATH=str(schematic.parent))
     try:
         result = subprocess.run(xschem_command(schematic, folder, rcfile()), cwd=folder, capture_output=True, text=True,
                                 env=environment, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)

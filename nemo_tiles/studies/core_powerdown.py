@@ -219,11 +219,11 @@ def report(results, verdicts, checks, folder, day=None):
     lines.append(f"Within a corner, the code and VTUNE move the VDD current by at most {100 * spread:.2f} %. "
                  f"VTUNE itself draws at most {_na(tune)} nA.")
     if checks:
-        worst = max(checks, key=lambda check: abs(check[2]))
+        name, before, operating = max(checks, key=lambda check: abs(agreement(check[1], check[2])))
         lines += ["", f"Before the EN edge the start-up runs of the core study draw from VDD within "
-                      f"{100 * abs(worst[2]):.2f} % of the operating point at the same corner, code and VTUNE "
-                      f"(largest difference at {worst[0]}, {_na(worst[1])} nA in the run, averaged from 1 ns to "
-                      "0.1 ns before the edge)."]
+                      f"{100 * abs(agreement(before, operating)):.2f} % of the operating point at the same corner, "
+                      f"code and VTUNE (largest difference at {name}, {_na(before)} nA in the run, averaged from 1 ns "
+                      f"to 0.1 ns before the edge, against {_na(operating)} nA)."]
     return "\n".join(lines) + "\n"
 
 
@@ -244,8 +244,7 @@ def main(argv=None):
             runs = read_startup_runs(args.startup)
             points = [Point(core_bench.corner(name), code, v_tune) for name, code, v_tune, _ in runs]
             again = run_all(Path(args.out) / "startup_points", points, args.workers)
-            for (name, _, _, before), result in zip(runs, again):
-                checks.append((name, before, agreement(before, result.idd)))
+            checks = [(name, before, result.idd) for (name, _, _, before), result in zip(runs, again)]
     except (StudyError, spec_rows.RowError, ac.SimulationError) as error:
         print(f"core_powerdown: {error}", file=sys.stderr)
         return 1
