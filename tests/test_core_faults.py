@@ -105,6 +105,23 @@ def test_bad_good_runs_fail(tmp_path, runs, words):
         core_faults.read_good_runs(write_runs(tmp_path, runs))
 
 
+def test_unseeded_runs_join_their_good_run(tmp_path):
+    path = write_runs(tmp_path, [good_entry(), good_entry(target=2480)])
+    data = json.loads(path.read_text())
+    data["unseeded"] = [good_entry(target=2480, core_ma=2.3)]
+    path.write_text(json.dumps(data))
+    goods, _ = core_faults.read_good_runs(path)
+    assert goods[0].unseeded is None and goods[1].unseeded["core_ma"] == 2.3
+    data["unseeded"] = [good_entry(target=2500)]
+    path.write_text(json.dumps(data))
+    with pytest.raises(StudyError, match="matches 0 runs"):
+        core_faults.read_good_runs(path)
+    data["unseeded"] = [{"corner": "tt_27C_1v80"}]
+    path.write_text(json.dumps(data))
+    with pytest.raises(StudyError, match="unseeded run lacks"):
+        core_faults.read_good_runs(path)
+
+
 def test_missing_or_garbled_good_runs_fail(tmp_path):
     with pytest.raises(StudyError, match="cannot be read"):
         core_faults.read_good_runs(tmp_path / "absent.json")
@@ -137,8 +154,18 @@ def test_a_fault_detected_only_where_the_good_core_holds():
     shared = [(verdict.row, verdict.target_mhz) for verdict in found if verdict.fails and verdict.good_fails]
     assert shared == [("core_current", 2480)]
     text = "\n".join(core_faults.summary("tail_doubled", found))
-    assert "tail_doubled really fails core_current at tt_27C_1v80 2400 MHz (4.100 against 2.050)" in text
-    assert "core_current at tt_27C_1v80 2480 MHz" in text
+    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.100), tt_27C_1v80 2480 MHz (4.200)." in text
+    assert "The good core holds core_current at tt_27C_1v80 2400 MHz, so there the row catches the fault." in text
+    assert "The good core fails core_current as well at tt_27C_1v80 2480 MHz" in text
+    assert "listed miss" not in text
+
+
+def test_a_fault_failing_only_where_the_good_core_fails_is_a_listed_miss():
+    goods = goods_of(good_entry(core_ma=2.2))
+    found = core_faults.verdicts("tail_doubled", goods, [fault_run(core_ma=4.1)], rows())
+    text = "\n".join(core_faults.summary("tail_doubled", found))
+    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.100)." in text
+    assert "catch tail_doubled at no point where the good core holds them: a listed miss" in text
 
 
 def test_a_run_with_no_value_fails_every_row():
@@ -159,8 +186,7 @@ def test_verdicts_just_past_each_limit(settle, swing, detected):
 def test_a_fault_that_fails_nothing_is_a_listed_miss():
     found = core_faults.verdicts("pair_quartered", goods_of(good_entry()), [fault_run()], rows())
     text = "\n".join(core_faults.summary("pair_quartered", found))
-    assert "fails no row where the good core holds it" in text and "a listed miss" in text
-    assert "expects startup or swing" in text
+    assert "- No row fails under pair_quartered: a listed miss. The architecture expects startup or swing." in text
 
 
 def test_runs_must_pair_with_the_good_runs():
@@ -216,7 +242,7 @@ def test_least_margin_where_both_hold_in_either_order(order):
     runs = [fault_run(swing=1.5), fault_run("ss_125C_1v62", swing=1.217), fault_run("ff_n40C_1v98", swing=1.201)]
     found = core_faults.verdicts("pair_quartered", goods[::order], runs[::order], rows())
     text = "\n".join(core_faults.summary("pair_quartered", found))
-    assert "least swing margin is +0.017 at ss_125C_1v62 2400 MHz" in text
+    assert "least swing margin is +0.001 at ff_n40C_1v98 2400 MHz" in text
     assert "least startup margin is +111.000" in text
 
 
@@ -228,7 +254,12 @@ def test_report_of_a_fault_compares_frequency_with_the_good_core():
     text = core_faults.report(goods, "2026-01-01", {"tail_doubled": [run]}, rows(), "out", "runs.json", 60.0, 3,
                               "2026-01-02")
     assert "| tt_27C_1v80 | 2400 | 3 | 1.3500 | 189.0 | 4.000 | 1.780 | no value | -2.50 | 189.0 / 2.050 / 1.780 |" in text
-    assert "tail_doubled really fails core_current at tt_27C_1v80 2400 MHz (4.000 against 2.050)" in text
+    goods[0] = core_faults.Good(**{**goods[0].__dict__, "startup": {"reason": "drifts"},
+                                   "unseeded": good_entry()["startup"]})
+    text = core_faults.report(goods, "2026-01-01", {"tail_doubled": [run]}, rows(), "out", "runs.json", 60.0, 3,
+                              "2026-01-02")
+    assert "| no value / no value / no value (without the seed 189.0 / 2.050 / 1.780) |" in text
+    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.000)." in text
 
 
 def test_netlisting_follows_the_makefiles_netlist_target():

@@ -181,6 +181,7 @@ class Good:
     v_tune: float
     startup: dict           # measure.Startup as a table
     final_mhz: float | None = None      # over the last 20 ns, whatever the measurement says
+    unseeded: dict | None = None        # the same point without the seed, where the bench gives no value
 
 
 def read_good_runs(path):
@@ -211,6 +212,18 @@ def read_good_runs(path):
             raise StudyError(f"{path}: the run of {good.corner} at {good.target_mhz} MHz gives no "
                              f"{', '.join(missing or ['reason'])}")
         found.append(good)
+    unseeded = data.get("unseeded", [])
+    if not isinstance(unseeded, list):
+        raise StudyError(f"{path}: unseeded is not a list of runs")
+    for entry in unseeded:
+        try:
+            key, startup = (str(entry["corner"]), int(entry["target_mhz"])), dict(entry["startup"])
+        except (KeyError, TypeError, ValueError):
+            raise StudyError(f"{path}: an unseeded run lacks corner, target_mhz or startup") from None
+        matches = [index for index, good in enumerate(found) if (good.corner, good.target_mhz) == key]
+        if len(matches) != 1:
+            raise StudyError(f"{path}: the unseeded run of {key[0]} at {key[1]} MHz matches {len(matches)} runs")
+        found[matches[0]] = Good(**{**found[matches[0]].__dict__, "unseeded": startup})
     return found, data.get("date")
 
 
@@ -300,6 +313,11 @@ def _value(value, digits):
     return "no value" if value is None else f"{value:.{digits}f}"
 
 
+def _figures(startup):
+    return " / ".join(_value(startup.get(name), digits)
+                      for name, digits in (("settle_ns", 1), ("core_ma", 3), ("swing_vpp", 3)))
+
+
 DESCRIPTIONS = {
     "pair_quartered": "the nMOS and pMOS pair widths quartered (W 4 to 1 um and W 8 to 2 um, the same mult)",
     "tail_doubled": "the tail device MTAIL, the counterpart of M5, doubled (mult 48 to 96), so the tail carries "
@@ -337,15 +355,17 @@ def report(goods, good_date, runs, rows, folder, good_path, wall_s, workers, day
             lines.append(f"| {run.corner} | {run.target_mhz} | {run.code} | {run.v_tune:.4f} | "
                          f"{_value(run.figure('settle_ns'), 1)} | {_value(run.figure('core_ma'), 3)} | "
                          f"{_value(run.figure('swing_vpp'), 3)} | {_value(run.figure('frequency_mhz'), 2)} | "
-                         f"{shift or 'no value'} | {_value(good.startup.get('settle_ns'), 1)} / "
-                         f"{_value(good.startup.get('core_ma'), 3)} / {_value(good.startup.get('swing_vpp'), 3)} |")
+                         f"{shift or 'no value'} | {_figures(good.startup)}"
+                         + ("" if good.unseeded is None else f" (without the seed {_figures(good.unseeded)})") + " |")
         reasons = [run for run in fault_runs if not run.valid]
         if reasons:
             lines += ["", "No value:", ""]
             lines += [f"- {run.corner} at {run.target_mhz} MHz: {run.startup['reason']}." for run in reasons]
         lines += [""] + summary(fault, verdicts(fault, [by_good[(run.corner, run.target_mhz)] for run in fault_runs],
                                                 fault_runs, rows)) + [""]
-        lines.append("The frequency column compares the last 20 ns of each run, with or without a value.")
+        lines.append("The frequency column compares the last 20 ns of each run, with or without a value. Where the "
+                     "good core's bench run gives no value, the start-up study's run of the same point without the "
+                     "seed is quoted. It is no bench figure, and no verdict below uses it.")
         lines.append("")
     lines += ["## Not run", "",
               "- The layout forms of both faults, which come with the tile's layout.",
@@ -353,38 +373,41 @@ def report(goods, good_date, runs, rows, folder, good_path, wall_s, workers, day
     return "\n".join(lines) + "\n"
 
 
+def _places(verdicts, figures=True):
+    return ", ".join(f"{verdict.corner} {verdict.target_mhz} MHz"
+                     + (f" ({_value(verdict.fault_value, 3)})" if figures else "") for verdict in verdicts)
+
+
 def summary(fault, found):
-    """Which rows the fault really fails: where its run fails a row that the good core holds at that point."""
+    """The rows that fail under the fault, and whether the good core holds them at the same points, so that
+    a row which fails for the good core as well is not taken for a detection."""
     lines = []
-    detected = [verdict for verdict in found if verdict.detects]
-    shared = [verdict for verdict in found if verdict.fails and verdict.good_fails]
+    failing = [verdict for verdict in found if verdict.fails]
     expected = EXPECTED.get(fault, ())
-    if detected:
-        for row in dict.fromkeys(verdict.row for verdict in detected):
-            mine = [verdict for verdict in detected if verdict.row == row]
-            lines.append(f"- {fault} really fails {row} at " + ", ".join(
-                f"{verdict.corner} {verdict.target_mhz} MHz ({_value(verdict.fault_value, 3)} against "
-                f"{_value(verdict.good_value, 3)})" for verdict in mine) + ".")
-        unmet = [row for row in expected if row not in {verdict.row for verdict in detected}]
-        if unmet:
-            lines.append(f"- The architecture expects it to fail {' or '.join(expected)}; "
-                         f"{', '.join(unmet)} does not fail where the good core holds.")
-    else:
-        lines.append(f"- {fault} fails no row where the good core holds it, so no row catches it: a listed miss. "
-                     f"The architecture expects {' or '.join(expected)}.")
+    if not failing:
+        lines.append(f"- No row fails under {fault}: a listed miss. The architecture expects "
+                     f"{' or '.join(expected)}.")
+    for row in dict.fromkeys(verdict.row for verdict in failing):
+        mine = [verdict for verdict in failing if verdict.row == row]
+        lines.append(f"- Under {fault}, {row} fails at {_places(mine)}.")
+        detected = [verdict for verdict in mine if not verdict.good_fails]
+        shared = [verdict for verdict in mine if verdict.good_fails]
+        if detected:
+            lines.append(f"  The good core holds {row} at {_places(detected, False)}, so there the row catches the "
+                         "fault.")
+        if shared:
+            lines.append(f"  The good core fails {row} as well at {_places(shared, False)}, so there the row does "
+                         "not tell the fault from the good core.")
+    caught = [row for row in expected if any(verdict.row == row and verdict.detects for verdict in found)]
+    if expected and not caught:
+        lines.append(f"- The rows that the architecture expects ({' or '.join(expected)}) catch {fault} at no "
+                     "point where the good core holds them: a listed miss.")
     for row in expected:
-        holding = [verdict for verdict in found if verdict.row == row and not verdict.fails and not verdict.good_fails]
+        holding = [verdict for verdict in found if verdict.row == row and not verdict.fails]
         if holding:
             least = min(holding, key=lambda verdict: verdict.margin)
-            lines.append(f"- Where both hold, the fault's least {row} margin is {least.margin:+.3f} at "
+            lines.append(f"- Where it holds, the fault's least {row} margin is {least.margin:+.3f} at "
                          f"{least.corner} {least.target_mhz} MHz.")
-    if shared:
-        groups = {}
-        for verdict in shared:
-            groups.setdefault(verdict.row, []).append(f"{verdict.corner} {verdict.target_mhz} MHz")
-        lines.append("- These rows fail in the fault's run and in the good core's run alike, so they do not "
-                     "detect the fault: " + "; ".join(f"{row} at {', '.join(places)}" for row, places in groups.items())
-                     + ".")
     return lines
 
 
