@@ -357,16 +357,16 @@ def report(goods, good_date, runs, rows, folder, good_path, wall_s, workers, day
                          f"{_value(run.figure('swing_vpp'), 3)} | {_value(run.figure('frequency_mhz'), 2)} | "
                          f"{shift or 'no value'} | {_figures(good.startup)}"
                          + ("" if good.unseeded is None else f" (without the seed {_figures(good.unseeded)})") + " |")
+        lines += ["", "The frequency column compares the last 20 ns of each run, with or without a value. Where the "
+                  "good core's bench run gives no value, the start-up study's run of the same point without the "
+                  "seed is quoted. It is no bench figure, and no verdict below uses it."]
         reasons = [run for run in fault_runs if not run.valid]
         if reasons:
-            lines += ["", "No value:", ""]
+            lines += ["", "The fault's runs without a value:", ""]
             lines += [f"- {run.corner} at {run.target_mhz} MHz: {run.startup['reason']}." for run in reasons]
-        lines += [""] + summary(fault, verdicts(fault, [by_good[(run.corner, run.target_mhz)] for run in fault_runs],
-                                                fault_runs, rows)) + [""]
-        lines.append("The frequency column compares the last 20 ns of each run, with or without a value. Where the "
-                     "good core's bench run gives no value, the start-up study's run of the same point without the "
-                     "seed is quoted. It is no bench figure, and no verdict below uses it.")
-        lines.append("")
+        lines += ["", "Verdict:", ""]
+        lines += summary(fault, verdicts(fault, [by_good[(run.corner, run.target_mhz)] for run in fault_runs],
+                                         fault_runs, rows)) + [""]
     lines += ["## Not run", "",
               "- The layout forms of both faults, which come with the tile's layout.",
               "- Signoff's own fault check: no [[fault]] entry is written until the tile is laid out."]

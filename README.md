@@ -531,9 +531,14 @@ Studies run outside CI, each by its own make target, and write a short report in
 | `make study-reduction` | the cost of a transient time step on the full and reduced netlists of mim_array_u4, varactor_u8 and varactor_u2048, 2000 steps of 5 ps at tt with KLU (a few minutes on one core; ngspice cannot run the full varactor_u2048 netlist in a transient, so the target ends in an error) |
 | `make study-varactor-wiring` | the wiring capacitance of a 16-unit varactor array at unit widths of 1, 2 and 5 um against the model's tuning, and the Q at mid-range (about a minute on one core) |
 | `make study-res-temperature` | the resistance of res_xhigh_u2 at -40, 27 and 125 C at tt in ngspice, against the drift that the kit's temperature coefficients imply (seconds on one core) |
-| `make study-core-startup` | the core's start-up from its EN edge at 2400 and 2480 MHz at the three locked corners, with the code and VTUNE of the tuning study, the bias nodes' settling, two seed cases and the wall time of one run (about 6 minutes on three cores) |
-| `make study-core-faults` | the pair_quartered and tail_doubled patches of tests/faults applied to a copy of the core's schematic, netlisted by xschem and run from the EN edge at the good core's points (about 4 minutes on three cores) |
+| `make study-core-startup` | the core's start-up from its EN edge at 2400 and 2480 MHz at the three locked corners, with the code and VTUNE of the tuning study, the bias nodes' settling, two seed cases and the wall time of one run (about 5 minutes on three cores) |
+| `make study-core-faults` | the pair_quartered and tail_doubled patches of tests/faults applied to a copy of the core's schematic, netlisted by xschem and run from the EN edge at the good core's points (about 5 minutes on three cores) |
 | `make study-core-powerdown` | the core's supply current with EN low and no reference current, operating points at the three corners, codes 0 and 3 and both ends of VTUNE (seconds) |
+
+The core studies run three ngspice runs at a time, one thread each, and STUDY_WORKERS sets another
+count (`make STUDY_WORKERS=2 study-core-startup`). The fault and power-down studies read the good
+core's points from the start-up study's build/studies/core_startup/runs.json, and make runs the
+start-up study first where that file is missing.
 
 The MIM plate study probes the capacitance from TOP to VSS with a small sine in the transient and
 compares it, before the first edge, with an AC analysis at 0 V. The two agree within 14 %. The
