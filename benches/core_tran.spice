@@ -27,8 +27,8 @@ Xdut vdd 0 en b0 b1 vtune tankp tankn outp outn iref vco_core
 .save v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(iref) v(xdut.vp) v(xdut.vn) v(xdut.bp0) v(xdut.bp1)
 + v(xdut.p) @m.xdut.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
 
-* 80 points a period up to 2.5 GHz
-.tran 5p {t_stop} 0 5p
+* t_step is 5 ps by default, 80 points a period up to 2.5 GHz
+.tran {t_step} {t_stop} 0 {t_step}
 
 .control
 run

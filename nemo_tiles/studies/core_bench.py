@@ -19,6 +19,7 @@ VARACTOR_VIEWS = {
 }
 EDGE_S = 10e-9
 SEED_A = 3e-6
+STEP_S = 5e-12                # 80 points a period up to 2.5 GHz
 CURRENT = "i_core"            # column of the tail current
 TIMEOUT_S = 1800
 CODES = (0, 1, 2, 3)
@@ -33,14 +34,18 @@ class Point:
     t_stop: float               # s
     i_seed: float = SEED_A      # A, sine at the band centre for the whole run
     t_edge: float = EDGE_S
+    t_step: float = STEP_S      # s, largest time step
 
     def params(self):
         if self.code not in CODES:
             raise ac.SimulationError(f"code {self.code}: the bank has codes 0 to 3")
         if not 0 <= self.v_tune <= self.corner.vdd + 1e-9:
             raise ac.SimulationError(f"VTUNE {self.v_tune} V lies outside 0 V to VDD ({self.corner.vdd} V)")
-        return (f".param t_edge={self.t_edge:.6g} t_stop={self.t_stop:.6g} i_ref={self.i_ref:.6g} "
-                f"v_tune={self.v_tune:.6g} b0={self.code & 1} b1={self.code >> 1} i_seed={self.i_seed:.6g}\n")
+        if not 0 < self.t_step <= self.t_stop:
+            raise ac.SimulationError(f"time step {self.t_step} s must be positive and no longer than the run")
+        return (f".param t_edge={self.t_edge:.6g} t_stop={self.t_stop:.6g} t_step={self.t_step:.6g} "
+                f"i_ref={self.i_ref:.6g} v_tune={self.v_tune:.6g} b0={self.code & 1} b1={self.code >> 1} "
+                f"i_seed={self.i_seed:.6g}\n")
 
 
 def corner(name):
