@@ -4,8 +4,12 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
+CORE_NETLIST := build/xschem/vco_core.spice
+TUNING_JSON := build/studies/core_tuning/tuning.json
+STUDY_WORKERS ?= 3
 
-.PHONY: all cells checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
+.PHONY: all cells checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature \
+	study-core-tuning study-core-swing clean
 
 all: cells checks reduced signoff
 
@@ -49,7 +53,8 @@ analysis: reduced signoff
 	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature
+studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-tuning \
+	study-core-swing
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
@@ -64,6 +69,19 @@ study-varactor-wiring: cells
 study-res-temperature: cells
 	$(PYTHON) -m nemo_tiles.studies.res_temperature --out build/studies/res_temperature \
 		--report doc/studies/res_temperature.md
+
+# The core studies run on the core's netlist with the varactor array's reduced extraction, STUDY_WORKERS
+# ngspice runs at a time.
+study-core-tuning: reduced $(CORE_NETLIST)
+	$(PYTHON) -m nemo_tiles.studies.core_tuning --out build/studies/core_tuning --workers $(STUDY_WORKERS) \
+		--report doc/studies/core_tuning.md
+
+$(TUNING_JSON):
+	$(MAKE) study-core-tuning
+
+study-core-swing: reduced $(CORE_NETLIST) $(TUNING_JSON)
+	$(PYTHON) -m nemo_tiles.studies.core_swing --tuning $(TUNING_JSON) --out build/studies/core_swing \
+		--workers $(STUDY_WORKERS) --report doc/studies/core_swing_saturation.md --plot doc/studies/core_swing.svg
 
 clean:
 	rm -rf build

@@ -1,0 +1,554 @@
+"""Study: tuning curves of the VCO core at every coarse code and corner, the band code and its tune voltages."""
+
+import argparse
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import date
+from pathlib import Path
+
+import numpy as np
+
+from .. import ac, measure
+from . import core_bench
+
+COMMAND = "make study-core-tuning"
+CORNERS = ("tt", "ss", "ff")
+TUNE_POINTS = 7
+I_REF = 0.7e-3                  # A, a tail of about 2.1 mA
+# The one-shot ends about 190 ns after the EN edge at tt and about 270 ns after it at ss, where its
+# resistor and capacitor are both high, so the ss runs are longer.
+T_STOP = {"tt": 320e-9, "ss": 360e-9, "ff": 320e-9}
+# Codes 0 to 2 run near 2.9 GHz at the top of VTUNE, above the 2.5 GHz that the bench's 5 ps step
+# serves with 80 points a period, so every tune run takes 3.5 ps (up to 3.57 GHz).
+STEP_S = 3.5e-12
+# The bench's 3 uA seed at 2.44 GHz pulls the core at the beat frequency, by about 0.006 % peak over 10 ns,
+# which the steady measurement's 0.005 % drift check between the halves of its window refuses. The tune
+# runs take a tenth of that seed, which still lasts the whole run and only delays the start.
+SEED_A = 0.3e-6
+BAND_MHZ = (2400.0, 2480.0)
+RANGE_MIN_PCT = 8.0             # tuning_range row
+BAND_MARGIN_MIN_MHZ = 0.0       # band row
+WORKERS = 3
+JSON_NAME = "tuning.json"
+# The frequency moves by about 0.4 % when the one-shot releases the bias nodes, so a steady run must
+# hold at least 60 ns after it: the 20 ns window and the 40 ns that settling keeps from the run's end.
+ONE_SHOT_MARGIN_S = 60e-9
+ONE_SHOT_NODE = "v(xdut.p)"
+SCHEMATIC_CORNER = "tt"
+SCHEMATIC_CODE = 3
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Result:
+    point: core_bench.Point
+    frequency_mhz: float | None = None
+    swing_vpp: float | None = None
+    core_ma: float | None = None
+    reason: str | None = None
+    seconds: float | None = None        # ngspice wall time
+    view: str = "extracted"
+    one_shot_s: float | None = None     # end of the one-shot pulse
+    reused: bool = False
+
+    @property
+    def valid(self):
+        return self.reason is None
+
+
+def tune_voltages(vdd, count=TUNE_POINTS):
+    if count < 2:
+        raise StudyError(f"{count} tune points; a curve needs at least 2")
+    return [round(vdd * step / (count - 1), 6) for step in range(count)]
+
+
+# ONE-SHOT
+def one_shot_end(time_s, pulse, vdd):
+    """Time at which the one-shot pulse last falls through VDD/2; inf while it is still high at the end."""
+    time_s, pulse = np.asarray(time_s, float), np.asarray(pulse, float)
+    if len(time_s) != len(pulse) or len(time_s) < 2:
+        raise StudyError(f"the one-shot node holds {len(pulse)} samples against {len(time_s)} times")
+    if not np.all(np.isfinite(pulse)):
+        raise StudyError("the one-shot node holds a value that is not a number")
+    high = np.flatnonzero(pulse > vdd / 2)
+    if len(high) == 0:
+        raise StudyError(f"the one-shot never rises above {vdd / 2:.3g} V")
+    last = high[-1]
+    if last == len(pulse) - 1:
+        return math.inf
+    before, after = pulse[last], pulse[last + 1]
+    share = (before - vdd / 2) / (before - after)
+    return float(time_s[last] + share * (time_s[last + 1] - time_s[last]))
+
+
+def one_shot_reason(waveform, vdd, margin_s=ONE_SHOT_MARGIN_S):
+    """The one-shot's end in s and why a steady measurement of the run would still see it, or None."""
+    end = one_shot_end(waveform.time, waveform.column(ONE_SHOT_NODE), vdd)
+    stop = float(waveform.time[-1])
+    if stop - end < margin_s:
+        ended = "has not ended" if math.isinf(end) else f"ends at {end * 1e9:.1f} ns"
+        return end, (f"the one-shot {ended}, less than {margin_s * 1e9:.0f} ns before the run's end at "
+                     f"{stop * 1e9:.1f} ns")
+    return end, None
+
+
+# RUNS
+def folder_name(point, view="extracted"):
+    name = f"code{point.code}_vtune{point.v_tune:.3f}_iref{point.i_ref * 1e3:.3f}"
+    return name if view == "extracted" else f"{name}_{view}"
+
+
+def reusable(folder, point, core):
+    """A finished run of the same point on the same core netlist."""
+    folder = Path(folder)
+    try:
+        return ((folder / "params.spice").read_text() == point.params()
+                and (folder / "core.spice").read_bytes() == Path(core).read_bytes()
+                and (folder / "wave.txt").stat().st_size > 0)
+    except OSError:
+        return False
+
+
+def measure_run(wave, point, current=None):
+    """The steady figures, the one-shot's end and the reason for no value, if any."""
+    waveform = measure.read_waveform(wave)
+    steady = measure.steady(waveform, current=current, floor=False)
+    end, late = one_shot_reason(waveform, point.corner.vdd)
+    return steady, end, steady.reason or late
+
+
+def simulate(job):
+    """One run and its measurement; a failure becomes the point's reason."""
+    folder, point, view, core, reuse = job
+    folder = Path(folder)
+    seconds, reused = None, False
+    try:
+        if reuse and reusable(folder, point, core):
+            wave, reused = folder / "wave.txt", True
+            timing = folder / "seconds.txt"
+            seconds = float(timing.read_text()) if timing.is_file() else None
+        else:
+            wave, seconds = core_bench.run(folder, point, core=core, view=view)
+            (folder / "seconds.txt").write_text(f"{seconds:.3f}\n")
+        steady, end, reason = measure_run(wave, point, current=core_bench.CURRENT)
+    except (ac.SimulationError, measure.MeasureError, StudyError, ValueError, OSError) as error:
+        return Result(point, reason=str(error), seconds=seconds, view=view, reused=reused)
+    if reason is not None:
+        return Result(point, reason=reason, seconds=seconds, view=view, one_shot_s=end, reused=reused)
+    return Result(point, steady.frequency_mhz, steady.swing_vpp, steady.core_ma, seconds=seconds, view=view,
+                  one_shot_s=end, reused=reused)
+
+
+def run_all(jobs, workers=WORKERS, log=None):
+    """Every (folder, point, view) job, workers at a time, each ngspice run on one thread."""
+    if workers < 1:
+        raise StudyError(f"{workers} workers; at least one is needed")
+    jobs = list(jobs)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = []
+        for result in pool.map(simulate, jobs):
+            if log:
+                log(describe(result))
+            results.append(result)
+    return results
+
+
+def describe(result):
+    point = result.point
+    where = (f"{point.corner.name} code {point.code} VTUNE {point.v_tune:.3f} V IREF {point.i_ref * 1e3:.3f} mA"
+             f"{'' if result.view == 'extracted' else ' (' + result.view + ')'}")
+    took = "no time" if result.seconds is None else f"{result.seconds:.0f} s"
+    took += ", reused" if result.reused else ""
+    if not result.valid:
+        return f"{where}: no value, {result.reason} ({took})"
+    current = "" if result.core_ma is None else f", {result.core_ma:.3f} mA"
+    return f"{where}: {result.frequency_mhz:.1f} MHz, {result.swing_vpp:.3f} Vpp{current} ({took})"
+
+
+# CURVES
+@dataclass(frozen=True)
+class Span:
+    code: int
+    fmin: float     # MHz
+    fmax: float
+    missing: int    # tune points with no value
+
+    @property
+    def centre(self):
+        return (self.fmax + self.fmin) / 2
+
+    @property
+    def range_pct(self):
+        return 200 * (self.fmax - self.fmin) / (self.fmax + self.fmin)
+
+    @property
+    def margin_mhz(self):
+        return min(BAND_MHZ[0] - self.fmin, self.fmax - BAND_MHZ[1])
+
+
+def curve(points, code):
+    """The valid (v_tune, frequency, swing) of one code in rising VTUNE."""
+    rows = sorted((point["v_tune"], point["frequency_mhz"], point["swing_vpp"]) for point in points
+                  if point["code"] == code and point["frequency_mhz"] is not None)
+    for v_tune, frequency, swing in rows:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (v_tune, frequency, swing)):
+            raise StudyError(f"code {code}: a point at VTUNE {v_tune} holds a value that is not a number")
+    if any(later[0] == earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise StudyError(f"code {code}: two points at one VTUNE")
+    return rows
+
+
+def span(points, code):
+    rows = curve(points, code)
+    if len(rows) < 2:
+        raise StudyError(f"code {code}: {len(rows)} tune points with a value; a range needs at least 2")
+    frequencies = [row[1] for row in rows]
+    missing = sum(1 for point in points if point["code"] == code and point["frequency_mhz"] is None)
+    return Span(code, min(frequencies), max(frequencies), missing)
+
+
+def least_range(spans):
+    if not spans:
+        raise StudyError("no code has a range")
+    return min(spans, key=lambda item: item.range_pct)
+
+
+def band_margin(spans):
+    """The band row's figure: the largest over codes of the smaller margin to the two band edges."""
+    if not spans:
+        raise StudyError("no code has a range")
+    return max(spans, key=lambda item: item.margin_mhz)
+
+
+def at_frequency(rows, target_mhz):
+    """VTUNE and swing at target_mhz, linear between the two tune points that bracket it; None outside
+    the curve. A curve that crosses the target more than once has no single answer."""
+    found = []
+    for (v_low, f_low, s_low), (v_high, f_high, s_high) in zip(rows, rows[1:]):
+        if min(f_low, f_high) <= target_mhz <= max(f_low, f_high):
+            share = 0.0 if f_high == f_low else (target_mhz - f_low) / (f_high - f_low)
+            found.append((v_low + share * (v_high - v_low), s_low + share * (s_high - s_low)))
+    unique = sorted({(round(v, 9), s) for v, s in found})
+    if len(unique) > 1:
+        raise StudyError(f"the curve crosses {target_mhz:g} MHz at VTUNE {', '.join(f'{v:.3f}' for v, _ in unique)} V")
+    return unique[0] if unique else None
+
+
+@dataclass(frozen=True)
+class Band:
+    code: int | None
+    v_tune: dict        # target MHz to V, or None
+    swing_vpp: float | None     # at the lower band edge
+    holders: tuple      # (code, swing at 2400 MHz) of every code that holds both edges
+
+
+def band_code(points, codes=core_bench.CODES):
+    """The code for both band edges; where several hold the band, the one with the least swing at
+    2400 MHz, which is the lossiest setting the user can reach."""
+    holders = []
+    for code in codes:
+        rows = curve(points, code)
+        edges = [at_frequency(rows, target) for target in BAND_MHZ]
+        if all(edge is not None for edge in edges):
+            holders.append((code, edges[0][1], {str(int(target)): edge[0] for target, edge in zip(BAND_MHZ, edges)}))
+    if not holders:
+        return Band(None, {str(int(target)): None for target in BAND_MHZ}, None, ())
+    code, swing, v_tune = min(holders, key=lambda holder: (holder[1], holder[0]))
+    return Band(code, v_tune, swing, tuple((holder[0], holder[1]) for holder in holders))
+
+
+# STUDY
+def point_record(result):
+    return {"code": result.point.code, "v_tune": result.point.v_tune, "frequency_mhz": result.frequency_mhz,
+            "swing_vpp": result.swing_vpp, "reason": result.reason}
+
+
+def corner_record(corner, results):
+    points = [point_record(result) for result in results]
+    spans = []
+    for code in core_bench.CODES:
+        try:
+            spans.append(span(points, code))
+        except StudyError:
+            pass
+    band = band_code(points)
+    record = {"vdd": corner.vdd, "points": points, "band_code": band.code, "v_tune": band.v_tune,
+              "swing_2400_vpp": band.swing_vpp}
+    if spans:
+        record["range_pct"] = least_range(spans).range_pct
+        record["band_margin_mhz"] = band_margin(spans).margin_mhz
+    return record, spans, band
+
+
+def jobs(out, corner_names, core, reuse):
+    found = []
+    for name in corner_names:
+        corner = core_bench.corner(name)
+        for code in core_bench.CODES:
+            for v_tune in tune_voltages(corner.vdd):
+                point = core_bench.Point(corner, code, v_tune, I_REF, T_STOP[corner.process], i_seed=SEED_A,
+                                         t_step=STEP_S)
+                found.append((Path(out) / corner.name / folder_name(point), point, "extracted", core, reuse))
+    corner = core_bench.corner(SCHEMATIC_CORNER)
+    for v_tune in (0.0, corner.vdd):
+        point = core_bench.Point(corner, SCHEMATIC_CODE, v_tune, I_REF, T_STOP[corner.process], i_seed=SEED_A,
+                                         t_step=STEP_S)
+        found.append((Path(out) / corner.name / folder_name(point, "schematic"), point, "schematic", core, reuse))
+    return found
+
+
+def study(out, corner_names=CORNERS, core=core_bench.CORE_NETLIST, workers=WORKERS, reuse=False, log=print):
+    started = time.monotonic()
+    results = run_all(jobs(out, corner_names, core, reuse), workers, log)
+    wall = time.monotonic() - started
+    extracted = [result for result in results if result.view == "extracted"]
+    schematic = [result for result in results if result.view == "schematic"]
+    corners = {}
+    tables = {}
+    for name in corner_names:
+        corner = core_bench.corner(name)
+        mine = [result for result in extracted if result.point.corner.name == corner.name]
+        corners[corner.name], spans, band = corner_record(corner, mine)
+        tables[corner.name] = (corner, mine, spans, band)
+    data = {"corners": corners,
+            "schematic": {"corner": core_bench.corner(SCHEMATIC_CORNER).name, "code": SCHEMATIC_CODE,
+                          "points": [point_record(result) for result in schematic]},
+            "run": {"date": date.today().isoformat(), "i_ref_ma": I_REF * 1e3, "t_stop_ns": {name: stop * 1e9 for name, stop in T_STOP.items()},
+                    "t_step_ps": STEP_S * 1e12,
+                    "workers": workers, "wall_s": wall, "runs": len(results),
+                    "simulated": sum(1 for result in results if not result.reused),
+                    "run_s": sum(result.seconds for result in results if result.seconds is not None)}}
+    return data, tables, schematic
+
+
+def read_json(path):
+    """tuning.json as the start-up and swing studies read it."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise StudyError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path}: not JSON ({error})") from None
+    corners = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(corners, dict) or not corners:
+        raise StudyError(f"{path}: no corners")
+    for name, record in corners.items():
+        if not isinstance(record, dict) or not {"points", "band_code", "v_tune"} <= set(record):
+            raise StudyError(f"{path}: corner {name} lacks points, band_code or v_tune")
+        for point in record["points"]:
+            if not isinstance(point, dict) or not {"code", "v_tune", "frequency_mhz", "swing_vpp", "reason"} <= set(point):
+                raise StudyError(f"{path}: corner {name} has a point without code, v_tune, frequency_mhz, "
+                                 f"swing_vpp and reason")
+            if (point["frequency_mhz"] is None) != (point["reason"] is not None):
+                raise StudyError(f"{path}: corner {name} has a point with both a value and a reason, or neither")
+        if record["band_code"] is not None:
+            if record["band_code"] not in core_bench.CODES:
+                raise StudyError(f"{path}: corner {name} names band code {record['band_code']}")
+            for target in BAND_MHZ:
+                value = record["v_tune"].get(str(int(target)))
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise StudyError(f"{path}: corner {name} gives no VTUNE for {target:g} MHz")
+    return data
+
+
+# REPORT
+def _mhz(value):
+    return "no value" if value is None else f"{value:.1f}"
+
+
+def one_shot_span(tables):
+    parts = []
+    for name, (_, results, _, _) in tables.items():
+        ends = [result.one_shot_s - result.point.t_edge for result in results
+                if result.one_shot_s is not None and math.isfinite(result.one_shot_s)]
+        if ends:
+            low, high = round(min(ends) * 1e9), round(max(ends) * 1e9)
+            parts.append(f"{low} ns at {name}" if low == high else f"{low} to {high} ns at {name}")
+    return ", ".join(parts) if parts else "at no measured time"
+
+
+def stops():
+    parts = [f"{stop * 1e9:.0f} ns at {process}" for process, stop in T_STOP.items()]
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+def report(data, tables, schematic, folder):
+    run = data["run"]
+    lines = [
+        "# Tuning curves of the VCO core",
+        "",
+        "The core's frequency was simulated at every coarse code and at seven tune voltages from 0 V to VDD at "
+        f"the three locked corners, with the tail mirror fed from IREF = {I_REF * 1e3:g} mA (a tail of about "
+        f"{3 * I_REF * 1e3:.1f} mA). The varactor array is its signed-off reduced extraction. Each point is a "
+        f"transient from the EN edge at 10 ns on the core's transient bench, {stops()}, with a "
+        f"{STEP_S * 1e12:g} ps step. Frequency and swing are measured over the last 20 ns, where the swing is the "
+        "differential tank swing peak to peak.",
+        "",
+        "Two settings differ from the bench's defaults:",
+        "",
+        f"- The step is {STEP_S * 1e12:g} ps rather than 5 ps, because codes 0 to 2 run above 2.5 GHz at the top "
+        "of VTUNE, and the measurement refuses a run with fewer than 80 points a period.",
+        f"- The lasting seed is {SEED_A * 1e6:g} uA rather than 3 uA. The 3 uA seed at 2.44 GHz pulls the core at "
+        "the beat between the two frequencies (a 30 ns beat at 2407 MHz), and over the 10 ns halves of the final "
+        "window this reads as a drift of up to 0.009 %, which the measurement refuses above 0.005 %. In a first "
+        "pass with 3 uA, 6 of the first 36 runs had no value for that reason. The smaller seed still lasts the "
+        "whole run and only delays the start.",
+        "",
+        "A point counts only if the one-shot that holds the bias nodes has ended at least "
+        f"{ONE_SHOT_MARGIN_S * 1e9:.0f} ns before the run's end, because the frequency moves by about 0.4 % when "
+        f"it releases them. The one-shot ends {one_shot_span(tables)} after the EN edge, so the ss runs are "
+        "longer.",
+        "",
+        f"Run: `{COMMAND}` on {run['date']}, {run['runs']} runs ({run['simulated']} simulated) in "
+        f"{folder}, {run['workers']} in parallel with one thread each. Wall time {run['wall_s'] / 60:.1f} min, "
+        f"{run['run_s'] / 60:.1f} core-minutes of ngspice.",
+        "",
+        "## Frequency against VTUNE",
+        "",
+        "Frequency in MHz, with the swing in Vpp in parentheses.",
+        "",
+    ]
+    for name, (corner, results, _, _) in tables.items():
+        lines += [f"### {name}", "", "| VTUNE (V) | " + " | ".join(f"Code {code}" for code in core_bench.CODES) + " |",
+                  "|---|" + "---|" * len(core_bench.CODES)]
+        for v_tune in tune_voltages(corner.vdd):
+            cells = []
+            for code in core_bench.CODES:
+                found = [result for result in results if result.point.code == code
+                         and abs(result.point.v_tune - v_tune) < 1e-9]
+                if not found:
+                    cells.append("not run")
+                elif found[0].valid:
+                    cells.append(f"{found[0].frequency_mhz:.1f} ({found[0].swing_vpp:.2f})")
+                else:
+                    cells.append("no value")
+            lines.append(f"| {v_tune:.2f} | " + " | ".join(cells) + " |")
+        lines.append("")
+
+    failed = [result for _, (_, results, _, _) in tables.items() for result in results if not result.valid]
+    failed += [result for result in schematic if not result.valid]
+    if failed:
+        lines += ["Points with no value:", ""]
+        lines += [f"- {describe(result)}" for result in failed]
+        lines.append("")
+
+    lines += ["## Range of each code", "",
+              "The range is taken against the code's centre frequency, 200 (fmax - fmin) / (fmax + fmin). The "
+              "band margin of a code is the smaller of 2400 MHz - fmin and fmax - 2480 MHz.", "",
+              "| Corner | Code | fmin (MHz) | fmax (MHz) | Centre (MHz) | Range (%) | Band margin (MHz) |",
+              "|---|---|---|---|---|---|---|"]
+    for name, (_, _, spans, _) in tables.items():
+        for item in spans:
+            note = f" ({item.missing} point{'s' if item.missing > 1 else ''} with no value)" if item.missing else ""
+            lines.append(f"| {name} | {item.code}{note} | {item.fmin:.1f} | {item.fmax:.1f} | {item.centre:.1f} | "
+                         f"{item.range_pct:.2f} | {item.margin_mhz:+.1f} |")
+    lines.append("")
+
+    lines += ["## Figures against the locked rows", "",
+              f"| Corner | Least range (%) | Margin to {RANGE_MIN_PCT:g} % | Band margin (MHz) | "
+              f"Margin to {BAND_MARGIN_MIN_MHZ:g} MHz | Codes holding the band | Band code | VTUNE at 2400 MHz (V) | "
+              "VTUNE at 2480 MHz (V) | Swing at 2400 MHz (Vpp) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    unmet = []
+    for name, (_, _, spans, band) in tables.items():
+        if not spans:
+            lines.append(f"| {name} | no value | | no value | | | | | | |")
+            unmet.append(f"{name}: no code has a range")
+            continue
+        least, widest = least_range(spans), band_margin(spans)
+        holders = ", ".join(f"{code} ({swing:.3f} Vpp)" for code, swing in band.holders) or "none"
+        v_low, v_high = band.v_tune["2400"], band.v_tune["2480"]
+        lines.append(f"| {name} | {least.range_pct:.2f} (code {least.code}) | {least.range_pct - RANGE_MIN_PCT:+.2f} | "
+                     f"{widest.margin_mhz:+.1f} (code {widest.code}) | {widest.margin_mhz - BAND_MARGIN_MIN_MHZ:+.1f} | "
+                     f"{holders} | {band.code if band.code is not None else 'none'} | "
+                     f"{'' if v_low is None else f'{v_low:.3f}'} | {'' if v_high is None else f'{v_high:.3f}'} | "
+                     f"{'' if band.swing_vpp is None else f'{band.swing_vpp:.3f}'} |")
+        if least.range_pct < RANGE_MIN_PCT:
+            unmet.append(f"The tuning range row is unmet at {name}: code {least.code} tunes over "
+                         f"{least.range_pct:.2f} %, against at least {RANGE_MIN_PCT:g} %.")
+        if widest.margin_mhz < BAND_MARGIN_MIN_MHZ:
+            unmet.append(f"The band row is unmet at {name}: the best code (code {widest.code}) misses the band by "
+                         f"{-widest.margin_mhz:.1f} MHz.")
+    lines.append("")
+    lines += ["The band code is the one the start-up study runs at both band edges. Where several codes hold "
+              "the band, it is the one with the least swing at 2400 MHz, the swing being interpolated at the VTUNE "
+              "that gives 2400 MHz on that code's curve. The tune voltages are interpolated linearly between the "
+              "two tune points around each band edge.", ""]
+    if unmet:
+        lines += ["Unmet rows:", ""] + [f"- {text}" for text in unmet] + [""]
+        lines += ["The design is left as it is. The range row is short because the varactor's wiring adds "
+                  "fixed capacitance, as the comparison below shows.", ""]
+
+    lines += compare_views(tables, schematic)
+    lines += ["## Not run", "",
+              "- The tune bench of signoff itself (five tune voltages) and the extracted tile. These figures are the "
+              "core on its schematic with the varactor's reduced extraction.",
+              "- The schematic view of the varactor at any point other than the two of the comparison.", ""]
+    return "\n".join(lines)
+
+
+def compare_views(tables, schematic):
+    name = core_bench.corner(SCHEMATIC_CORNER).name
+    if name not in tables:
+        return []
+    _, results, _, _ = tables[name]
+    lines = ["## What the varactor's wiring costs", "",
+             f"At {name}, code {SCHEMATIC_CODE}, the same runs with the varactor array as its schematic units "
+             "(no wiring capacitance or resistance):", "",
+             "| VTUNE (V) | Extracted (MHz) | Schematic (MHz) | Extracted swing (Vpp) | Schematic swing (Vpp) |",
+             "|---|---|---|---|---|"]
+    pairs = []
+    for other in schematic:
+        found = [result for result in results if result.point.code == other.point.code
+                 and abs(result.point.v_tune - other.point.v_tune) < 1e-9]
+        mine = found[0] if found else None
+        pairs.append((mine, other))
+        swing = lambda result: "no value" if result is None or not result.valid else f"{result.swing_vpp:.3f}"
+        lines.append(f"| {other.point.v_tune:.2f} | {_mhz(mine.frequency_mhz if mine else None)} | "
+                     f"{_mhz(other.frequency_mhz)} | {swing(mine)} | {swing(other)} |")
+    lines.append("")
+    if len(pairs) == 2 and all(mine is not None and mine.valid and other.valid for mine, other in pairs):
+        extracted = [mine.frequency_mhz for mine, _ in pairs]
+        drawn = [other.frequency_mhz for _, other in pairs]
+        range_of = lambda values: 200 * (max(values) - min(values)) / (max(values) + min(values))
+        lines += [f"The range between these two points is {range_of(extracted):.2f} % extracted and "
+                  f"{range_of(drawn):.2f} % on the schematic units.", ""]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nemo_tiles.studies.core_tuning", description=__doc__)
+    parser.add_argument("--out", default="build/studies/core_tuning")
+    parser.add_argument("--report", help="write the report here as well as to the screen")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="parallel ngspice runs, one thread each")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--core", default=str(core_bench.CORE_NETLIST), help="the core's netlist")
+    parser.add_argument("--reuse", action="store_true", help="measure finished runs of the same point again")
+    args = parser.parse_args(argv)
+    out = Path(args.out).resolve()
+    try:
+        data, tables, schematic = study(out, args.corners, Path(args.core), args.workers, args.reuse,
+                                        log=lambda text: print(text, flush=True))
+    except (StudyError, ac.SimulationError, OSError) as error:
+        print(f"nemo_tiles: {error}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    (out / JSON_NAME).write_text(json.dumps(data, indent=1) + "\n")
+    text = report(data, tables, schematic, args.out)
+    print(text)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
