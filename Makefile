@@ -7,6 +7,7 @@ VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048
 CORE_NETLIST := build/xschem/vco_core.spice
 TUNING_JSON := build/studies/core_tuning/tuning.json
 STUDY_WORKERS ?= 3
+STUDY_FLAGS ?=
 
 .PHONY: all cells checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature \
 	study-core-tuning study-core-swing clean
@@ -71,17 +72,18 @@ study-res-temperature: cells
 		--report doc/studies/res_temperature.md
 
 # The core studies run on the core's netlist with the varactor array's reduced extraction, STUDY_WORKERS
-# ngspice runs at a time.
+# ngspice runs at a time. STUDY_FLAGS=--reuse measures finished runs of the same point again.
 study-core-tuning: reduced $(CORE_NETLIST)
 	$(PYTHON) -m nemo_tiles.studies.core_tuning --out build/studies/core_tuning --workers $(STUDY_WORKERS) \
-		--report doc/studies/core_tuning.md
+		--report doc/studies/core_tuning.md $(STUDY_FLAGS)
 
 $(TUNING_JSON):
 	$(MAKE) study-core-tuning
 
 study-core-swing: reduced $(CORE_NETLIST) $(TUNING_JSON)
 	$(PYTHON) -m nemo_tiles.studies.core_swing --tuning $(TUNING_JSON) --out build/studies/core_swing \
-		--workers $(STUDY_WORKERS) --report doc/studies/core_swing_saturation.md --plot doc/studies/core_swing.svg
+		--workers $(STUDY_WORKERS) --report doc/studies/core_swing_saturation.md --plot doc/studies/core_swing.svg \
+		$(STUDY_FLAGS)
 
 clean:
 	rm -rf build

@@ -169,6 +169,7 @@ def test_ledger_gives_the_tank_at_2400_mhz():
 @pytest.mark.parametrize("edit, words", [
     (lambda text: text.replace("Tank at 2400 / 2480 MHz (ohm)", "Tank (ohm)"), "no table"),
     (lambda text: text.replace("214.9 / 280.1", "214.9"), "'214.9' at ss_125C_1v62 is not two resistances"),
+    (lambda text: text.replace("214.9 / 280.1", "21.4.9 / 280.1"), "'21.4.9 / 280.1' at ss_125C_1v62"),
     (lambda text: text.replace("| 2.192 |", "|"), "holds 3 cells, not 4"),
     (lambda text: text.split("|---|")[0] + "|---|---|---|---|\n", "holds no corner"),
     (lambda text: "", "no table"),
@@ -211,3 +212,79 @@ def test_figures_skip_points_with_no_value():
     found = core_swing.figures(setups()["tt_27C_1v80"])
     assert found["saturation"].current_ma == pytest.approx(1.25 + 0.5 * 0.4 / 0.6)
     assert found["at_limit"] == pytest.approx(1.5)
+
+
+def test_the_reference_point_is_named():
+    found = core_swing.saturation([1.0, 2.0, 3.0, 4.0], [0.5, 1.6, 2.1, 2.2])
+    assert found.reference_ma == 2.0
+
+
+def test_ledger_pair_reads_the_current_rows():
+    text = ("- Current at tt_27C_1v80: -0.3 % of margin. The tank at 2400 MHz sets it, and its largest losses are "
+            "inductor 414 ohm, pair 935 ohm, varactor 1357 ohm.\n"
+            "- Phase noise at tt_27C_1v80 (stretch row): 5.0 % of margin. Its largest losses are pair 111 ohm.\n"
+            "- Current at ss_125C_1v62: -4.4 % of margin. Its largest losses are inductor 414 ohm, varactor 873 ohm.\n")
+    assert core_swing.ledger_pair(text) == {"tt_27C_1v80": 935.0}
+
+
+def test_ledger_pair_of_a_garbled_figure_fails():
+    with pytest.raises(StudyError, match="'9.3.5'"):
+        core_swing.ledger_pair("- Current at tt_27C_1v80: the losses are pair 9.3.5 ohm.\n")
+
+
+def test_taking_a_part_out_of_a_parallel_resistance():
+    assert core_swing.without(200.0, 1000.0) == pytest.approx(250.0)
+    for part in (200.0, 150.0):
+        with pytest.raises(StudyError, match="cannot be taken out"):
+            core_swing.without(200.0, part)
+
+
+# STUDY FLOW, WITH A STAND-IN FOR NGSPICE
+def stand_in(calls, saturating):
+    """Results of a core whose swing is 0.9 I up to its knee and flat past it, 2403 MHz at the tuning
+    study's VTUNE and 2400 MHz elsewhere."""
+    def run_all(jobs, workers, log):
+        found = []
+        for folder, point, view, core, reuse in jobs:
+            calls.append((point.corner.process, point.i_ref, point.v_tune))
+            current = 3e3 * point.i_ref
+            knee = 2.0 if point.corner.process in saturating else 10.0
+            swing = 0.9 * min(current, knee) + 0.05 * max(current - knee, 0)
+            frequency = 2403.0 if abs(point.v_tune - 0.6) < 1e-9 else 2400.0
+            found.append(core_tuning.Result(point, frequency, swing, current, seconds=1.0))
+        return found
+    return run_all
+
+
+def tuning_for(*processes):
+    data = core_tuning.read_json(TUNING)
+    record = data["corners"]["tt_27C_1v80"]
+    data["corners"] = {core_bench.corner(process).name: record for process in processes}
+    return data
+
+
+def test_study_extends_only_the_sweep_that_has_not_saturated(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(core_tuning, "run_all", stand_in(calls, {"tt"}))
+    setups, run = core_swing.study(tuning_for("tt", "ss"), tmp_path, ["tt", "ss"], log=None)
+    extra = [call for call in calls if call[1] in core_swing.EXTENSION]
+    assert {call[0] for call in extra} == {"ss"} and len(extra) == len(core_swing.EXTENSION)
+    assert setups["ss_125C_1v62"]["extended"] and not setups["tt_27C_1v80"]["extended"]
+    assert len(setups["ss_125C_1v62"]["sweep"]) == len(core_swing.I_REFS) + len(core_swing.EXTENSION)
+    assert isinstance(core_swing.figures(setups["tt_27C_1v80"])["saturation"], core_swing.Saturation)
+    # the check is within 5 MHz, so it stands in for its own sweep point
+    assert sum(1 for call in calls if call[0] == "tt" and call[1] == core_swing.CHECK_I_REF) == 1
+    assert run["runs"] == 2 + 2 * (len(core_swing.I_REFS) - 1) + len(core_swing.EXTENSION)
+
+
+def test_study_moves_vtune_by_a_secant_step_when_the_check_is_off(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(core_swing, "TOLERANCE_MHZ", 2.0)
+    monkeypatch.setattr(core_tuning, "run_all", stand_in(calls, {"tt"}))
+    setups, _ = core_swing.study(tuning_for("tt"), tmp_path, ["tt"], log=None)
+    setup = setups["tt_27C_1v80"]
+    # 2403 MHz at 0.6 V, the nearest point under 2400 MHz is 0.3 V at 2370 MHz
+    assert setup["v_tune"] == pytest.approx(0.6 - 3 * 0.3 / 33)
+    assert sum(1 for call in calls if call[1] == core_swing.CHECK_I_REF) == 2
+    text = core_swing.report(setups, _, {"tt_27C_1v80": 223.7}, {"tt_27C_1v80": 935.0}, "build/x", "x.svg")
+    assert "| tt_27C_1v80 | 3 | 0.600 | 2403.0 | 0.573 | 2400.0 |" in text

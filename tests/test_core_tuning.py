@@ -284,10 +284,29 @@ def test_reuse_needs_the_same_point_and_core(tmp_path):
     (folder / "core.spice").write_text(core.read_text())
     assert not core_tuning.reusable(folder, point, core)
     (folder / "wave.txt").write_text("time v(tankp)\n0 0\n")
-    assert core_tuning.reusable(folder, point, core)
-    assert not core_tuning.reusable(folder, core_bench.Point(corner, 3, 1.2, 0.7e-3, 320e-9), core)
+    assert core_tuning.reusable(folder, point, core, "schematic")
+    assert not core_tuning.reusable(folder, point, core, "extracted")
+    assert not core_tuning.reusable(folder, core_bench.Point(corner, 3, 1.2, 0.7e-3, 320e-9), core, "schematic")
     (folder / "core.spice").write_text(".subckt vco_core\n* changed\n.ends\n")
-    assert not core_tuning.reusable(folder, point, core)
+    assert not core_tuning.reusable(folder, point, core, "schematic")
+
+
+def test_reuse_of_the_extracted_view_needs_the_same_varactor(tmp_path, monkeypatch):
+    corner = core_bench.corner("tt")
+    point = core_bench.Point(corner, 3, 0.9, 0.7e-3, 320e-9)
+    varactor = tmp_path / "varactor_u2048.spice"
+    varactor.write_text(".subckt varactor_u2048 VP VN W B\n.ends\n")
+    monkeypatch.setitem(core_bench.VARACTOR_VIEWS, "extracted", varactor)
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt vco_core\n.ends\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name, text in (("params.spice", point.params()), ("core.spice", core.read_text()),
+                       ("wave.txt", "time v(tankp)\n0 0\n"), ("varactor.spice", varactor.read_text())):
+        (folder / name).write_text(text)
+    assert core_tuning.reusable(folder, point, core, "extracted")
+    (folder / "varactor.spice").write_text(".subckt varactor_u2048 VP VN W B\n* older\n.ends\n")
+    assert not core_tuning.reusable(folder, point, core, "extracted")
 
 
 def test_time_step_is_a_parameter_of_the_point():
@@ -297,3 +316,35 @@ def test_time_step_is_a_parameter_of_the_point():
     for step in (0.0, 400e-9):
         with pytest.raises(ac.SimulationError, match="time step"):
             core_bench.Point(corner, 0, 0.0, 0.7e-3, 320e-9, t_step=step).params()
+
+
+# RUN RECORD
+def results(reused):
+    corner = core_bench.corner("tt")
+    point = core_bench.Point(corner, 3, 0.0, 0.7e-3, 320e-9)
+    return [core_tuning.Result(point, 2400.0, 1.5, 2.1, seconds=60.0, reused=flag) for flag in reused]
+
+
+def previous(tmp_path, text=None):
+    path = tmp_path / "tuning.json"
+    path.write_text(text if text is not None else json.dumps(
+        {"run": {"date": "2026-01-02", "workers": 3, "wall_s": 1800.0, "simulated": 2}}))
+    return path
+
+
+def test_a_rewrite_from_reused_runs_keeps_the_first_run_figures(tmp_path):
+    record = core_tuning.run_record(results([True, True]), 5.0, 1, previous(tmp_path))
+    assert (record["date"], record["wall_s"], record["workers"], record["simulated"]) == ("2026-01-02", 1800.0, 3, 2)
+    assert record["run_s"] == 120.0 and "rewritten" in record
+    assert "written again from the runs' folders" in core_tuning.run_line("make x", record, "build/x")
+
+
+def test_a_run_that_simulated_anything_keeps_its_own_figures(tmp_path):
+    record = core_tuning.run_record(results([True, False]), 5.0, 1, previous(tmp_path))
+    assert (record["wall_s"], record["simulated"]) == (5.0, 1) and "rewritten" not in record
+
+
+@pytest.mark.parametrize("text", ["{", json.dumps({"run": {"date": "2026-01-02"}}), json.dumps([1])])
+def test_a_garbled_earlier_record_is_not_carried(tmp_path, text):
+    record = core_tuning.run_record(results([True]), 5.0, 1, previous(tmp_path, text))
+    assert record["wall_s"] == 5.0 and "rewritten" not in record

@@ -7,7 +7,6 @@ import re
 import sys
 import time
 from dataclasses import dataclass
-from datetime import date
 from pathlib import Path
 
 from .. import ac
@@ -20,6 +19,7 @@ TARGET_MHZ = 2400.0
 TOLERANCE_MHZ = 5.0             # check run off by more than this gets one secant step
 CHECK_I_REF = 0.7e-3            # A
 I_REFS = tuple(round(1e-4 + 7.5e-5 * step, 9) for step in range(13))   # 0.1 mA to 1.0 mA
+EXTENSION = (1.075e-3, 1.15e-3, 1.225e-3)   # IREF, run only at a corner whose sweep has not saturated
 # Near 2400 MHz a 5 ps step leaves little room under 2.5 GHz, and the frequency moves with the swing,
 # so the sweep takes 4 ps (80 points a period up to 3.1 GHz).
 STEP_S = 4e-12
@@ -29,9 +29,14 @@ CURRENT_LIMIT_MA = 2.1          # core_current row
 ANALYSIS_REPORT = core_bench.ROOT / "doc" / "analysis.md"
 LEDGER_COLUMN = "Tank at 2400 / 2480 MHz (ohm)"
 WORKERS = 3
+JSON_NAME = "swing.json"
 
 
 class NoValue(StudyError):
+    pass
+
+
+class NotSaturated(NoValue):
     pass
 
 
@@ -42,6 +47,7 @@ class Saturation:
     swing_vpp: float
     reference_slope: float      # Vpp/mA, current-limited
     slope: float                # Vpp/mA, of the first segment under the share
+    reference_ma: float         # current of the point that sets the reference
 
 
 def _curve(currents, swings):
@@ -75,9 +81,10 @@ def saturation(currents, swings, share=SLOPE_SHARE):
         raise StudyError(f"{len(pairs)} points; the slope needs at least 3 to fall")
     middles = [(low[0] + high[0]) / 2 for low, high in zip(pairs, pairs[1:])]
     slopes = [(high[1] - low[1]) / (high[0] - low[0]) for low, high in zip(pairs, pairs[1:])]
-    reference = 0.0
+    reference, reference_ma = 0.0, pairs[0][0]
     for index, slope in enumerate(slopes):
-        reference = max(reference, pairs[index][1] / pairs[index][0])
+        if pairs[index][1] / pairs[index][0] > reference:
+            reference, reference_ma = pairs[index][1] / pairs[index][0], pairs[index][0]
         level = share * reference
         if slope >= level:
             continue
@@ -89,8 +96,8 @@ def saturation(currents, swings, share=SLOPE_SHARE):
         before = slopes[index - 1]
         shift = (before - level) / (before - slope)
         current = middles[index - 1] + shift * (middles[index] - middles[index - 1])
-        return Saturation(current, swing_at(pairs, current), reference, slope)
-    raise NoValue(f"the slope stays at or above {share:g} of the current-limited {reference:.3f} Vpp/mA up to "
+        return Saturation(current, swing_at(pairs, current), reference, slope, reference_ma)
+    raise NotSaturated(f"the slope stays at or above {share:g} of the current-limited {reference:.3f} Vpp/mA up to "
                   f"{pairs[-1][0]:.3f} mA")
 
 
@@ -163,7 +170,7 @@ def ledger_tank(text, where="the analysis report"):
             values = [cell.strip() for cell in row.strip().strip("|").split("|")]
             if len(values) != len(cells):
                 raise StudyError(f"{where}: a row of the figure table holds {len(values)} cells, not {len(cells)}")
-            match = re.fullmatch(r"([0-9.]+) / ([0-9.]+)", values[column])
+            match = re.fullmatch(r"(\d+(?:\.\d+)?) / (\d+(?:\.\d+)?)", values[column])
             if not match:
                 raise StudyError(f"{where}: '{values[column]}' at {values[0]} is not two resistances")
             found[values[0]] = float(match.group(1))
@@ -173,7 +180,33 @@ def ledger_tank(text, where="the analysis report"):
     raise StudyError(f"{where}: no table with a column '{LEDGER_COLUMN}'")
 
 
+def ledger_pair(text):
+    """The pair's share of the tank at 2400 MHz in ohm for each corner that the analysis report lists among
+    its current rows with little margin; a corner it does not list is left out."""
+    found = {}
+    for match in re.finditer(r"^- Current at (\S+): .*?\bpair ([0-9.]+) ohm", text, re.M):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise StudyError(f"the analysis report gives the pair at {match.group(1)} as '{match.group(2)}'") from None
+    return found
+
+
+def without(resistance, part):
+    """The parallel resistance left when part is taken out of it."""
+    if part <= resistance:
+        raise StudyError(f"a part of {part} ohm cannot be taken out of {resistance} ohm")
+    return 1 / (1 / resistance - 1 / part)
+
+
 # RUNS
+def point_job(setup, v_tune, i_ref, tag, out, core, reuse):
+    corner = setup["corner"]
+    point = core_bench.Point(corner, setup["code"], round(v_tune, 6), i_ref, core_tuning.T_STOP[corner.process],
+                             i_seed=core_tuning.SEED_A, t_step=STEP_S)
+    return Path(out) / corner.name / f"{tag}_{core_tuning.folder_name(point)}", point, "extracted", core, reuse
+
+
 def run_corner_checks(tuning, out, corner_names, core, workers, reuse, log):
     """The check run at 2400 MHz of every corner and, where it is off, one secant step."""
     setups = {}
@@ -182,15 +215,8 @@ def run_corner_checks(tuning, out, corner_names, core, workers, reuse, log):
         code, v_tune, rows = band_point(tuning, corner)
         setups[corner.name] = {"corner": corner, "code": code, "rows": rows, "v_json": v_tune}
 
-    def job(setup, v_tune, tag):
-        point = core_bench.Point(setup["corner"], setup["code"], round(v_tune, 6), CHECK_I_REF,
-                                 core_tuning.T_STOP[setup["corner"].process], i_seed=core_tuning.SEED_A,
-                                 t_step=STEP_S)
-        return (Path(out) / setup["corner"].name / f"{tag}_{core_tuning.folder_name(point)}", point, "extracted",
-                core, reuse)
-
-    checks = core_tuning.run_all([job(setup, setup["v_json"], "check") for setup in setups.values()], workers, log)
-    for setup, check in zip(setups.values(), checks):
+    jobs = [point_job(setup, setup["v_json"], CHECK_I_REF, "check", out, core, reuse) for setup in setups.values()]
+    for setup, check in zip(setups.values(), core_tuning.run_all(jobs, workers, log)):
         setup["check"] = check
         setup["v_tune"] = setup["v_json"]
         if not check.valid:
@@ -198,33 +224,45 @@ def run_corner_checks(tuning, out, corner_names, core, workers, reuse, log):
                              f"value ({check.reason})")
         if abs(check.frequency_mhz - TARGET_MHZ) > TOLERANCE_MHZ:
             setup["v_tune"] = secant(setup["v_json"], check.frequency_mhz, setup["rows"], vdd=setup["corner"].vdd)
-    return setups, job
+    return setups
+
+
+def sweep(setups, i_refs, out, core, workers, reuse, log):
+    """Every corner's sweep over i_refs, added to its setup in IREF order; the check run stands in for its
+    own current where VTUNE was not moved."""
+    jobs = []
+    for setup in setups.values():
+        for i_ref in i_refs:
+            if setup["v_tune"] == setup["v_json"] and abs(i_ref - CHECK_I_REF) < 1e-12:
+                setup["sweep"].append(setup["check"])
+            else:
+                jobs.append(point_job(setup, setup["v_tune"], i_ref, "sweep", out, core, reuse))
+    results = core_tuning.run_all(jobs, workers, log)
+    for result in results:
+        setups[result.point.corner.name]["sweep"].append(result)
+    for setup in setups.values():
+        setup["sweep"].sort(key=lambda result: result.point.i_ref)
+    return results
 
 
 def study(tuning, out, corner_names=CORNERS, core=core_bench.CORE_NETLIST, workers=WORKERS, reuse=False, log=print):
     started = time.monotonic()
-    setups, job = run_corner_checks(tuning, out, corner_names, core, workers, reuse, log)
-    jobs, known = [], {}
-    for name, setup in setups.items():
-        for i_ref in I_REFS:
-            if setup["v_tune"] == setup["v_json"] and abs(i_ref - CHECK_I_REF) < 1e-12:
-                known[(name, i_ref)] = setup["check"]
-                continue
-            folder, point, view, net, again = job(setup, setup["v_tune"], "sweep")
-            point = core_bench.Point(point.corner, point.code, point.v_tune, i_ref, point.t_stop, i_seed=point.i_seed,
-                                     t_step=STEP_S)
-            jobs.append((Path(out) / name / f"sweep_{core_tuning.folder_name(point)}", point, view, net, again))
-    results = core_tuning.run_all(jobs, workers, log)
+    setups = run_corner_checks(tuning, out, corner_names, core, workers, reuse, log)
+    for setup in setups.values():
+        setup["sweep"], setup["extended"] = [], False
+    results = sweep(setups, I_REFS, out, core, workers, reuse, log)
+
+    # A sweep that has not saturated by 1.0 mA of IREF goes on for a few points.
+    short = {name: setup for name, setup in setups.items()
+             if isinstance(figures(setup)["saturation"], str) and figures(setup)["unsaturated"]}
+    for setup in short.values():
+        setup["extended"] = True
+    if short:
+        results += sweep(short, EXTENSION, out, core, workers, reuse, log)
+
     wall = time.monotonic() - started
-    for result in results:
-        known[(result.point.corner.name, result.point.i_ref)] = result
-    checks = [setup["check"] for setup in setups.values()]
-    everything = checks + results
-    for name, setup in setups.items():
-        setup["sweep"] = [known[(name, i_ref)] for i_ref in I_REFS]
-    run = {"date": date.today().isoformat(), "workers": workers, "wall_s": wall, "runs": len(everything),
-           "simulated": sum(1 for result in everything if not result.reused),
-           "run_s": sum(result.seconds for result in everything if result.seconds is not None)}
+    everything = [setup["check"] for setup in setups.values()] + results
+    run = core_tuning.run_record(everything, wall, workers, Path(out) / JSON_NAME)
     return setups, run
 
 
@@ -233,11 +271,13 @@ def figures(setup):
     valid = [result for result in setup["sweep"] if result.valid]
     currents = [result.core_ma for result in valid]
     swings = [result.swing_vpp for result in valid]
-    found = {}
+    found = {"unsaturated": False}
     for key, compute in (("saturation", lambda: saturation(currents, swings)),
                          ("at_limit", lambda: current_at(currents, swings))):
         try:
             found[key] = compute()
+        except NotSaturated as error:
+            found[key], found["unsaturated"] = str(error), True
         except StudyError as error:
             found[key] = str(error)
     return found
@@ -336,7 +376,7 @@ def _value(value, form):
     return "no value" if value is None else format(value, form)
 
 
-def report(setups, run, ledger, folder, plot_name):
+def report(setups, run, ledger, pairs, folder, plot_name):
     lines = [
         "# Swing saturation of the VCO core",
         "",
@@ -347,11 +387,11 @@ def report(setups, run, ledger, folder, plot_name):
         "extraction. Each point is a transient from the EN edge at 10 ns on the core's transient bench, "
         f"{core_tuning.stops()}, with a {STEP_S * 1e12:g} ps step and a lasting seed of "
         f"{core_tuning.SEED_A * 1e6:g} uA as in the tuning study, measured over its last 20 ns. The swing is the "
-        "differential tank swing peak to peak, and the current is the tail's, averaged over the same window.",
+        "differential tank swing peak to peak, and the current is the tail's, averaged over the same window. "
+        f"A corner whose swing has not saturated by IREF = {I_REFS[-1] * 1e3:g} mA runs on at "
+        f"{', '.join(f'{i_ref * 1e3:g}' for i_ref in EXTENSION)} mA.",
         "",
-        f"Run: `{COMMAND}` on {run['date']}, {run['runs']} runs ({run['simulated']} simulated) in {folder}, "
-        f"{run['workers']} in parallel with one thread each. Wall time {run['wall_s'] / 60:.1f} min, "
-        f"{run['run_s'] / 60:.1f} core-minutes of ngspice.",
+        core_tuning.run_line(COMMAND, run, folder),
         "",
         "## Operating point",
         "",
@@ -367,16 +407,34 @@ def report(setups, run, ledger, folder, plot_name):
         at_check = [result for result in setup["sweep"] if abs(result.point.i_ref - CHECK_I_REF) < 1e-12]
         lines.append(f"| {name} | {setup['code']} | {setup['v_json']:.3f} | {setup['check'].frequency_mhz:.1f} | "
                      f"{setup['v_tune']:.3f} | {_value(at_check[0].frequency_mhz if at_check else None, '.1f')} |")
-    lines += ["", "## Swing against current", ""]
+    lines.append("")
+    mirror = []
+    for name, setup in setups.items():
+        at_check = [result for result in setup["sweep"]
+                    if abs(result.point.i_ref - CHECK_I_REF) < 1e-12 and result.valid]
+        if at_check:
+            mirror.append(f"{at_check[0].core_ma / (3 * CHECK_I_REF * 1e3):.3f} at {name}")
+    if mirror:
+        lines += [f"The tail is not exactly three times IREF. At IREF = {CHECK_I_REF * 1e3:g} mA it is "
+                  f"{', '.join(mirror[:-1]) + ' and ' + mirror[-1] if len(mirror) > 1 else mirror[0]} times "
+                  f"{3 * CHECK_I_REF * 1e3:g} mA, so every figure below is taken against the measured core current.",
+                  ""]
+    lines += ["## Swing against current", ""]
     names = list(setups)
     lines += ["| IREF (mA) | " + " | ".join(f"{name} core (mA) | {name} swing (Vpp)" for name in names) + " |",
               "|---|" + "---|---|" * len(names)]
-    for index, i_ref in enumerate(I_REFS):
+    for i_ref in I_REFS + EXTENSION:
         cells = []
         for name in names:
-            result = setups[name]["sweep"][index]
-            cells += ([f"{result.core_ma:.3f}", f"{result.swing_vpp:.3f}"] if result.valid else ["no value", ""])
-        lines.append(f"| {i_ref * 1e3:.3f} | " + " | ".join(cells) + " |")
+            found = [result for result in setups[name]["sweep"] if abs(result.point.i_ref - i_ref) < 1e-12]
+            if not found:
+                cells += ["not run", ""]
+            elif found[0].valid:
+                cells += [f"{found[0].core_ma:.3f}", f"{found[0].swing_vpp:.3f}"]
+            else:
+                cells += ["no value", ""]
+        if any(cell != "not run" for cell in cells[::2]):
+            lines.append(f"| {i_ref * 1e3:.3f} | " + " | ".join(cells) + " |")
     lines.append("")
     failed = [result for setup in setups.values() for result in [setup["check"], *setup["sweep"]] if not result.valid]
     if failed:
@@ -420,8 +478,9 @@ def report(setups, run, ledger, folder, plot_name):
     lines.append("")
     if notes:
         lines += ["No value:", ""] + [f"- {note}" for note in notes] + [""]
+    lines += choice(setups)
 
-    lines += comparison(setups, ledger)
+    lines += comparison(setups, ledger, pairs)
     lines += ["## Not run", "",
               "- The upper band edge (2480 MHz) and the other codes. The sweep runs only at the band code at 2400 MHz.",
               "- The bias, the amplitude control and the extracted tile. IREF is an ideal current source stepped at the "
@@ -429,25 +488,86 @@ def report(setups, run, ledger, folder, plot_name):
     return "\n".join(lines)
 
 
-def comparison(setups, ledger):
+def choice(setups):
+    """The chosen bias: the saturation current at tt, held against the current and swing rows."""
+    typical = [setup for setup in setups.values() if setup["corner"].process == "tt"]
+    if not typical:
+        return []
+    name = typical[0]["corner"].name
+    saturated = figures(typical[0])["saturation"]
+    if not isinstance(saturated, Saturation):
+        return [f"No bias is chosen, because the swing at {name} does not saturate in the sweep.", ""]
+    side = "under" if saturated.current_ma <= CURRENT_LIMIT_MA else "over"
+    lines = [f"We take the saturation current at {name}, {saturated.current_ma:.2f} mA, as the bias that section II "
+             f"would choose. It lies {abs(CURRENT_LIMIT_MA - saturated.current_ma):.2f} mA {side} the "
+             f"{CURRENT_LIMIT_MA:g} mA row."]
+    needed = [(corner, figures(setup)["at_limit"]) for corner, setup in setups.items()]
+    if needed and all(isinstance(value, float) for _, value in needed):
+        corner, most = max(needed, key=lambda item: item[1])
+        lines[-1] += (f" The swing row asks for less: {SWING_LIMIT_VPP:g} Vpp takes at most {most:.2f} mA, at "
+                      f"{corner}.")
+        if most < CURRENT_LIMIT_MA:
+            lines[-1] += (f" A core current from {most:.2f} mA to {CURRENT_LIMIT_MA:g} mA therefore holds both rows "
+                          "at every corner of the sweep.")
+            if side == "over":
+                lines[-1] += " At tt the current row, not saturation, caps the bias."
+    return lines + [""]
+
+
+def comparison(setups, ledger, pairs):
     lines = ["## Against the current-limited swing", "",
-             "The analysis's ledger gives the tank at 2400 MHz at each corner. The current-limited core swings "
-             "2 (4/pi) I R peak to peak across it. We compare it with the sweep at "
-             f"IREF = {CHECK_I_REF * 1e3:g} mA.", "",
+             "The analysis's ledger gives the tank at 2400 MHz at each corner. A current-limited core swings "
+             "2 (4/pi) I R peak to peak across it. We compare that with the sweep at "
+             f"IREF = {CHECK_I_REF * 1e3:g} mA. The last column is the tank that the sweep's current-limited slope "
+             "implies (the slope over 2 (4/pi)).", "",
              "| Corner | Ledger tank (ohm) | Core (mA) | 2 (4/pi) I R (Vpp) | Measured (Vpp) | Measured over formula | "
-             "Tank that the measured swing implies (ohm) |",
-             "|---|---|---|---|---|---|---|"]
+             "Ledger tank without the pair (ohm) | Tank from the current-limited slope (ohm) |",
+             "|---|---|---|---|---|---|---|---|"]
+    ratios, slope_mhz, gaps = [], [], []
     for name, setup in setups.items():
         found = [result for result in setup["sweep"] if abs(result.point.i_ref - CHECK_I_REF) < 1e-12]
         if name not in ledger or not found or not found[0].valid:
-            lines.append(f"| {name} | {_value(ledger.get(name), '.1f')} | no value | | | | |")
+            lines.append(f"| {name} | {_value(ledger.get(name), '.1f')} | no value | | | | | |")
             continue
         result, resistance = found[0], ledger[name]
         formula = limited_swing(result.core_ma, resistance)
-        implied = result.swing_vpp / limited_swing(result.core_ma, 1.0)
+        ratios.append((name, result.swing_vpp / formula))
+        bare = f"{without(resistance, pairs[name]):.0f}" if name in pairs else "not listed"
+        saturated = figures(setup)["saturation"]
+        implied = "no value"
+        if isinstance(saturated, Saturation):
+            implied_ohm = saturated.reference_slope / limited_swing(1.0, 1.0)
+            implied = f"{implied_ohm:.0f}"
+            if name in pairs:
+                gaps.append(1 - without(resistance, pairs[name]) / implied_ohm)
+            slope_mhz += [sample.frequency_mhz for sample in setup["sweep"]
+                          if sample.valid and sample.core_ma == saturated.reference_ma]
         lines.append(f"| {name} | {resistance:.1f} | {result.core_ma:.3f} | {formula:.3f} | {result.swing_vpp:.3f} | "
-                     f"{result.swing_vpp / formula:.3f} | {implied:.0f} |")
+                     f"{result.swing_vpp / formula:.3f} | {bare} | {implied} |")
     lines.append("")
+    if ratios:
+        low, high = min(ratio for _, ratio in ratios), max(ratio for _, ratio in ratios)
+        sense = "above" if low > 1 else "below" if high < 1 else "around"
+        lines += [f"The measured swing lies {sense} the formula, at {low:.2f} to {high:.2f} times it. The two differ "
+                  "for these reasons:", "",
+                  "- The ledger is written for the analysis's own sizing, whose varactor sits directly on the tank "
+                  "with its wiring, without the coupling capacitors of this core. Neither its varactor loss nor its "
+                  "split of the capacitance is this core's.",
+                  "- The ledger counts the pair's small-signal output conductance as a tank loss. A current-limited "
+                  "core steers its whole tail current from side to side, so over a cycle the pairs are not expected "
+                  "to load the tank as that fixed resistance. The column without the pair takes it out.",
+                  "- The pairs are not perfect switches. Near each zero crossing both sides conduct, so the "
+                  "fundamental of the tank current is under (4/pi) I, which lowers the swing.", ""]
+        if gaps:
+            lines += [f"Even without the pair, the ledger's tank stays {100 * min(gaps):.0f} to {100 * max(gaps):.0f} % "
+                      "under the tank that the slope implies, so the rest lies in the difference of sizing and in the "
+                      "frequency below.", ""]
+        if slope_mhz:
+            lines += ["The frequency is 2400 MHz only near the check current. It rises as the current falls, because "
+                      "the varactor's mean capacitance follows the swing, so the current-limited slope is taken at "
+                      f"{min(slope_mhz):.0f} to {max(slope_mhz):.0f} MHz. There the inductor alone gives up to "
+                      f"{100 * ((max(slope_mhz) / TARGET_MHZ) ** 2 - 1):.0f} % more parallel resistance than at "
+                      f"{TARGET_MHZ:g} MHz.", ""]
     return lines
 
 
@@ -466,7 +586,8 @@ def main(argv=None):
     out = Path(args.out).resolve()
     try:
         tuning = core_tuning.read_json(args.tuning)
-        ledger = ledger_tank(Path(args.analysis).read_text(), args.analysis)
+        analysis = Path(args.analysis).read_text()
+        ledger, pairs = ledger_tank(analysis, args.analysis), ledger_pair(analysis)
         setups, run = study(tuning, out, args.corners, Path(args.core), args.workers, args.reuse,
                             log=lambda text: print(text, flush=True))
         picture = svg(setups)
@@ -474,11 +595,11 @@ def main(argv=None):
         print(f"nemo_tiles: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
-    (out / "swing.json").write_text(json.dumps(record(setups, run), indent=1) + "\n")
+    (out / JSON_NAME).write_text(json.dumps(record(setups, run), indent=1) + "\n")
     plot = Path(args.plot) if args.plot else out / "swing.svg"
     plot.parent.mkdir(parents=True, exist_ok=True)
     plot.write_text(picture)
-    text = report(setups, run, ledger, args.out, plot.name)
+    text = report(setups, run, ledger, pairs, args.out, plot.name)
     print(text)
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)

@@ -22,8 +22,8 @@ I_REF = 0.7e-3                  # A, a tail of about 2.1 mA
 # The one-shot ends about 190 ns after the EN edge at tt and about 270 ns after it at ss, where its
 # resistor and capacitor are both high, so the ss runs are longer.
 T_STOP = {"tt": 320e-9, "ss": 360e-9, "ff": 320e-9}
-# Codes 0 to 2 run near 2.9 GHz at the top of VTUNE, above the 2.5 GHz that the bench's 5 ps step
-# serves with 80 points a period, so every tune run takes 3.5 ps (up to 3.57 GHz).
+# The codes reach 2.7 GHz at the top of VTUNE, above the 2.5 GHz that the bench's 5 ps step serves with
+# 80 points a period, so every tune run takes 3.5 ps (up to 3.57 GHz).
 STEP_S = 3.5e-12
 # The bench's 3 uA seed at 2.44 GHz pulls the core at the beat frequency, by about 0.006 % peak over 10 ns,
 # which the steady measurement's 0.005 % drift check between the halves of its window refuses. The tune
@@ -105,13 +105,17 @@ def folder_name(point, view="extracted"):
     return name if view == "extracted" else f"{name}_{view}"
 
 
-def reusable(folder, point, core):
-    """A finished run of the same point on the same core netlist."""
+def reusable(folder, point, core, view="extracted"):
+    """A finished run of the same point on the same core netlist and, for the extracted view, the same
+    varactor netlist."""
     folder = Path(folder)
     try:
-        return ((folder / "params.spice").read_text() == point.params()
+        same = ((folder / "params.spice").read_text() == point.params()
                 and (folder / "core.spice").read_bytes() == Path(core).read_bytes()
                 and (folder / "wave.txt").stat().st_size > 0)
+        if same and view == "extracted":
+            same = (folder / "varactor.spice").read_bytes() == core_bench.VARACTOR_VIEWS[view].read_bytes()
+        return same
     except OSError:
         return False
 
@@ -130,7 +134,7 @@ def simulate(job):
     folder = Path(folder)
     seconds, reused = None, False
     try:
-        if reuse and reusable(folder, point, core):
+        if reuse and reusable(folder, point, core, view):
             wave, reused = folder / "wave.txt", True
             timing = folder / "seconds.txt"
             seconds = float(timing.read_text()) if timing.is_file() else None
@@ -299,7 +303,7 @@ def jobs(out, corner_names, core, reuse):
     corner = core_bench.corner(SCHEMATIC_CORNER)
     for v_tune in (0.0, corner.vdd):
         point = core_bench.Point(corner, SCHEMATIC_CODE, v_tune, I_REF, T_STOP[corner.process], i_seed=SEED_A,
-                                         t_step=STEP_S)
+                                 t_step=STEP_S)
         found.append((Path(out) / corner.name / folder_name(point, "schematic"), point, "schematic", core, reuse))
     return found
 
@@ -320,12 +324,35 @@ def study(out, corner_names=CORNERS, core=core_bench.CORE_NETLIST, workers=WORKE
     data = {"corners": corners,
             "schematic": {"corner": core_bench.corner(SCHEMATIC_CORNER).name, "code": SCHEMATIC_CODE,
                           "points": [point_record(result) for result in schematic]},
-            "run": {"date": date.today().isoformat(), "i_ref_ma": I_REF * 1e3, "t_stop_ns": {name: stop * 1e9 for name, stop in T_STOP.items()},
-                    "t_step_ps": STEP_S * 1e12,
-                    "workers": workers, "wall_s": wall, "runs": len(results),
-                    "simulated": sum(1 for result in results if not result.reused),
-                    "run_s": sum(result.seconds for result in results if result.seconds is not None)}}
+            "run": {"i_ref_ma": I_REF * 1e3, "t_stop_ns": {name: stop * 1e9 for name, stop in T_STOP.items()},
+                    "t_step_ps": STEP_S * 1e12, "seed_ua": SEED_A * 1e6,
+                    **run_record(results, wall, workers, Path(out) / JSON_NAME)}}
     return data, tables, schematic
+
+
+def run_record(results, wall, workers, previous_json):
+    """Date, count and times of the runs. When every run was reused, the date and wall time are those of
+    the study that simulated them, read from its own json, and the date of the rewrite is added."""
+    record = {"date": date.today().isoformat(), "workers": workers, "wall_s": wall, "runs": len(results),
+              "simulated": sum(1 for result in results if not result.reused),
+              "run_s": sum(result.seconds for result in results if result.seconds is not None)}
+    if record["simulated"] or not Path(previous_json).is_file():
+        return record
+    try:
+        previous = json.loads(Path(previous_json).read_text())["run"]
+        carried = {key: previous[key] for key in ("date", "workers", "wall_s", "simulated")}
+    except (OSError, ValueError, KeyError, TypeError):
+        return record
+    return {**record, **carried, "rewritten": date.today().isoformat()}
+
+
+def run_line(command, run, folder):
+    line = (f"Run: `{command}` on {run['date']}, {run['runs']} runs ({run['simulated']} simulated) in {folder}, "
+            f"{run['workers']} in parallel with one thread each. Wall time {run['wall_s'] / 60:.1f} min, "
+            f"{run['run_s'] / 60:.1f} core-minutes of ngspice.")
+    if "rewritten" in run:
+        line += f" The report was written again from the runs' folders on {run['rewritten']}."
+    return line
 
 
 def read_json(path):
@@ -372,7 +399,9 @@ def one_shot_span(tables):
         if ends:
             low, high = round(min(ends) * 1e9), round(max(ends) * 1e9)
             parts.append(f"{low} ns at {name}" if low == high else f"{low} to {high} ns at {name}")
-    return ", ".join(parts) if parts else "at no measured time"
+    if not parts:
+        return "for no measured time"
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
 def stops():
@@ -394,22 +423,20 @@ def report(data, tables, schematic, folder):
         "",
         "Two settings differ from the bench's defaults:",
         "",
-        f"- The step is {STEP_S * 1e12:g} ps rather than 5 ps, because codes 0 to 2 run above 2.5 GHz at the top "
-        "of VTUNE, and the measurement refuses a run with fewer than 80 points a period.",
+        f"- The step is {STEP_S * 1e12:g} ps rather than 5 ps, because the codes reach 2.7 GHz at the top of VTUNE "
+        "and the measurement refuses a run with fewer than 80 points a period (5 ps serves up to 2.5 GHz).",
         f"- The lasting seed is {SEED_A * 1e6:g} uA rather than 3 uA. The 3 uA seed at 2.44 GHz pulls the core at "
         "the beat between the two frequencies (a 30 ns beat at 2407 MHz), and over the 10 ns halves of the final "
         "window this reads as a drift of up to 0.009 %, which the measurement refuses above 0.005 %. In a first "
-        "pass with 3 uA, 6 of the first 36 runs had no value for that reason. The smaller seed still lasts the "
+        "pass with 3 uA, 5 of the first 36 runs had no value for that reason. The smaller seed still lasts the "
         "whole run and only delays the start.",
         "",
         "A point counts only if the one-shot that holds the bias nodes has ended at least "
         f"{ONE_SHOT_MARGIN_S * 1e9:.0f} ns before the run's end, because the frequency moves by about 0.4 % when "
-        f"it releases them. The one-shot ends {one_shot_span(tables)} after the EN edge, so the ss runs are "
-        "longer.",
+        f"it releases them. The measured one-shot lasts {one_shot_span(tables)} from the EN edge, so the ss runs "
+        "are longer.",
         "",
-        f"Run: `{COMMAND}` on {run['date']}, {run['runs']} runs ({run['simulated']} simulated) in "
-        f"{folder}, {run['workers']} in parallel with one thread each. Wall time {run['wall_s'] / 60:.1f} min, "
-        f"{run['run_s'] / 60:.1f} core-minutes of ngspice.",
+        run_line(COMMAND, run, folder),
         "",
         "## Frequency against VTUNE",
         "",
@@ -484,15 +511,49 @@ def report(data, tables, schematic, folder):
               "two tune points around each band edge.", ""]
     if unmet:
         lines += ["Unmet rows:", ""] + [f"- {text}" for text in unmet] + [""]
-        lines += ["The design is left as it is. The range row is short because the varactor's wiring adds "
-                  "fixed capacitance, as the comparison below shows.", ""]
+        lines += ["No part of the design was changed for these runs. The range is short mainly because the "
+                  "varactor's wiring adds fixed capacitance, as the comparison with the schematic units below "
+                  "shows.", ""]
 
+    lines += notes(tables)
     lines += compare_views(tables, schematic)
     lines += ["## Not run", "",
               "- The tune bench of signoff itself (five tune voltages) and the extracted tile. These figures are the "
               "core on its schematic with the varactor's reduced extraction.",
               "- The schematic view of the varactor at any point other than the two of the comparison.", ""]
     return "\n".join(lines)
+
+
+NEAR_MISS_MHZ = 5.0
+CLOSE_SWING_VPP = 0.02
+
+
+def notes(tables):
+    lines = []
+    for name, (corner, results, spans, band) in tables.items():
+        close = [item for item in spans if abs(item.margin_mhz) < NEAR_MISS_MHZ]
+        for item in close:
+            edge = "2400 MHz" if BAND_MHZ[0] - item.fmin < item.fmax - BAND_MHZ[1] else "2480 MHz"
+            verdict = "holds" if item.margin_mhz >= 0 else "misses"
+            lines.append(f"- At {name} code {item.code} {verdict} {edge} by {abs(item.margin_mhz):.1f} MHz.")
+        if band.code is None:
+            continue
+        swings = sorted(band.holders, key=lambda holder: holder[1])
+        if len(swings) > 1 and swings[1][1] - swings[0][1] < CLOSE_SWING_VPP:
+            lines.append(f"- At {name} codes {swings[0][0]} and {swings[1][0]} swing within "
+                         f"{1e3 * (swings[1][1] - swings[0][1]):.0f} mVpp of each other at 2400 MHz, less than the "
+                         "error of interpolating between tune points, so the pick of code "
+                         f"{band.code} there is not firm.")
+        rows = curve([point_record(result) for result in results], band.code)
+        low = [frequency for v_tune, frequency, _ in rows if v_tune <= corner.vdd / 2 + 1e-9]
+        total = rows[-1][1] - rows[0][1]
+        if low and total > 0:
+            share = (max(low) - rows[0][1]) / total
+            lines.append(f"- At {name} the band code {band.code} gains {100 * share:.0f} % of its tuning below "
+                         f"VTUNE = {corner.vdd / 2:.2f} V, so the band edges lie on the steep upper part of the "
+                         "curve, where the tune points are coarse. The swing study checks the interpolated VTUNE "
+                         "of 2400 MHz with a run.")
+    return ["## Notes", "", *lines, ""] if lines else []
 
 
 def compare_views(tables, schematic):
