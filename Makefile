@@ -6,8 +6,13 @@ MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048 varactor_w2_u1536
 SCHEMATICS := vco_core
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORE_NETLIST := build/xschem/vco_core.spice
+TUNING_JSON := build/studies/core_tuning/tuning.json
+STUDY_WORKERS ?= 3
+STUDY_FLAGS ?=
 
-.PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
+.PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring \
+	study-res-temperature study-core-tuning study-core-swing clean
 
 all: cells netlist checks reduced signoff
 
@@ -64,7 +69,8 @@ analysis: reduced signoff
 	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature
+studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-tuning \
+	study-core-swing
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
@@ -79,6 +85,20 @@ study-varactor-wiring: cells
 study-res-temperature: cells
 	$(PYTHON) -m nemo_tiles.studies.res_temperature --out build/studies/res_temperature \
 		--report doc/studies/res_temperature.md
+
+# The core studies run on the core's netlist with the varactor array's reduced extraction, STUDY_WORKERS
+# ngspice runs at a time. STUDY_FLAGS=--reuse measures finished runs of the same point again.
+study-core-tuning: reduced netlist
+	$(PYTHON) -m nemo_tiles.studies.core_tuning --out build/studies/core_tuning --workers $(STUDY_WORKERS) \
+		--report doc/studies/core_tuning.md $(STUDY_FLAGS)
+
+$(TUNING_JSON):
+	$(MAKE) study-core-tuning
+
+study-core-swing: reduced netlist $(TUNING_JSON)
+	$(PYTHON) -m nemo_tiles.studies.core_swing --tuning $(TUNING_JSON) --out build/studies/core_swing \
+		--workers $(STUDY_WORKERS) --report doc/studies/core_swing_saturation.md --plot doc/studies/core_swing.svg \
+		$(STUDY_FLAGS)
 
 clean:
 	rm -rf build
