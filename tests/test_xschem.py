@@ -11,7 +11,7 @@ from conftest import CASES, ROOT
 
 CORE = ROOT / "build" / "xschem" / "vco_core.spice"
 DRAFT = CASES / "xschem" / "vco_core_draft.spice"
-VARACTOR = ROOT / "build" / "spice" / "varactor_u2048.spice"
+VARACTOR = ROOT / "build" / "spice" / "varactor_w2_u1536.spice"
 PORTS = ["VDD", "VSS", "EN", "B0", "B1", "VTUNE", "TANKP", "TANKN", "OUTP", "OUTN", "IREF"]
 COMPARED = ("w", "l", "m", "ad", "as", "pd", "ps")
 DEFAULTS = {"m": 1.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}

@@ -281,7 +281,7 @@ N 2120 30 2120 50 {lab=VSS}
 C {lab_pin.sym} 2120 50 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
 T {VARACTOR AND ITS BIAS} 0 340 0 0 0.6 0.6 {}
-C {primitives/varactor_u2048.sym} 560 560 0 0 {name=VAR spiceprefix=X}
+C {primitives/varactor_w2_u1536.sym} 560 560 0 0 {name=VAR spiceprefix=X}
 N 560 520 560 480 {lab=VTUNE}
 C {lab_pin.sym} 560 480 0 1 {name=l36 sig_type=std_logic lab=VTUNE}
 N 560 600 560 630 {lab=VSS}

@@ -12,7 +12,7 @@ from nemo_tiles.analysis import corners, tank
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "core_tran.spice"
 CORE_NETLIST = ROOT / "build" / "xschem" / "vco_core.spice"
-VARACTOR_CELL = "varactor_u2048"
+VARACTOR_CELL = "varactor_w2_u1536"
 VARACTOR_VIEWS = {
     "extracted": ROOT / "build" / "reduced" / f"{VARACTOR_CELL}.spice",
     "schematic": ROOT / "build" / "spice" / f"{VARACTOR_CELL}.spice",

@@ -13,7 +13,7 @@ XMOFF IREF EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * VARACTOR, AC COUPLED
 XCCP TANKP VP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
 XCCN TANKN VN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
-XVAR VP VN VTUNE VSS varactor_u2048
+XVAR VP VN VTUNE VSS varactor_w2_u1536
 XRBP VP VDD VSS sky130_fd_pr__res_xhigh_po_0p35 l=35
 XRBN VN VDD VSS sky130_fd_pr__res_xhigh_po_0p35 l=35
 XSVP VP PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="@spiceprefix@name @pinlist varactor_u2048"
+format="@spiceprefix@name @pinlist varactor_w2_u1536"
 template="name=VAR spiceprefix=X"
 }
 V {}
@@ -33,4 +33,4 @@ T {VN} 55 -12.5 0 1 0.15 0.15 {layer=7}
 T {W} 5 -40 0 0 0.15 0.15 {layer=7}
 T {B} 5 30 0 0 0.15 0.15 {layer=7}
 T {@name} 50 -47.5 0 0 0.2 0.2 {}
-T {varactor_u2048} 50 32.5 0 0 0.2 0.2 {}
+T {varactor_w2_u1536} 50 32.5 0 0 0.2 0.2 {}
