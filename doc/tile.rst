@@ -14,7 +14,7 @@ Core
 The core is drawn in xschem (xschem/vco_core.sch) and takes its reference current at IREF, where
 the bias will sink it. It is not laid out yet. Every part is a kit device at a size that the
 primitives can draw, with m=N for parallel units, except the varactor array, which is an instance
-of the varactor_u2048 primitive.
+of the varactor_w2_u1536 primitive.
 
 - An nfet_01v8_lvt pair (42 units of 4 um, l 0.15 um) and a pfet_01v8_lvt pair (42 units of 8 um,
   l 0.35 um, its well on the common source CS) are cross-coupled across TANKP and TANKN. These are
@@ -22,7 +22,7 @@ of the varactor_u2048 primitive.
 - A pfet_01v8_lvt mirror of 8 um units at l 0.5 um keeps the 50:150:200 ratio of M6, M5 and M7 of
   that paper (section III): 16 units in the diode-connected reference leg on IREF, 48 in the tail
   and 32 in each buffer leg. The tail therefore carries three times the reference current.
-- varactor_u2048 (1024 units of cap_var_lvt, w 1 um, l 0.18 um, a side) is AC coupled to each tank
+- varactor_w2_u1536 (768 units of cap_var_lvt, w 2 um, l 0.18 um, a side) is AC coupled to each tank
   node through 12 cap_mim_m3_1 units of 30 um (21.8 pF at tt). Its gates (VP, VN) are biased to VDD
   through 258 kohm of res_xhigh_po (0.35 um by 35 um) and its wells sit on VTUNE, so the gate minus
   the well runs from VDD (Cmax) down to 0 V.
