@@ -454,7 +454,7 @@ RING FAIL.
 
 The VCO core is drawn in xschem as xschem/vco_core.sch, with its symbol xschem/vco_core.sym for the
 tile and the benches. Every device is a symbol of the kit's sky130_fd_pr library. The varactor
-array is an instance of our varactor_u2048 through its own symbol, xschem/primitives/varactor_u2048.sym,
+array is an instance of our varactor_w2_u1536 through its own symbol, xschem/primitives/varactor_w2_u1536.sym,
 which writes the instance line alone, so a bench includes the array from build/spice or build/reduced.
 
 `make netlist` writes build/xschem/vco_core.spice and runs the ideal-element check on it. xschem
