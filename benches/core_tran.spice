@@ -15,8 +15,11 @@ Vtune vtune 0 {v_tune}
 Iref iref 0 pulse(0 {i_ref} {t_edge} 100p 100p 1 2)
 
 * TANK AND LOADS
-* The seed is a 3 uA sine at the band centre that lasts the whole run.
-Iseed tankp tankn sin(0 {i_seed} 2.44g)
+* The seed lasts the whole run. It is fixed-seed gaussian noise of i_seed rms, sampled every 50 ps,
+* because a sine seed beats with the oscillation and moves its frequency by about 0.01 % at the
+* band edges.
+Iseed tankp tankn dc 0 trrandom(2 50p 0 {i_seed} 0)
+.options seed=1
 Lt tankp lx 1.53n
 Rt lx tankn 1.29
 Cop outp 0 100f

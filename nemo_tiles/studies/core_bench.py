@@ -31,7 +31,7 @@ class Point:
     v_tune: float               # V
     i_ref: float                # A, stepped at the EN edge
     t_stop: float               # s
-    i_seed: float = SEED_A      # A, sine at the band centre for the whole run
+    i_seed: float = SEED_A      # A rms, noise across the tank for the whole run
     t_edge: float = EDGE_S
 
     def params(self):
