@@ -6,11 +6,14 @@ MIM_ARRAYS := mim_array_u2 mim_array_u4 mim_array_u8
 VARACTORS := varactor_u4 varactor_u8 varactor_u16 varactor_u2048 varactor_w2_u1536
 SCHEMATICS := vco_core
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORE_NETLIST := build/xschem/vco_core.spice
 TUNING_JSON := build/studies/core_tuning/tuning.json
 CORE_STARTUP_RUNS := build/studies/core_startup/runs.json
 STUDY_WORKERS ?= 3
+STUDY_FLAGS ?=
 
-.PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring study-res-temperature clean
+.PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring \
+	study-res-temperature study-core-tuning study-core-swing clean
 .PHONY: study-core-startup study-core-faults study-core-powerdown
 
 all: cells netlist checks reduced signoff
@@ -68,8 +71,8 @@ analysis: reduced signoff
 	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md
 
 # STUDIES, OUTSIDE CI
-studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-startup \
-	study-core-faults study-core-powerdown
+studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-tuning \
+	study-core-swing study-core-startup study-core-faults study-core-powerdown
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
@@ -85,18 +88,31 @@ study-res-temperature: cells
 	$(PYTHON) -m nemo_tiles.studies.res_temperature --out build/studies/res_temperature \
 		--report doc/studies/res_temperature.md
 
-# The core studies run STUDY_WORKERS ngspice runs at a time, one thread each. The fault and power-down
-# studies take the good core's points from the start-up study's runs.json.
+# The core studies run on the core's netlist with the varactor array's reduced extraction, STUDY_WORKERS
+# ngspice runs at a time. STUDY_FLAGS=--reuse measures finished runs of the same point again.
+study-core-tuning: reduced netlist
+	$(PYTHON) -m nemo_tiles.studies.core_tuning --out build/studies/core_tuning --workers $(STUDY_WORKERS) \
+		--report doc/studies/core_tuning.md $(STUDY_FLAGS)
+
+$(TUNING_JSON):
+	$(MAKE) study-core-tuning
+
+study-core-swing: reduced netlist $(TUNING_JSON)
+	$(PYTHON) -m nemo_tiles.studies.core_swing --tuning $(TUNING_JSON) --out build/studies/core_swing \
+		--workers $(STUDY_WORKERS) --report doc/studies/core_swing_saturation.md --plot doc/studies/core_swing.svg \
+		$(STUDY_FLAGS)
+
+# The fault and power-down studies take the good core's points from the start-up study's runs.json.
 study-core-startup: reduced netlist $(TUNING_JSON)
 	$(PYTHON) -m nemo_tiles.studies.core_startup --tuning $(TUNING_JSON) --out build/studies/core_startup \
-		--workers $(STUDY_WORKERS) --report doc/studies/core_startup.md
+		--workers $(STUDY_WORKERS) --report doc/studies/core_startup.md $(STUDY_FLAGS)
 
 $(CORE_STARTUP_RUNS):
 	$(MAKE) study-core-startup
 
 study-core-faults: reduced netlist $(CORE_STARTUP_RUNS)
 	$(PYTHON) -m nemo_tiles.studies.core_faults --startup $(CORE_STARTUP_RUNS) --out build/studies/core_faults \
-		--workers $(STUDY_WORKERS) --report doc/studies/core_faults.md
+		--workers $(STUDY_WORKERS) --report doc/studies/core_faults.md $(STUDY_FLAGS)
 
 study-core-powerdown: reduced netlist $(CORE_STARTUP_RUNS)
 	$(PYTHON) -m nemo_tiles.studies.core_powerdown --startup $(CORE_STARTUP_RUNS) --out build/studies/core_powerdown \

@@ -12,7 +12,7 @@ from nemo_tiles.analysis import corners, tank
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "core_tran.spice"
 CORE_NETLIST = ROOT / "build" / "xschem" / "vco_core.spice"
-VARACTOR_CELL = "varactor_u2048"
+VARACTOR_CELL = "varactor_w2_u1536"
 VARACTOR_VIEWS = {
     "extracted": ROOT / "build" / "reduced" / f"{VARACTOR_CELL}.spice",
     "schematic": ROOT / "build" / "spice" / f"{VARACTOR_CELL}.spice",
@@ -32,7 +32,7 @@ class Point:
     v_tune: float               # V
     i_ref: float                # A, stepped at the EN edge
     t_stop: float               # s
-    i_seed: float = SEED_A      # A, sine at the band centre for the whole run
+    i_seed: float = SEED_A      # A rms, noise across the tank for the whole run
     t_edge: float = EDGE_S
     t_step: float = STEP_S      # s, largest time step
 

@@ -34,7 +34,7 @@ VTUNE_RESOLUTION = 1e-4         # V, a refinement smaller than this is not run
 SEED_CORNER = "tt"
 SEED_TARGET = 2400
 SEEDS_A = (30e-6, 0.0)
-# Where a run gives no value, the same point is run again without the seed, to tell the seed's pulling
+# Where a run gives no value, the same point is run again without the seed, to tell the seed's effect
 # from the core's own settling. That run is no bench figure.
 UNSEEDED_A = 0.0
 
@@ -619,9 +619,10 @@ def report(result, rows, folder, tuning_path, day):
         f"Written by nemo_tiles.studies.core_startup (`{COMMAND}`) from its runs of {day} in {folder}. We ran "
         f"the core's transient bench on the netlist {_relative(result.core)}: {T_STOP * 1e9:g} ns, EN and IREF "
         f"({I_REF * 1e3:g} mA) stepped at "
-        f"{core_bench.EDGE_S * 1e9:g} ns, a {_seed(core_bench.SEED_A)} seed at 2.44 GHz across the tank for the "
-        "whole run, 1.53 nH with 1.29 ohm across TANKP and TANKN, 100 fF on OUTP and OUTN, a largest step of "
-        "5 ps, and the varactor array as its signed-off reduced extraction. The figures are those of the startup "
+        f"{core_bench.EDGE_S * 1e9:g} ns, a seed of {_seed(core_bench.SEED_A)} rms of fixed-seed noise across the "
+        "tank for the whole run, 1.53 nH with 1.29 ohm across TANKP and TANKN, 100 fF on OUTP and OUTN, a largest "
+        f"step of {core_bench.STEP_S * 1e12:g} ps, and the varactor array ({core_bench.VARACTOR_CELL}) as its "
+        "signed-off reduced extraction. The figures are those of the startup "
         "bench's measurement, with core_ma and swing_vpp averaged over the last 20 ns. Each corner's code and "
         f"VTUNE come from the tuning study ({tuning_path}). Where a run's frequency over its last 20 ns is more "
         f"than {100 * TARGET_TOLERANCE:g} % from the target, we moved VTUNE by a secant step (first on the code's "
@@ -731,8 +732,7 @@ def unseeded_section(result):
         return []
     lines = ["", "## Runs without the seed", "",
              "Where a run gives no value, we ran the same point again with no seed. These runs are no bench "
-             "figure. They tell whether the core itself settles, since the seed stays on at 2.44 GHz and beats with "
-             "an oscillation at either band edge.", "",
+             "figure. They tell the seed's effect on the final window from the core's own settling.", "",
              "| Corner | Target (MHz) | settle_ns | core_ma | swing_vpp | Frequency (MHz) | Spread with the seed (%) | "
              "Spread without (%) | Run folder |", "|---|---|---|---|---|---|---|---|---|"]
     seeded = {(chain.corner, chain.target_mhz): chain.reported for chain in result.chains}
