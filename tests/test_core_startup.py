@@ -340,6 +340,16 @@ def test_supply_current_before_the_edge():
         core_startup.before_edge(measure.Waveform("synthetic", time, {"i(vcore)": current}), EDGE)
 
 
+def test_tank_swing_before_the_edge():
+    time = np.arange(0.0, 20e-9, 5e-12)
+    differential = np.where(time < EDGE, 2e-3, 1.0) * np.sin(2 * np.pi * F0 * time)
+    columns = {"v(tankp)": 0.9 + differential / 2, "v(tankn)": 0.9 - differential / 2}
+    waveform = measure.Waveform("synthetic", time, columns)
+    assert core_startup.swing_before(waveform, EDGE) == pytest.approx(4e-3, rel=1e-3)
+    with pytest.raises(StudyError, match="starts"):
+        core_startup.swing_before(waveform, 5e-9)
+
+
 # WHOLE RUN ON A SYNTHETIC WAVEFORM
 def start_up_waveform(stop=340e-9, step=5e-12, tau=1.1e-9, shot_end=185e-9, vdd=1.8):
     time = np.arange(0.0, stop + step / 2, step)
@@ -378,6 +388,7 @@ def test_analyse_a_synthetic_start_up(tmp_path):
     assert run.output_ns < run.amplitude_ns
     assert run.one_shot["fall_ns"] == pytest.approx(185, abs=0.01)
     assert run.idd_before_a == pytest.approx(38e-9)
+    assert run.seed_vpp == pytest.approx(2e-3, rel=1e-3)
     vp = run.bias[0]
     assert vp["name"] == "v(xdut.vp)" and vp["final_v"] == pytest.approx(1.78, abs=1e-3)
     assert vp["settle_ns"][0] == pytest.approx(30 * math.log(0.3 / 5e-3), abs=0.6)

@@ -51,11 +51,12 @@ BIAS_TOLERANCES_V = (5e-3, 1e-3)
 BIAS_TIMES_NS = (5, 20, 50, 100, 150, 200, 250, 300)
 SUPPLY = "i(vdd)"
 BEFORE_EDGE_S = (1e-9, 0.1e-9)  # average of the supply current from 1 ns to 0.1 ns before the edge
+SEED_WINDOW_S = (8e-9, 0.1e-9)  # tank swing that the seed alone drives, from 8 ns to 0.1 ns before the edge
 
 # GROWTH
 # The growth time constant is fitted to the cycles whose swing lies between these shares of the
 # final swing, where the oscillation grows exponentially and does not yet limit. The lower share
-# lies above the swing that the 30 uA seed drives alone (about 1 % of the final swing).
+# must lie well above the swing that the largest seed drives alone, which the report gives.
 GROWTH_SHARES = (0.04, 0.4)
 GROWTH_LEAST_CYCLES = 3
 HALF_SHARE = 0.5                # the seed cases compare when the swing first reaches half its final value
@@ -349,6 +350,17 @@ def bias_node(waveform, name, times, edge_s, tolerances=BIAS_TOLERANCES_V, at_ns
     return BiasNode(name, final_v, settle, samples)
 
 
+def swing_before(waveform, edge_s, span=SEED_WINDOW_S):
+    """Peak to peak of TANKP minus TANKN before the edge, where the seed alone drives the tank."""
+    start, stop = edge_s - span[0], edge_s - span[1]
+    time = waveform.time
+    if start < time[0]:
+        raise StudyError(f"{waveform.path}: the run starts {time[0] * 1e9:.3g} ns, after {start * 1e9:.3g} ns")
+    inside = (time >= start) & (time <= stop)
+    differential = waveform.column(measure.TANK[0]) - waveform.column(measure.TANK[1])
+    return float(np.ptp(differential[inside]))
+
+
 def before_edge(waveform, edge_s, column=SUPPLY, span=BEFORE_EDGE_S):
     """Current drawn from the supply before the edge, in A (positive)."""
     start, stop = edge_s - span[0], edge_s - span[1]
@@ -382,6 +394,7 @@ class Run:
     one_shot: dict = field(default_factory=dict)
     bias: list = field(default_factory=list)
     idd_before_a: float | None = None
+    seed_vpp: float | None = None       # tank swing before the edge
 
     @property
     def valid(self):
@@ -424,6 +437,7 @@ def analyse(wave, point, folder, seconds, target_mhz):
             run.bias = [asdict(bias_node(waveform, name, times, edge)) for name in BIAS_NODES]
     run.one_shot = asdict(one_shot(waveform.time, waveform.column(ONE_SHOT), point.corner.vdd, edge))
     run.idd_before_a = before_edge(waveform, edge)
+    run.seed_vpp = swing_before(waveform, edge)
     return run
 
 
@@ -817,12 +831,13 @@ def seed_section(result):
              f"Both seed cases run at {base.corner}, {SEED_TARGET} MHz, code {base.code} and VTUNE "
              f"{base.v_tune:.4f} V, as the run above. The growth time constant is fitted to the cycles whose swing "
              f"lies between {100 * GROWTH_SHARES[0]:g} % and {100 * GROWTH_SHARES[1]:g} % of the final swing.", "",
-             f"| Seed | settle_ns | Swing first at {100 * HALF_SHARE:g} % of final (ns) | Swing at or above "
+             f"| Seed | Tank swing before the edge (mVpp) | settle_ns | Swing first at {100 * HALF_SHARE:g} % of final (ns) | Swing at or above "
              f"{100 * measure.AMPLITUDE_SHARE:g} % of final from (ns) | Growth time constant (ns) | Frequency spread "
-             "(%) | Frequency (MHz) | swing_vpp | Run folder |", "|---|---|---|---|---|---|---|---|---|"]
+             "(%) | Frequency (MHz) | swing_vpp | Run folder |", "|---|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
         growth = _value(run.growth_ns, 2) if run.growth_reason is None else f"no value ({run.growth_reason})"
-        lines.append(f"| {_seed(run.i_seed)} | {_value(run.figure('settle_ns'), 1)} | {_value(run.half_ns, 2)} | "
+        seed = _value(None if run.seed_vpp is None else run.seed_vpp * 1e3, 3)
+        lines.append(f"| {_seed(run.i_seed)} | {seed} | {_value(run.figure('settle_ns'), 1)} | {_value(run.half_ns, 2)} | "
                      f"{_value(run.amplitude_ns, 2)} | {growth} | {_spread(run)} | "
                      f"{_value(run.figure('frequency_mhz'), 2)} | {_value(run.figure('swing_vpp'), 3)} | "
                      f"{Path(run.folder).name} |")
