@@ -479,7 +479,8 @@ def test_report_gives_figures_margins_and_no_value_reasons():
     assert "moves the half swing by -2.50 ns, against ln(10) growth time constants of the 3 uA run, 2.53 ns" in text
     assert "settle_ns moves by -1.00 ns" in text
     assert "reaches half its final value +3.00 ns from the 3 uA run" in text
-    assert "ran alone on one thread in 41.0 s of wall time, so one start-up run fits the 90 core-seconds" in text
+    assert "ran alone in this study on one thread in 41.0 s of wall time, so one start-up run fits the 90 " \
+        "core-seconds" in text
     assert "ff_n40C_1v98 has no run: no code holds the band in the tuning study." in text
     assert "## Runs without the seed" in text and "| ss_125C_1v62 | 2400 | 270.0 | 2.050 | 1.780 | 2401.20 | " \
         "0.0040 | 0.0002 | 2400_0 |" in text
@@ -491,6 +492,13 @@ def test_report_of_a_run_over_the_budget_says_so():
     assert "does not fit the 90 core-seconds" in text
     assert "The seed cases were not run, because the first chain is not tt at 2400 MHz." in text
     assert "## Runs without the seed" not in text
+
+
+def test_cost_gives_the_load_at_the_end_of_the_first_run():
+    study = study_of([chain_of(run_of())])
+    assert "load average" not in "\n".join(core_startup.cost_section(study))
+    study.load = 5.25
+    assert "one-minute load average was 5.2 on" in "\n".join(core_startup.cost_section(study))
 
 
 def test_refinements_count_the_reruns_of_a_chain():

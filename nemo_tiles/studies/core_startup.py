@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -517,6 +518,7 @@ class Study:
     wall_s: float
     workers: int
     core: str = str(core_bench.CORE_NETLIST)
+    load: float | None = None           # one-minute load average at the end of the first run
 
 
 def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CORE_NETLIST, workers=WORKERS,
@@ -538,6 +540,7 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
 
     # the first chain runs alone, so that its first run's wall time is that of one thread
     first = refine(out, *jobs[0], core, reuse, log)
+    load = os.getloadavg()[0]
     chains = [first]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         pending = [pool.submit(refine, out, *job, core, reuse, log) for job in jobs[1:]]
@@ -565,7 +568,8 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
         unseeded = [job.result() for job in again]
         for run in unseeded:
             log(describe(run))
-    return Study(chains, seeds, unseeded, first.runs[0], skipped, time.monotonic() - started, workers, str(core))
+    return Study(chains, seeds, unseeded, first.runs[0], skipped, time.monotonic() - started, workers, str(core),
+                 load)
 
 
 def record(result, day):
@@ -578,7 +582,7 @@ def record(result, day):
                         "tries": [asdict(run) for run in chain.runs]} for chain in result.chains],
             "seeds": [asdict(run) for run in result.seeds],
             "unseeded": [asdict(run) for run in result.unseeded],
-            "timed": None if result.timed is None else asdict(result.timed),
+            "timed": None if result.timed is None else asdict(result.timed), "load": result.load,
             "skipped": [list(item) for item in result.skipped]}
 
 
@@ -871,9 +875,11 @@ def cost_section(result):
     fits = "fits" if timed.seconds <= BUDGET_S else "does not fit"
     others = [run.seconds for chain in result.chains for run in chain.runs if run is not timed and run.seconds]
     others += [run.seconds for run in result.seeds + result.unseeded if run.seconds]
-    lines.append(f"The first run ({timed.corner}, {timed.target_mhz} MHz, {timed.t_stop * 1e9:g} ns) ran alone on "
-                 f"one thread in {timed.seconds:.1f} s of wall time, so one start-up run {fits} the "
-                 f"{BUDGET_S:g} core-seconds of the plan.")
+    load = "" if result.load is None else (f" The machine's one-minute load average was {result.load:.1f} on "
+                                           f"{os.cpu_count()} cores at its end.")
+    lines.append(f"The first run ({timed.corner}, {timed.target_mhz} MHz, {timed.t_stop * 1e9:g} ns) ran alone in "
+                 f"this study on one thread in {timed.seconds:.1f} s of wall time, so one start-up run {fits} the "
+                 f"{BUDGET_S:g} core-seconds of the plan.{load}")
     if others:
         lines.append(f"The other {T_STOP * 1e9:g} ns runs, {result.workers} at a time on a shared machine, took "
                      f"{min(others):.0f} to {max(others):.0f} s each. The study took {result.wall_s / 60:.1f} minutes "
