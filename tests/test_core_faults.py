@@ -154,7 +154,7 @@ def test_a_fault_detected_only_where_the_good_core_holds():
     shared = [(verdict.row, verdict.target_mhz) for verdict in found if verdict.fails and verdict.good_fails]
     assert shared == [("core_current", 2480)]
     text = "\n".join(core_faults.summary("tail_doubled", found))
-    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.100), tt_27C_1v80 2480 MHz (4.200)." in text
+    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.1000), tt_27C_1v80 2480 MHz (4.2000)." in text
     assert "The good core holds core_current at tt_27C_1v80 2400 MHz, so there the row catches the fault." in text
     assert "The good core fails core_current as well at tt_27C_1v80 2480 MHz" in text
     assert "listed miss" not in text
@@ -164,7 +164,7 @@ def test_a_fault_failing_only_where_the_good_core_fails_is_a_listed_miss():
     goods = goods_of(good_entry(core_ma=2.2))
     found = core_faults.verdicts("tail_doubled", goods, [fault_run(core_ma=4.1)], rows())
     text = "\n".join(core_faults.summary("tail_doubled", found))
-    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.100)." in text
+    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.1000)." in text
     assert "catch tail_doubled at no point where the good core holds them: a listed miss" in text
 
 
@@ -243,7 +243,7 @@ def test_least_margin_where_both_hold_in_either_order(order):
     found = core_faults.verdicts("pair_quartered", goods[::order], runs[::order], rows())
     text = "\n".join(core_faults.summary("pair_quartered", found))
     assert "least swing margin is +0.001 at ff_n40C_1v98 2400 MHz" in text
-    assert "least startup margin is +111.000" in text
+    assert "least startup margin is +111.0 at" in text
 
 
 def test_report_of_a_fault_compares_frequency_with_the_good_core():
@@ -253,13 +253,13 @@ def test_report_of_a_fault_compares_frequency_with_the_good_core():
     run.final_mhz = 2340.0
     text = core_faults.report(goods, "2026-01-01", {"tail_doubled": [run]}, rows(), "out", "runs.json", 60.0, 3,
                               "2026-01-02")
-    assert "| tt_27C_1v80 | 2400 | 3 | 1.3500 | 189.0 | 4.000 | 1.780 | no value | -2.50 | 189.0 / 2.050 / 1.780 |" in text
+    assert "| tt_27C_1v80 | 2400 | 3 | 1.3500 | 189.0 | 4.0000 | 1.780 | no value | -2.50 | 189.0 / 2.0500 / 1.780 |" in text
     goods[0] = core_faults.Good(**{**goods[0].__dict__, "startup": {"reason": "drifts"},
                                    "unseeded": good_entry()["startup"]})
     text = core_faults.report(goods, "2026-01-01", {"tail_doubled": [run]}, rows(), "out", "runs.json", 60.0, 3,
                               "2026-01-02")
-    assert "| no value / no value / no value (without the seed 189.0 / 2.050 / 1.780) |" in text
-    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.000)." in text
+    assert "| no value / no value / no value (without the seed 189.0 / 2.0500 / 1.780) |" in text
+    assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.0000)." in text
 
 
 def test_netlisting_follows_the_makefiles_netlist_target():

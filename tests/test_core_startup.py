@@ -468,10 +468,10 @@ def test_report_gives_figures_margins_and_no_value_reasons():
     text = core_startup.report(study_of(chains, seeds, unseeded,
                                         [("ff_n40C_1v98", "no code holds the band in the tuning study")]),
                                rows(), "build/studies/core_startup", "tuning.json", "2026-01-01")
-    assert "| tt_27C_1v80 | 2400 | 189.0 | 2.050 | 1.780 |" in text
-    assert "| tt_27C_1v80 | 2480 | +111.0 | -0.100 | +0.580 | +0.300 | 4.0 |" in text
+    assert "| tt_27C_1v80 | 2400 | 189.0 | 2.0500 | 1.780 |" in text
+    assert "| tt_27C_1v80 | 2480 | +111.0 | -0.1000 | +0.580 | +0.300 | 4.0 |" in text
     assert "- ss_125C_1v62 at 2400 MHz: the frequency still drifts by +0.0075 %." in text
-    assert "- core_current fails at tt_27C_1v80 2480 MHz (2.200), ss_125C_1v62 2400 MHz (no value)." in text
+    assert "- core_current fails at tt_27C_1v80 2480 MHz (2.2000), ss_125C_1v62 2400 MHz (no value)." in text
     assert "| 20.0 / not settled |" in text
     assert "| 0.2 to 188.0 | 1.0 |" in text and "settle_ns lies +1.0 to +1.0 ns from the one-shot's fall" in text
     assert "a plate moves only where its bit is low: in none of these runs." in text

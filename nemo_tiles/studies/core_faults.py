@@ -315,7 +315,7 @@ def _value(value, digits):
 
 def _figures(startup):
     return " / ".join(_value(startup.get(name), digits)
-                      for name, digits in (("settle_ns", 1), ("core_ma", 3), ("swing_vpp", 3)))
+                      for name, digits in (("settle_ns", 1), ("core_ma", 4), ("swing_vpp", 3)))
 
 
 DESCRIPTIONS = {
@@ -354,7 +354,7 @@ def report(goods, good_date, runs, rows, folder, good_path, wall_s, workers, day
             shift = (None if run.final_mhz is None or good.final_mhz is None
                      else f"{100 * (run.final_mhz / good.final_mhz - 1):+.2f}")
             lines.append(f"| {run.corner} | {run.target_mhz} | {run.code} | {run.v_tune:.4f} | "
-                         f"{_value(run.figure('settle_ns'), 1)} | {_value(run.figure('core_ma'), 3)} | "
+                         f"{_value(run.figure('settle_ns'), 1)} | {_value(run.figure('core_ma'), 4)} | "
                          f"{_value(run.figure('swing_vpp'), 3)} | {_value(run.figure('frequency_mhz'), 2)} | "
                          f"{shift or 'no value'} | {_figures(good.startup)}"
                          + ("" if good.unseeded is None else f" (without the seed {_figures(good.unseeded)})") + " |")
@@ -376,7 +376,8 @@ def report(goods, good_date, runs, rows, folder, good_path, wall_s, workers, day
 
 def _places(verdicts, figures=True):
     return ", ".join(f"{verdict.corner} {verdict.target_mhz} MHz"
-                     + (f" ({_value(verdict.fault_value, 3)})" if figures else "") for verdict in verdicts)
+                     + (f" ({_value(verdict.fault_value, core_startup.ROW_DIGITS[verdict.row])})" if figures else "")
+                     for verdict in verdicts)
 
 
 def summary(fault, found):
@@ -407,7 +408,8 @@ def summary(fault, found):
         holding = [verdict for verdict in found if verdict.row == row and not verdict.fails]
         if holding:
             least = min(holding, key=lambda verdict: verdict.margin)
-            lines.append(f"- Where it holds, the fault's least {row} margin is {least.margin:+.3f} at "
+            lines.append(f"- Where it holds, the fault's least {row} margin is "
+                         f"{least.margin:+.{core_startup.ROW_DIGITS[row]}f} at "
                          f"{least.corner} {least.target_mhz} MHz.")
     return lines
 

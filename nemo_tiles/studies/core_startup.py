@@ -42,6 +42,7 @@ UNSEEDED_A = 0.0
 # ROWS AND CONDITIONS
 ROWS = ("startup", "core_current", "swing")
 ROW_FIELDS = {"startup": "settle_ns", "core_current": "core_ma", "swing": "swing_vpp"}
+ROW_DIGITS = {"startup": 1, "core_current": 4, "swing": 3}     # decimals in the reports
 OUTPUT_LEAST_VPP = 0.6          # OUTP minus OUTN, the tile's output condition
 BUDGET_S = 90.0                 # core-seconds for one start-up run
 
@@ -676,7 +677,7 @@ def report(result, rows, folder, tuning_path, day):
               "OUTN (Vpp) | OUTP-OUTN (Vpp) |", "|---|---|---|---|---|---|---|---|---|"]
     for run in runs:
         lines.append(f"| {run.corner} | {run.target_mhz} | {_value(run.figure('settle_ns'), 1)} | "
-                     f"{_value(run.figure('core_ma'), 3)} | {_value(run.figure('swing_vpp'), 3)} | "
+                     f"{_value(run.figure('core_ma'), 4)} | {_value(run.figure('swing_vpp'), 3)} | "
                      f"{_value(run.figure('frequency_mhz'), 2)} | {_value(run.figure('outp_vpp'), 3)} | "
                      f"{_value(run.figure('outn_vpp'), 3)} | {_value(run.figure('out_swing_vpp'), 3)} |")
     reasons = [run for run in runs if not run.valid]
@@ -694,7 +695,7 @@ def report(result, rows, folder, tuning_path, day):
     for run in runs:
         out_swing = run.figure("out_swing_vpp")
         lines.append(f"| {run.corner} | {run.target_mhz} | {_margin(by_name['startup'], run.figure('settle_ns'), 1)} | "
-                     f"{_margin(by_name['core_current'], run.figure('core_ma'), 3)} | "
+                     f"{_margin(by_name['core_current'], run.figure('core_ma'), 4)} | "
                      f"{_margin(by_name['swing'], run.figure('swing_vpp'), 3)} | "
                      f"{'no value' if out_swing is None else f'{out_swing - OUTPUT_LEAST_VPP:+.3f}'} | "
                      f"{_value(run.output_ns, 1)} |")
@@ -720,7 +721,8 @@ def verdict_lines(runs, rows, window_ns):
         mine = [run for failed, run in failing if failed is row]
         if mine:
             lines.append(f"- {row.name} fails at " + ", ".join(
-                f"{run.corner} {run.target_mhz} MHz ({_value(run.figure(ROW_FIELDS[row.name]), 3)})" for run in mine)
+                f"{run.corner} {run.target_mhz} MHz ({_value(run.figure(ROW_FIELDS[row.name]), ROW_DIGITS[row.name])})"
+                for run in mine)
                 + ".")
     held = [row.name for row in rows if not any(failed is row for failed, _ in failing)]
     if held:
