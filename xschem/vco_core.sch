@@ -625,7 +625,7 @@ C {lab_pin.sym} 20 1550 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1380 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1500 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1400 2 0 {name=RD
-L=52
+L=39
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}

@@ -386,7 +386,7 @@ def report(setups, run, ledger, pairs, folder, plot_name):
         f"{3 * I_REFS[0] * 1e3:g} mA to {3 * I_REFS[-1] * 1e3:g} mA. The varactor array is its signed-off reduced "
         "extraction. Each point is a transient from the EN edge at 10 ns on the core's transient bench, "
         f"{core_tuning.stops()}, with a {STEP_S * 1e12:g} ps step and a lasting seed of "
-        f"{core_tuning.SEED_A * 1e6:g} uA as in the tuning study, measured over its last 20 ns. The swing is the "
+        f"{core_tuning.SEED_A * 1e6:g} uA rms of noise as in the tuning study, measured over its last 20 ns. The swing is the "
         "differential tank swing peak to peak, and the current is the tail's, averaged over the same window. "
         f"A corner whose swing has not saturated by IREF = {I_REFS[-1] * 1e3:g} mA runs on at "
         f"{', '.join(f'{i_ref * 1e3:g}' for i_ref in EXTENSION)} mA.",

@@ -22,13 +22,10 @@ I_REF = 0.7e-3                  # A, a tail of about 2.1 mA
 # The one-shot ends about 190 ns after the EN edge at tt and about 270 ns after it at ss, where its
 # resistor and capacitor are both high, so the ss runs are longer.
 T_STOP = {"tt": 320e-9, "ss": 360e-9, "ff": 320e-9}
-# The codes reach 2.7 GHz at the top of VTUNE, above the 2.5 GHz that the bench's 5 ps step serves with
+# The codes reach 2.8 GHz at the top of VTUNE, above the 2.5 GHz that the bench's 5 ps step serves with
 # 80 points a period, so every tune run takes 3.5 ps (up to 3.57 GHz).
 STEP_S = 3.5e-12
-# The bench's 3 uA seed at 2.44 GHz pulls the core at the beat frequency, by about 0.006 % peak over 10 ns,
-# which the steady measurement's 0.005 % drift check between the halves of its window refuses. The tune
-# runs take a tenth of that seed, which still lasts the whole run and only delays the start.
-SEED_A = 0.3e-6
+SEED_A = core_bench.SEED_A
 BAND_MHZ = (2400.0, 2480.0)
 RANGE_MIN_PCT = 8.0             # tuning_range row
 BAND_MARGIN_MIN_MHZ = 0.0       # band row
@@ -421,15 +418,9 @@ def report(data, tables, schematic, folder):
         f"{STEP_S * 1e12:g} ps step. Frequency and swing are measured over the last 20 ns, where the swing is the "
         "differential tank swing peak to peak.",
         "",
-        "Two settings differ from the bench's defaults:",
-        "",
-        f"- The step is {STEP_S * 1e12:g} ps rather than 5 ps, because the codes reach 2.7 GHz at the top of VTUNE "
-        "and the measurement refuses a run with fewer than 80 points a period (5 ps serves up to 2.5 GHz).",
-        f"- The lasting seed is {SEED_A * 1e6:g} uA rather than 3 uA. The 3 uA seed at 2.44 GHz pulls the core at "
-        "the beat between the two frequencies (a 30 ns beat at 2407 MHz), and over the 10 ns halves of the final "
-        "window this reads as a drift of up to 0.009 %, which the measurement refuses above 0.005 %. In a first "
-        "pass with 3 uA, 5 of the first 36 runs had no value for that reason. The smaller seed still lasts the "
-        "whole run and only delays the start.",
+        f"The step is {STEP_S * 1e12:g} ps rather than the bench's 5 ps, because the codes reach 2.8 GHz at the "
+        "top of VTUNE and the measurement refuses a run with fewer than 80 points a period (5 ps serves up to "
+        f"2.5 GHz). The lasting seed is the bench's, {SEED_A * 1e6:g} uA rms of fixed-seed noise across the tank.",
         "",
         "A point counts only if the one-shot that holds the bias nodes has ended at least "
         f"{ONE_SHOT_MARGIN_S * 1e9:.0f} ns before the run's end, because the frequency moves by about 0.4 % when "

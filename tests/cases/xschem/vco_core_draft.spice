@@ -45,7 +45,7 @@ XMFN VSS GBN OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=8
 * ONE-SHOT FROM EN
 XI1N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XI1P ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XRD EN ND VSS sky130_fd_pr__res_xhigh_po_0p35 l=52
+XRD EN ND VSS sky130_fd_pr__res_xhigh_po_0p35 l=39
 XCD ND VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 m=1
 XI2N NDB ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XI2P NDB ND VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
