@@ -324,6 +324,7 @@ def svg(setups, width=520, height=340):
     y = lambda value: top + plot_h * (1 - value / y_top)
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
              f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="11">',
+             "<!-- written by nemo_tiles.studies.core_swing (make study-core-swing) -->",
              f'<rect x="0" y="0" width="{width}" height="{height}" fill="white"/>',
              f'<rect x="{left}" y="{top}" width="{plot_w}" height="{plot_h}" fill="none" stroke="#444"/>']
 
