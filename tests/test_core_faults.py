@@ -254,11 +254,13 @@ def test_report_of_a_fault_compares_frequency_with_the_good_core():
     text = core_faults.report(goods, "2026-01-01", {"tail_doubled": [run]}, rows(), "out", "runs.json", 60.0, 3,
                               "2026-01-02")
     assert "| tt_27C_1v80 | 2400 | 3 | 1.3500 | 189.0 | 4.0000 | 1.780 | no value | -2.50 | 189.0 / 2.0500 / 1.780 |" in text
+    assert "without the seed is quoted" not in text
     goods[0] = core_faults.Good(**{**goods[0].__dict__, "startup": {"reason": "drifts"},
                                    "unseeded": good_entry()["startup"]})
     text = core_faults.report(goods, "2026-01-01", {"tail_doubled": [run]}, rows(), "out", "runs.json", 60.0, 3,
                               "2026-01-02")
     assert "| no value / no value / no value (without the seed 189.0 / 2.0500 / 1.780) |" in text
+    assert "without the seed is quoted" in text
     assert "- Under tail_doubled, core_current fails at tt_27C_1v80 2400 MHz (4.0000)." in text
 
 

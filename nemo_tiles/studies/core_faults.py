@@ -358,9 +358,11 @@ def report(goods, good_date, runs, rows, folder, good_path, wall_s, workers, day
                          f"{_value(run.figure('swing_vpp'), 3)} | {_value(run.figure('frequency_mhz'), 2)} | "
                          f"{shift or 'no value'} | {_figures(good.startup)}"
                          + ("" if good.unseeded is None else f" (without the seed {_figures(good.unseeded)})") + " |")
-        lines += ["", "The frequency column compares the last 20 ns of each run, with or without a value. Where the "
-                  "good core's bench run gives no value, the start-up study's run of the same point without the "
-                  "seed is quoted. It is no bench figure, and no verdict below uses it."]
+        note = "The frequency column compares the last 20 ns of each run, with or without a value."
+        if any(by_good[(run.corner, run.target_mhz)].unseeded is not None for run in fault_runs):
+            note += (" Where the good core's bench run gives no value, the start-up study's run of the same point "
+                     "without the seed is quoted. It is no bench figure, and no verdict below uses it.")
+        lines += ["", note]
         reasons = [run for run in fault_runs if not run.valid]
         if reasons:
             lines += ["", "The fault's runs without a value:", ""]
