@@ -14,10 +14,10 @@ Written by nemo_tiles.studies.core_powerdown (`make study-core-powerdown`) from 
 | ss_125C_1v62 | 0 | 1.62 | 1352 | 584.1 | 756.2 | 1.620 | 0.000 |
 | ss_125C_1v62 | 3 | 0.00 | 1352 | 584.1 | 756.2 | 1.620 | 0.000 |
 | ss_125C_1v62 | 3 | 1.62 | 1352 | 584.1 | 756.2 | 1.620 | 0.000 |
-| ff_n40C_1v98 | 0 | 0.00 | 1.96 | 0.6757 | 0.8718 | 1.980 | 0.000 |
-| ff_n40C_1v98 | 0 | 1.98 | 1.96 | 0.6757 | 0.8718 | 1.980 | 0.000 |
-| ff_n40C_1v98 | 3 | 0.00 | 1.96 | 0.6757 | 0.8718 | 1.980 | 0.000 |
-| ff_n40C_1v98 | 3 | 1.98 | 1.96 | 0.6757 | 0.8718 | 1.980 | 0.000 |
+| ff_n40C_1v98 | 0 | 0.00 | 1.961 | 0.6757 | 0.8718 | 1.980 | 0.000 |
+| ff_n40C_1v98 | 0 | 1.98 | 1.961 | 0.6757 | 0.8718 | 1.980 | 0.000 |
+| ff_n40C_1v98 | 3 | 0.00 | 1.961 | 0.6757 | 0.8718 | 1.980 | 0.000 |
+| ff_n40C_1v98 | 3 | 1.98 | 1.961 | 0.6757 | 0.8718 | 1.980 | 0.000 |
 
 The largest current of each corner against its row:
 
@@ -31,4 +31,4 @@ Both rows hold. The specification bounds the current at tt and ff only, so ss is
 The tail and buffer devices carry 78.9 to 99.2 % of the supply current.
 Within a corner, the code and VTUNE move the VDD current by at most 0.00 %. VTUNE itself draws at most 0 nA.
 
-Before the EN edge the start-up runs of the core study draw from VDD within 6.72 % of the operating point at the same corner, code and VTUNE (largest difference at ff_n40C_1v98, 2.092 nA in the run, averaged from 1 ns to 0.1 ns before the edge, against 1.96 nA).
+Before the EN edge the start-up runs of the core study draw from VDD within 0.64 % of the operating point at the same corner, code and VTUNE (largest difference at ff_n40C_1v98, 1.948 nA in the run, averaged from 1 ns to 0.1 ns before the edge, against 1.961 nA).
