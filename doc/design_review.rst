@@ -44,13 +44,16 @@ runs, not of our own runs.
      - Varactor change sized at code 3 at ss (about 0.6 pF), overlap at least the band plus margin,
        code-0 residue of the switches budgeted.
      - tests/test_analysis_tank.py::test_finding_3_code_3_is_least_and_short_at_ss and the least-code
-       picks in both orders, and step 6 (tune bench range at ss).
+       picks in both orders, and the study "Tuning curves of the VCO core" on the schematic, where code
+       3 is least at every corner (10.88 % at ss with varactor_w2_u1536). The tune bench of signoff
+       lands in step 7.
    * - 4
      - Start-up was measured at VDD/2, where the varactor loss is lowest, and not at the lossy end.
      - medium
      - The startup rows run at 2400 MHz and 2480 MHz (target_mhz of the locked specification), and the
        varactors are AC coupled with their own bias.
-     - Step 6 and step 8 (startup rows at both band edges and three corners).
+     - The study "Start-up of the VCO core" runs one code at 2400 and 2480 MHz at the three corners on
+       the schematic, with AC-coupled varactors. The startup rows of signoff land in steps 7 and 8.
    * - 5
      - A C-only extraction hides the tank's wiring resistance, which costs 0.45 mS for a 0.25 ohm
        differential feed.
@@ -65,17 +68,19 @@ runs, not of our own runs.
      - high
      - A lasting seed at TANKP and TANKN (3 uA at the band centre, or a fixed-seed trrandom source),
        stated in the bench and the datasheet.
-     - Step 6 (startup case with a ten times larger seed, and a no-seed run kept as a documented
-       case).
+     - The study "Start-up of the VCO core": a ten times larger seed moves the time to half swing by
+       about ln(10) growth time constants, and the run without a seed is kept as a documented case.
+       The core's bench seeds the tank with fixed-seed noise, because a sine seed beats with the
+       oscillation at the band edges.
    * - 7
      - The zero-current state of the bias loop is a DC solution, so a bench can report a band or a
        settling time for a core that is not running.
      - high
      - Every EN-high bench starts from an EN edge or proves its tail current. The measurement prints
        no value for a dead, decaying, small or still-growing oscillation.
-     - Step 6 (post-processing cases for a flat zero, a 2.4 ns decaying ring, a 0.3 Vpp final swing
-       and a run still growing at its end, and an operating point at EN high checked against the
-       settled transient).
+     - tests/test_measure.py (a flat zero, a 2.4 ns decaying ring, a 0.3 Vpp final swing, a run still
+       growing at its end and a frequency still drifting). Every core bench starts from an EN edge.
+       The operating point at EN high checked against the settled transient is not done yet.
    * - 8
      - nMOS VGS plus pMOS VSG is 1.75 V at ss, -40 C and 1.62 V with regular-threshold devices, so the
        tail cannot saturate at that crossing.
@@ -108,7 +113,8 @@ runs, not of our own runs.
      - medium
      - The pair_quartered fault is run on the schematic at three corners first, and its entry names
        the row that really fails. A miss is listed. The gm margin is not weakened.
-     - Step 6 (schematic run of the fault) and step 8 (signoff's fault check on the tile).
+     - The study "Circuit faults of the VCO core" (the fault on the schematic at three corners) and
+       step 8 (signoff's fault check on the tile).
    * - 12
      - At ss and 2400 MHz the inductor gives 413 ohm and 0.1 ohm of tank wiring 5.3 kohm, so with the
        primitives' figures the tank is near 217 ohm and 1.2 Vpp needs 2.17 mA. A fixed 1.35 Vpp loop
@@ -128,14 +134,19 @@ runs, not of our own runs.
      - Range and current are sized together, the varactor array is redrawn, its unit width is chosen
        from runs, and the bank is no larger than the code overlap needs.
      - tests/test_analysis_tank.py::test_finding_13_trial_set_holds_range_and_current_at_ss and
-       ::test_finding_13_plan_set_misses_range_or_current, and the search of ``make analysis``.
+       ::test_finding_13_plan_set_misses_range_or_current, and the search of ``make analysis``. On
+       the schematic, the study "Tuning curves of the VCO core" found 7.32 % at ss with 1 um units and
+       10.88 % with the 2 um units of varactor_w2_u1536, which the core now uses.
    * - 14
      - The AC-coupled varactor bias settles in about 134 ns through 3 kohm per side, which does not
        fit the 70 ns slot of the start-up budget.
      - high
      - A switch across each bias resistor closed early in the run, or the nodes held at their running
        values while EN is low. The same for the bank's switched plates.
-     - Step 6 (core start-up study with the bias nodes' settling). Not built yet.
+     - A one-shot from EN closes switches from VP and VN to VDD and from each plate to VSS. The study
+       "Start-up of the VCO core" gives VP and VN within 1 mV about 3 ns after the one-shot falls. An
+       off plate (BP0 at code 2) takes until 256 ns (tt) and 296 ns (ff) to come within 1 mV, which
+       moves the frequency by less than the 0.1 % of settling.
    * - 15
      - Either extraction route can lose the tank's wiring resistance: an own netlist with no
        resistance added still matches the schematic and holds half of Magic's capacitance.
@@ -151,8 +162,9 @@ runs, not of our own runs.
      - medium
      - The tile is simulated on reduced netlists with parallel units merged as m=N, and the count of
        instances is an output of the sizing.
-     - tests/test_analysis_cost.py (a timed slice of the reduced core and tank) and the cost section
-       of ``make analysis``. The timed run of the sized core on the schematic lands in step 6.
+     - tests/test_analysis_cost.py (a timed slice of the reduced core and tank), the cost section of
+       ``make analysis``, and the timed run of the study "Start-up of the VCO core" (59 s on one
+       thread for 340 ns at tt).
 
 Second review
 -------------
@@ -175,8 +187,8 @@ nemo:block:vco row of signoff/pending.
        row while the tank meets its limits.
      - 100 fF on each output in every EN-high bench, and no startup value unless the outputs reach
        0.6 Vpp differential at the tank frequency within 300 ns.
-     - Step 6 (startup bench with the output condition, kept as a row of the project's own
-       configuration). Not built yet.
+     - The study "Start-up of the VCO core" reports OUTP minus OUTN with its 0.6 Vpp condition (least
+       0.613 Vpp, at ss). The row of the project's own configuration lands with the tile's benches.
    * - 2
      - A frequency still drifting at the run's end counts as final, so settling can pass with ten
        times the allowed error. A floating MIM plate behind an off switch is a likely cause.
@@ -201,4 +213,6 @@ nemo:block:vco row of signoff/pending.
        lossy end of the code that the band row promises.
      - One code for both targets. Where several codes hold the band, the one with the least swing
        at 2400 MHz, found on the schematic and named in the datasheet.
-     - Step 6 (startup search) and step 11 (datasheet). Not built yet.
+     - The study "Tuning curves of the VCO core" picks the band code (2 at tt and ff, 3 at ss) by the
+       least swing at 2400 MHz, and the start-up study runs it at both edges. The pick at tt and ff
+       is not firm (swings within 7 mVpp). Step 11 (datasheet) is not built yet.

@@ -46,6 +46,18 @@ the tail's settling and gave a smaller range (5.5 % against 7.2 % at code 0, tt,
 Note that the tuning therefore happens in the upper 0.8 V of VTUNE, and that supply noise reaches
 the varactor directly.
 
+The hand analysis chose 1 um varactor units for their Q. On the schematic, with the array simulated
+as its signed-off reduced extraction, varactor_u2048 (1 um units) left the least range at 7.32 % at
+ss, because its wiring adds about as much fixed capacitance as the units tune. varactor_w2_u1536
+tunes about twice the capacitance for the same wiring and gives 10.88 % there (the study "Tuning
+curves of the VCO core"). The swing at 2.1 mA stays well above 1.2 Vpp, so the lower Q of the wider
+unit costs no row.
+
+The one-shot acts on the EN edge. With EN tied high while VDD ramps, or after a supply dip, it may
+not fire, and VP and VN then reach their running values only through the bias resistors (about
+6 us). The core still oscillates, but its frequency settles slowly. The tile's start-up circuit,
+which acts on a level, must drive these switches in the tile.
+
 .. list-table::
    :header-rows: 1
 

@@ -22,7 +22,9 @@ TUNING_JSON = ROOT / "build" / "studies" / "core_tuning" / "tuning.json"
 RUNS_JSON = "runs.json"
 CORNERS = ("tt", "ss", "ff")
 TARGETS_MHZ = (2400, 2480)
-I_REF = 0.7e-3                  # A, stepped at the EN edge
+# The swing-saturation study holds both the swing and the current rows with a core current from 1.67 mA
+# (ss) to 2.1 mA; the tail is 2.98 (ss) to 3.31 (ff) times IREF, so 0.62 mA gives 1.85 to 2.05 mA.
+I_REF = 0.62e-3                 # A, stepped at the EN edge
 T_STOP = 340e-9
 WORKERS = 3
 

@@ -39,6 +39,7 @@ is signed off. signoff/pending lists every item that is not met yet, and CI prin
 | `netlist`, `pins` | SPICE subcircuits (no m=, every device repeated) and port labels with a pin list |
 | `primitives` | the cells below, listed in `primitives/catalog.py` |
 | `checks` | our own layout checks (`symmetry`, `ring`) and the netlist check `ideal` |
+| `measure` | the waveform measurements of the core's benches: frequency from interpolated zero crossings, the differential swing of each cycle, settling from the EN edge, core current and output swing, or no value with its reason |
 
 A bad parameter stops the build with a message that names the parameter and the rule, and nothing
 is written for that cell. A failed Magic run, or one that writes no GDS, is an error.
@@ -495,6 +496,30 @@ no .subckt, a line that cannot be parsed, a card other than .subckt, .ends, .end
 lines are joined first, so an element carried on a '+' line is found too. tests/test_ideal.py runs
 it on the core's netlist and on the cases in tests/cases/ideal.
 
+### The core on the schematic
+
+The core's studies run its xschem netlist with the varactor array as its signed-off reduced
+extraction, because the array's wiring is about a third of the tank's capacitance. Every run starts
+from an EN edge with IREF stepped at the same edge and a lasting seed of 3 uA rms of fixed-seed
+noise across the tank (a sine seed beats with the oscillation and moved the frequency by about
+0.01 % at the band edges). benches/core_tran.spice is the deck, nemo_tiles/studies/core_bench.py
+writes each run's folder, and nemo_tiles.measure reads the waveforms. The figures below come from
+`make study-core-tuning`, `make study-core-swing` (IREF 0.7 mA) and `make study-core-startup`
+(IREF 0.62 mA), run on 2026-12-25, and their reports in doc/studies.
+
+| Corner | Least range (%) | Band margin (MHz) | Band code | Core current at 1.2 Vpp (mA) | settle_ns at 2400 / 2480 MHz | core_ma | swing_vpp |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 11.59 | 98.1 | 2 | 1.367 | 141.8 / 142.3 | 1.961 | 1.592 |
+| ss_125C_1v62 | 10.88 | 72.1 | 3 | 1.671 | 185.0 / 178.8 | 1.881 | 1.342 |
+| ff_n40C_1v98 | 11.13 | 91.2 | 2 | 1.188 | 100.9 / 101.1 | 2.091 | 1.731 |
+
+core_ma and swing_vpp are those of the 2400 MHz run. Settling is set by the one-shot that holds
+the bias nodes, which falls 141 ns (tt), 201 ns (ss) and 100 ns (ff) after the edge. One 340 ns run
+took 59 s on one thread. With EN low the core draws 38 nA at tt and 2 nA at ff. The fault
+pair_quartered fails startup and swing at ss only, and tail_doubled fails core_current at every
+corner. These are schematic figures of the core alone: the bias, the amplitude control and the
+layout are not built, and no signoff bench runs them yet.
+
 ## Hand analysis
 
 `make analysis` sizes the tile and writes doc/analysis.md, which is generated and committed with
@@ -531,6 +556,8 @@ Studies run outside CI, each by its own make target, and write a short report in
 | `make study-reduction` | the cost of a transient time step on the full and reduced netlists of mim_array_u4, varactor_u8 and varactor_u2048, 2000 steps of 5 ps at tt with KLU (a few minutes on one core; ngspice cannot run the full varactor_u2048 netlist in a transient, so the target ends in an error) |
 | `make study-varactor-wiring` | the wiring capacitance of a 16-unit varactor array at unit widths of 1, 2 and 5 um against the model's tuning, and the Q at mid-range (about a minute on one core) |
 | `make study-res-temperature` | the resistance of res_xhigh_u2 at -40, 27 and 125 C at tt in ngspice, against the drift that the kit's temperature coefficients imply (seconds on one core) |
+| `make study-core-tuning` | the core's frequency and swing at every code and seven tune voltages at the three locked corners, the range of each code, the band margin and the code that holds both band edges (about 30 minutes on three cores) |
+| `make study-core-swing` | the core's swing against its current through IREF at the band code and 2400 MHz at each corner, the saturation point and the current at 1.2 Vpp (about 15 minutes on three cores) |
 | `make study-core-startup` | the core's start-up from its EN edge at 2400 and 2480 MHz at the three locked corners, with the code and VTUNE of the tuning study, the bias nodes' settling, two seed cases and the wall time of one run (about 5 minutes on three cores) |
 | `make study-core-faults` | the pair_quartered and tail_doubled patches of tests/faults applied to a copy of the core's schematic, netlisted by xschem and run from the EN edge at the good core's points (about 5 minutes on three cores) |
 | `make study-core-powerdown` | the core's supply current with EN low and no reference current, operating points at the three corners, codes 0 and 3 and both ends of VTUNE (seconds) |

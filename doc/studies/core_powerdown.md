@@ -31,4 +31,4 @@ Both rows hold. The specification bounds the current at tt and ff only, so ss is
 The tail and buffer devices carry 78.9 to 99.2 % of the supply current.
 Within a corner, the code and VTUNE move the VDD current by at most 0.00 %. VTUNE itself draws at most 0 nA.
 
-Before the EN edge the start-up runs of the core study draw from VDD within 0.64 % of the operating point at the same corner, code and VTUNE (largest difference at ff_n40C_1v98, 1.948 nA in the run, averaged from 1 ns to 0.1 ns before the edge, against 1.961 nA).
+Before the EN edge the start-up runs of the core study draw from VDD within 0.53 % of the operating point at the same corner, code and VTUNE (largest difference at ff_n40C_1v98, 1.971 nA in the run, averaged from 1 ns to 0.1 ns before the edge, against 1.961 nA).
