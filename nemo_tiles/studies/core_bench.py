@@ -1,5 +1,6 @@
 """One transient of the VCO core from an EN edge, in its own run folder, for the core's studies."""
 
+import json
 import re
 import shutil
 import time
@@ -102,3 +103,19 @@ def run(folder, point, core=CORE_NETLIST, view="extracted", timeout=TIMEOUT_S):
     if not wave.is_file() or wave.stat().st_size == 0:
         raise ac.SimulationError(f"ngspice: no waveform written in {folder}")
     return wave, seconds
+
+
+def read_study_json(path, key, kind, error, hint=""):
+    """A study's JSON file whose table holds a non-empty kind (list or dict) under key; error is the
+    calling study's exception, and hint is added to the message of a file that cannot be read."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror or failure}){hint}") from None
+    except json.JSONDecodeError as failure:
+        raise error(f"{path}: not JSON ({failure})") from None
+    found = data.get(key) if isinstance(data, dict) else None
+    if not isinstance(found, kind) or not found:
+        raise error(f"{path}: no {key}")
+    return data

@@ -187,15 +187,8 @@ class Good:
 def read_good_runs(path):
     """The start-up study's reported runs of the good core."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: cannot be read ({error.strerror or error}); run make study-core-startup") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: not JSON ({error})") from None
-    runs = data.get("runs") if isinstance(data, dict) else None
-    if not isinstance(runs, list) or not runs:
-        raise StudyError(f"{path}: no runs")
+    data = core_bench.read_study_json(path, "runs", list, StudyError, "; run make study-core-startup")
+    runs = data["runs"]
     found = []
     for entry in runs:
         try:

@@ -143,15 +143,8 @@ def spread_by_corner(results):
 def read_startup_runs(path):
     """(corner, code, VTUNE, supply current before the EN edge in A) of each start-up run."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: cannot be read ({error.strerror or error}); run make study-core-startup") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: not JSON ({error})") from None
-    runs = data.get("runs") if isinstance(data, dict) else None
-    if not isinstance(runs, list) or not runs:
-        raise StudyError(f"{path}: no runs")
+    data = core_bench.read_study_json(path, "runs", list, StudyError, "; run make study-core-startup")
+    runs = data["runs"]
     found = []
     for entry in runs:
         try:

@@ -108,15 +108,8 @@ def code_curve(points, code, where):
 def read_tuning(path, targets=TARGETS_MHZ):
     """The band code, its VTUNE at each target and its tuning curve, by corner, from the tuning study."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: cannot be read ({error.strerror or error}); run make study-core-tuning") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: not JSON ({error})") from None
-    corners = data.get("corners") if isinstance(data, dict) else None
-    if not isinstance(corners, dict) or not corners:
-        raise StudyError(f"{path}: no corners")
+    data = core_bench.read_study_json(path, "corners", dict, StudyError, "; run make study-core-tuning")
+    corners = data["corners"]
     found = {}
     for name, record in corners.items():
         where = f"{path}: corner {name}"

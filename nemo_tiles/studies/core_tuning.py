@@ -355,15 +355,8 @@ def run_line(command, run, folder):
 def read_json(path):
     """tuning.json as the start-up and swing studies read it."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: not JSON ({error})") from None
-    corners = data.get("corners") if isinstance(data, dict) else None
-    if not isinstance(corners, dict) or not corners:
-        raise StudyError(f"{path}: no corners")
+    data = core_bench.read_study_json(path, "corners", dict, StudyError)
+    corners = data["corners"]
     for name, record in corners.items():
         if not isinstance(record, dict) or not {"points", "band_code", "v_tune"} <= set(record):
             raise StudyError(f"{path}: corner {name} lacks points, band_code or v_tune")
