@@ -1,7 +1,6 @@
 """Study: the core's two circuit faults, patched into its schematic and run from the EN edge at the corners."""
 
 import argparse
-import json
 import math
 import os
 import re

@@ -1,7 +1,6 @@
 """Study: supply current of the VCO core with EN low and no reference current, from operating points."""
 
 import argparse
-import json
 import math
 import shutil
 import sys
