@@ -140,7 +140,7 @@ SIZES = ("w", "l", "m")
 
 def devices(text):
     """Each element of a netlist as (name, nodes and model, w, l and m), by name. Other instance parameters
-    are left out, so that a netlist written by xschem and one written by hand compare by devices and nets."""
+    are left out, so that a netlist written by xschem and the core's draft netlist compare by devices and nets."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
