@@ -13,8 +13,7 @@ STUDY_WORKERS ?= 3
 STUDY_FLAGS ?=
 
 .PHONY: all cells netlist checks reduced signoff test pytest analysis studies study-mim-plate study-reduction study-varactor-wiring \
-	study-res-temperature study-core-tuning study-core-swing clean
-.PHONY: study-core-startup study-core-faults study-core-powerdown
+	study-res-temperature study-core-tuning study-core-swing study-core-startup study-core-faults study-core-powerdown clean
 
 all: cells netlist checks reduced signoff
 
