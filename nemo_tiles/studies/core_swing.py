@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ac
-from . import core_bench, core_tuning
+from . import core_bench, core_tuning, spec_rows
 from .core_tuning import StudyError
 
 COMMAND = "make study-core-swing"
@@ -24,8 +24,8 @@ EXTENSION = (1.075e-3, 1.15e-3, 1.225e-3)   # IREF, run only at a corner whose s
 # so the sweep takes 4 ps (80 points a period up to 3.1 GHz).
 STEP_S = 4e-12
 SLOPE_SHARE = 0.5               # saturation: incremental slope under half the current-limited slope
-SWING_LIMIT_VPP = 1.2           # swing row
-CURRENT_LIMIT_MA = 2.1          # core_current row
+SWING_LIMIT_VPP = spec_rows.row("swing").least
+CURRENT_LIMIT_MA = spec_rows.row("core_current").most
 ANALYSIS_REPORT = core_bench.ROOT / "doc" / "analysis.md"
 LEDGER_COLUMN = "Tank at 2400 / 2480 MHz (ohm)"
 WORKERS = 3

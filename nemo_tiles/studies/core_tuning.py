@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import ac, measure
-from . import core_bench
+from ..analysis import tank
+from . import core_bench, spec_rows
 
 COMMAND = "make study-core-tuning"
 CORNERS = ("tt", "ss", "ff")
@@ -26,9 +27,9 @@ T_STOP = {"tt": 320e-9, "ss": 360e-9, "ff": 320e-9}
 # 80 points a period, so every tune run takes 3.5 ps (up to 3.57 GHz).
 STEP_S = 3.5e-12
 SEED_A = core_bench.SEED_A
-BAND_MHZ = (2400.0, 2480.0)
-RANGE_MIN_PCT = 8.0             # tuning_range row
-BAND_MARGIN_MIN_MHZ = 0.0       # band row
+BAND_MHZ = tuple(edge / 1e6 for edge in tank.limits().band_hz)     # target_mhz of the locked rows
+RANGE_MIN_PCT = spec_rows.row("tuning_range").least
+BAND_MARGIN_MIN_MHZ = spec_rows.row("band").least
 WORKERS = 3
 JSON_NAME = "tuning.json"
 # The frequency moves by about 0.4 % when the one-shot releases the bias nodes, so a steady run must
