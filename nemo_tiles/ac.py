@@ -15,6 +15,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class StatisticsError(SimulationError):
+    """ngspice printed no usable `.options acct` statistics for a transient."""
+
+
 @dataclass(frozen=True)
 class Point:
     capacitance: float      # F
@@ -70,6 +74,25 @@ def run_ngspice(folder, name, text, timeout=TIMEOUT_S):
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     return result.returncode, output
+
+
+def transient_statistics(output, steps, where):
+    """ngspice's count of transient time points and its transient analysis time in s, from the
+    statistics that `.options acct` prints."""
+    points = re.search(r"^Transient timepoints\s*=?\s*(\S+)\s*$", output, re.M)
+    seconds = re.search(r"^Transient analysis time\s*=\s*(\S+)\s*$", output, re.M)
+    if not points or not seconds:
+        raise StatisticsError(f"ngspice: no transient statistics in {where}")
+    try:
+        count, time = int(points.group(1)), float(seconds.group(1))
+    except ValueError:
+        raise StatisticsError(f"ngspice: unreadable statistics '{points.group(1)}' time points and "
+                              f"'{seconds.group(1)}' s in {where}") from None
+    if count < steps:
+        raise StatisticsError(f"ngspice: {count} time points in {where}, under the {steps} asked for")
+    if not time > 0:
+        raise StatisticsError(f"ngspice: a transient analysis time of {time} s in {where}")
+    return count, time
 
 
 def ac_point(netlist, cell, nodes, drive, folder, supplies=None, frequency=2.44e9, corner="tt"):

@@ -314,6 +314,13 @@ def temperature_coefficients(kit_root, model_set, model, element):
                       f"in the {model_set} models")
 
 
+def temperature_factor(coefficients, temperature):
+    """R(temperature) / R(tnom) for a resistor with tc1 and tc2; ngspice's 27 C where tnom is left out."""
+    tnom = coefficients["tnom"] if coefficients["tnom"] is not None else 27.0
+    delta = temperature - tnom
+    return 1 + coefficients["tc1"] * delta + coefficients["tc2"] * delta ** 2
+
+
 def _model_card(files, name):
     for path in files:
         for line in _logical_lines(path):

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from nemo_tiles import ac
 from nemo_tiles.studies import reduction
 
 ACCT = """Transient timepoints = 2008
@@ -16,7 +17,7 @@ def _timing(cell, name, seconds=1.0, points=2000, failure=""):
 
 # STATISTICS
 def test_statistics_of_a_run():
-    assert reduction.statistics(ACCT, 2000, "log") == (2008, pytest.approx(37.308))
+    assert ac.transient_statistics(ACCT, 2000, "log") == (2008, pytest.approx(37.308))
 
 
 @pytest.mark.parametrize("text, words", [
@@ -27,18 +28,18 @@ def test_statistics_of_a_run():
     (ACCT.replace("37.308", "0"), "analysis time of 0"),
 ])
 def test_missing_or_garbled_statistics_fail(text, words):
-    with pytest.raises(reduction.StudyError, match=words):
-        reduction.statistics(text, 2000, "log")
+    with pytest.raises(ac.StatisticsError, match=words):
+        ac.transient_statistics(text, 2000, "log")
 
 
 @pytest.mark.parametrize("points, ok", [(2000, True), (1999, False)])
 def test_time_points_just_under_the_steps_fail(points, ok):
     text = ACCT.replace("timepoints = 2008", f"timepoints = {points}")
     if ok:
-        assert reduction.statistics(text, 2000, "log")[0] == points
+        assert ac.transient_statistics(text, 2000, "log")[0] == points
     else:
-        with pytest.raises(reduction.StudyError, match="under the 2000"):
-            reduction.statistics(text, 2000, "log")
+        with pytest.raises(ac.StatisticsError, match="under the 2000"):
+            ac.transient_statistics(text, 2000, "log")
 
 
 # DECKS

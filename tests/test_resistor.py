@@ -12,7 +12,6 @@ from nemo_tiles.checks import ring
 from nemo_tiles.kit import LAYERS, rule
 from nemo_tiles.primitives.catalog import RESISTORS
 from nemo_tiles.primitives.resistor import ResistorError, ResistorSpec
-from nemo_tiles.studies import res_temperature
 
 from conftest import ROOT, bad_spec_stops_the_cell, labels_on_metal, read_gds
 
@@ -188,9 +187,9 @@ def test_two_units_give_the_reference_resistor():
 # TEMPERATURE STUDY
 def test_temperature_factor_about_tnom():
     coefficients = {"tc1": -2e-3, "tc2": 1e-5, "tnom": 25.0}
-    assert res_temperature.factor(coefficients, 25) == 1.0
-    assert res_temperature.factor(coefficients, 125) == pytest.approx(1 - 0.2 + 0.1)
-    assert res_temperature.factor({**coefficients, "tnom": None}, 27) == 1.0
+    assert resistance.temperature_factor(coefficients, 25) == 1.0
+    assert resistance.temperature_factor(coefficients, 125) == pytest.approx(1 - 0.2 + 0.1)
+    assert resistance.temperature_factor({**coefficients, "tnom": None}, 27) == 1.0
 
 
 def test_kit_coefficients_of_the_body_and_ends():

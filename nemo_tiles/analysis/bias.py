@@ -13,7 +13,6 @@ from .. import resistance
 from .corners import CornerError, locked_corners as read_corners
 from ..ac import SimulationError, run_ngspice
 from ..capacitance import FigureError
-from ..studies.res_temperature import factor
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
@@ -148,7 +147,8 @@ def body_drift(root, corner, resistor):
     about the kit's tnom, which ngspice drops for the behavioural body. The ends keep theirs."""
     coefficients = resistance.temperature_coefficients(root, "combined", kitmod.poly_resistor(resistor.flavour).name,
                                                        BODY)
-    return resistor.units * unit_body(root, corner, resistor) * (factor(coefficients, corner.temp) - 1)
+    drift = resistance.temperature_factor(coefficients, corner.temp) - 1
+    return resistor.units * unit_body(root, corner, resistor) * drift
 
 
 # LOOPS

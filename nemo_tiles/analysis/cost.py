@@ -6,7 +6,6 @@ from pathlib import Path
 
 from .. import ac
 from .. import reduce as reducer
-from ..studies.reduction import StudyError, statistics
 
 FREQUENCY = 2.44e9
 POINTS_PER_PERIOD = 80
@@ -119,8 +118,8 @@ def estimate(folder, reduced="build/reduced", sizes=Slice()):
     if code != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise CostError(f"ngspice: the slice failed; see {where}")
     try:
-        points, seconds = statistics(output, SLICE_STEPS, where)
-    except StudyError as error:
+        points, seconds = ac.transient_statistics(output, SLICE_STEPS, where)
+    except ac.StatisticsError as error:
         raise CostError(str(error)) from error
     return scale(instances, units, points, seconds)
 

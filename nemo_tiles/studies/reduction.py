@@ -91,25 +91,6 @@ def deck(case, netlist, steps):
     ]) + "\n"
 
 
-def statistics(output, steps, where):
-    """ngspice's count of transient time points and its transient analysis time in s, from the
-    statistics that `.options acct` prints."""
-    points = re.search(r"^Transient timepoints\s*=?\s*(\S+)\s*$", output, re.M)
-    seconds = re.search(r"^Transient analysis time\s*=\s*(\S+)\s*$", output, re.M)
-    if not points or not seconds:
-        raise StudyError(f"ngspice: no transient statistics in {where}")
-    try:
-        count, time = int(points.group(1)), float(seconds.group(1))
-    except ValueError:
-        raise StudyError(f"ngspice: unreadable statistics '{points.group(1)}' time points and "
-                         f"'{seconds.group(1)}' s in {where}") from None
-    if count < steps:
-        raise StudyError(f"ngspice: {count} time points in {where}, under the {steps} asked for")
-    if not time > 0:
-        raise StudyError(f"ngspice: a transient analysis time of {time} s in {where}")
-    return count, time
-
-
 def run(case, name, netlist, folder, steps=STEPS):
     """ngspice's own count of time points and its transient time for one netlist, one thread."""
     try:
@@ -121,7 +102,7 @@ def run(case, name, netlist, folder, steps=STEPS):
         raise StepFailure(f"timestep too small, {stuck.group(1).strip()}")
     if code != 0 or re.search(r"^\s*Error", output, re.M | re.I):
         raise StudyError(f"ngspice: the run on {netlist} failed; see {folder / 'tran.log'}")
-    points, seconds = statistics(output, steps, folder / "tran.log")
+    points, seconds = ac.transient_statistics(output, steps, folder / "tran.log")
     circuit = reducer.read(netlist)
     return Timing(case.cell, name, netlist, len(circuit.resistors), len(circuit.devices), steps, points, seconds)
 

@@ -56,23 +56,18 @@ def simulate(netlist, folder):
     return {temperature: figures[f"r{index}"] for index, temperature in enumerate(TEMPERATURES)}
 
 
-def factor(coefficients, temperature):
-    """R(temperature) / R(tnom) for a resistor with tc1 and tc2; ngspice's 27 C where tnom is left out."""
-    tnom = coefficients["tnom"] if coefficients["tnom"] is not None else 27.0
-    delta = temperature - tnom
-    return 1 + coefficients["tc1"] * delta + coefficients["tc2"] * delta ** 2
-
-
 def kit_drift(kit_root, spec):
     """The cell's resistance at each temperature from the kit's tc1 and tc2 on the body and on both ends,
     scaled from its hand resistance at 27 C."""
     unit = resistance.unit_resistance(kit_root, "combined", resistance_model(spec), spec.width, spec.length)
     body = resistance.temperature_coefficients(kit_root, "combined", BASE, "rbody")
     end = resistance.temperature_coefficients(kit_root, "combined", BASE, "rend1")
+    scaled = lambda coefficients, temperature: (resistance.temperature_factor(coefficients, temperature)
+                                                / resistance.temperature_factor(coefficients, 27))
     drift, ends_only = {}, {}
     for temperature in TEMPERATURES:
-        ends = unit.ends * factor(end, temperature) / factor(end, 27)
-        drift[temperature] = spec.units * (unit.body * factor(body, temperature) / factor(body, 27) + ends)
+        ends = unit.ends * scaled(end, temperature)
+        drift[temperature] = spec.units * (unit.body * scaled(body, temperature) + ends)
         ends_only[temperature] = spec.units * (unit.body + ends)
     return drift, ends_only, body, end, unit
 
