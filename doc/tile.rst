@@ -23,28 +23,28 @@ of the varactor_w2_u1536 primitive.
   that paper (section III): 16 units in the diode-connected reference leg on IREF, 48 in the tail
   and 32 in each buffer leg. The tail therefore carries three times the reference current.
 - varactor_w2_u1536 (768 units of cap_var_lvt, w 2 um, l 0.18 um, a side) is AC coupled to each tank
-  node through 12 cap_mim_m3_1 units of 30 um (21.8 pF at tt). Its gates (VP, VN) are biased to VDD
-  through 258 kohm of res_xhigh_po (0.35 um by 35 um) and its wells sit on VTUNE, so the gate minus
-  the well runs from VDD (Cmax) down to 0 V.
+  node through 24 cap_mim_m3_1 units of 30 um by 30 um (43.6 pF a side at tt). Its gates (VP, VN)
+  are biased to VDD through 258 kohm of res_xhigh_po (0.35 um by 35 um) and its wells sit on VTUNE,
+  so the gate minus the well runs from VDD (Cmax) down to 0 V.
 - The 2-bit bank puts one 12 um cap_mim_m3_1 unit a side under B0 and two under B1, each unit with
   an nfet_01v8 switch of 28 fingers of 7 um to VSS, as in the MIM array primitive. Each switched
   plate is pulled to VSS through 258 kohm of res_xhigh_po.
 - The buffer is a pair of pfet_01v8_lvt source followers (8 units of 5 um, l 0.35 um) fed by the
-  buffer legs. Their gates are coupled to the tank through 7 um cap_mim_m3_1 units (102 fF) and
-  biased to VSS through 66 kohm.
+  buffer legs. Their gates are coupled to the tank through one 7 um cap_mim_m3_1 unit a side
+  (102 fF) and biased to VSS through 66 kohm.
 - With EN low a pfet_01v8 pulls IREF to VDD, which turns every leg of the mirror off.
 - A one-shot made from EN closes switches across the bias resistors for the first part of each run
-  (design review finding 14). EN charges a 0.73 pF MIM through 383 kohm, and two inverters and a
-  NOR gate with the inverted EN make a pulse P (about 175 ns at tt). P closes a 4 um pfet_01v8 from
+  (design review finding 14). EN charges a 0.73 pF MIM through 287 kohm, and two inverters and a
+  NOR gate with the inverted EN make a pulse P (about 141 ns at tt). P closes a 4 um pfet_01v8 from
   VP and from VN to VDD and a 1 um nfet_01v8 from each plate to VSS, so the common-mode step of the
   tank at wake is taken up at once and the nodes are at their running values when P falls.
 
 The varactor's gates are biased to VDD because the cap_var_lvt capacitance changes between 0 V and
 about 0.7 V of gate minus well. A reference near mid-supply would have to draw current while EN is
-low, or charge 2 x 24 pF at wake through a weak source, and the mirror's gate (tried first) slowed
-the tail's settling and gave a smaller range (5.5 % against 7.2 % at code 0, tt, in the draft runs).
-Note that the tuning therefore happens in the upper 0.8 V of VTUNE, and that supply noise reaches
-the varactor directly.
+low, or charge about 2 x 46 pF at wake through a weak source, and the mirror's gate (tried first)
+slowed the tail's settling and gave a smaller range (5.5 % against 7.2 % at code 0, tt, in the draft
+runs). Note that the tuning therefore happens in the upper 0.8 V of VTUNE, and that supply noise
+reaches the varactor directly.
 
 The hand analysis chose 1 um varactor units for their Q. On the schematic, with the array simulated
 as its signed-off reduced extraction, varactor_u2048 (1 um units) left the least range at 7.32 % at
@@ -55,8 +55,8 @@ unit costs no row.
 
 The one-shot acts on the EN edge. With EN tied high while VDD ramps, or after a supply dip, it may
 not fire, and VP and VN then reach their running values only through the bias resistors (about
-6 us). The core still oscillates, but its frequency settles slowly. The tile's start-up circuit,
-which acts on a level, must drive these switches in the tile.
+12 us a time constant). The core still oscillates, but its frequency settles slowly. The tile's
+start-up circuit, which acts on a level, must drive these switches in the tile.
 
 .. list-table::
    :header-rows: 1
