@@ -5,7 +5,8 @@ The plan was reviewed before any design work, and each finding below was fixed i
 locked specification. This table tracks where each fix lands in the project and which test or run
 covers it. Where the covering test does not exist yet, the column names the step of the plan's order
 of work in which it lands. Figures in the failing cases are those of the review's single-device kit
-runs, not of our own runs.
+runs, not of our own runs. Findings 17 to 21 come from a later review of the bias, the amplitude
+control and the start-up, which worked from the core's schematic studies.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +166,63 @@ runs, not of our own runs.
      - tests/test_analysis_cost.py (a timed slice of the reduced core and tank), the cost section of
        ``make analysis``, and the timed run of the study "Start-up of the VCO core" (59 s on one
        thread for 340 ns at tt).
+   * - 17
+     - At ff and 2400 MHz the tail is 2.8 to 3.1 mA before the amplitude loop acts, and the loop must
+       take out about half of it. Cutting the tail from 2.99 to 1.44 mA lowers the tank's common mode
+       by 67 mV. Varactor gates released before that keep the offset for their 11.5 us memory, a drift
+       of 0.9 to 1.3 % (0.34 % at tt).
+     - high
+     - No slow node is released with an offset. The gate bias has no memory longer than the start-up
+       window (finding 18), or a hold is released only after the amplitude loop has settled on its
+       own error and the supply is valid (finding 20).
+     - The startup bench's projected drift at every corner (step 9), and the tile start-up study with
+       and without the amplitude loop (step 8). Not run yet.
+   * - 18
+     - The hold sees the tank through 43.6 pF, so a hold resistance R loads the tank with 2R while its
+       time constant is R times about 44.6 pF. At tt the swing reaches 90 % only at the one-shot's
+       fall (141.8 against 141.3 ns), a 40 ns hold costs 14 to 18 % of swing, and at ss the held gate
+       was still moving at 200 ns.
+     - high
+     - No hold and release is relied on. The gates' DC level follows the tank's common mode through a
+       path with no memory longer than the window (a level-shifted common mode, or DC coupling), or
+       the coupling capacitors shrink until a fast hold costs under 2 % of swing, with the range and
+       band rows run again.
+     - The redesigned varactor gate bias, chosen by runs (step 8), and the startup bench's swing and
+       cycle averages of the gates (step 9). Not run yet.
+   * - 19
+     - A gate's only DC path is its 258 kohm to VDD, so in a long burst its cycle average settles at
+       VDD. The core runs end with VP 17.2 to 26 mV below VDD, a drift of 0.21 to 0.40 % after the
+       window. Only about a fifth of it has happened by 3 us, so second-review case 2 passes while
+       the true error is two to four times the limit.
+     - high
+     - The startup bench prints a projected drift (each slow node's cycle average over the last
+       20 ns, less its DC equilibrium, times the frequency's sensitivity to it), held under 0.05 % by
+       a row of the project's own. The long run of case 2 lasts at least three time constants of the
+       slowest node.
+     - The projected drift of nemo_tiles.measure with its tests, one of them against a run whose
+       drift is known, and the long run of second-review case 2 once per corner for at least three
+       time constants (step 9). Not run yet.
+   * - 20
+     - At tt with VDD ramped from 0 to 1.8 V in 1 us and EN high, a condition on the tail is met about
+       780 ns into the ramp. The gates then follow VDD only over 11.5 us, so at 1 us VP is about
+       0.4 V low and code 2 runs about 6.8 % high. A shallow dip that leaves the reference above
+       10 % never re-arms a hold.
+     - high
+     - The gate bias follows the supply and the tank without memory (finding 18), or a hold's release
+       also waits for a valid and settled supply. The ramp and a shallow and a deep dip are startup
+       rows of the project's own at tt and ff.
+     - The VDD ramp and the shallow and deep dips as startup rows of the project's own at tt and ff,
+       on the tile (step 9). Not run yet.
+   * - 21
+     - The PTAT leg has its own zero-current state. With the VBE/R loop running and the PTAT loop at
+       zero the reference is 77 % of final at ss (85 % at tt, 89 % at ff), far above a 10 %
+       threshold, and with the reference sized at ss the tail is 1.47 mA and the swing 1.05 Vpp. At
+       tt the amplitude loop still regulates, so the 10 samples at tt cannot show it.
+     - high
+     - The start-up senses each loop that has a zero state and injects until that loop's own current
+       is above about half of its least running value.
+     - The bias start-up case at ss with each loop forced to its zero state by .ic, printing the PTAT
+       resistor's voltage from its inner net (step 7). Not run yet.
 
 Second review
 -------------
