@@ -274,3 +274,66 @@ nemo:block:vco row of signoff/pending.
      - The study "Tuning curves of the VCO core" picks the band code (2 at tt and ff, 3 at ss) by the
        least swing at 2400 MHz, and the start-up study runs it at both edges. The pick at tt and ff
        is not firm (swings within 7 mVpp). Step 11 (datasheet) is not built yet.
+
+Review of the core's landing
+----------------------------
+
+A review of the core as it landed compared the hand analysis and the tile note with the schematic
+and its studies. The next steps size the amplitude control's target and the bias's reference from
+the ledger, so each finding below was repaired before them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 1
+     - The hand analysis still sized an earlier design (2496 varactor units of 1 um, no coupling
+       capacitors), and its swing was 1.29 to 1.47 times under the schematic's. It asked 2.106 to
+       2.330 mA for 1.2 Vpp where the swing study found 1.188 to 1.671 mA.
+     - The ledger reads the core's netlist and drives each of its parts (the pairs with the tail, the
+       varactor array with its coupling and bias, the bank with its switches, the buffer) by a
+       differential sine at the operating point, so every line is a describing function of the
+       drawn part. The report is written for the design as drawn.
+     - tests/test_analysis_report.py::test_ledger_predicts_the_schematic_at_tt (swing at the start-up
+       study's 2400 MHz point and the current for 1.2 Vpp, within 10 %), and the section against the
+       schematic in ``make analysis`` at all three corners (swing within 2.5 %, current within 4 %,
+       least range within 1.1 %).
+   * - 2
+     - The ledger counted the pairs' small-signal output conductance as a tank loss (1251 ohm at
+       ss). In the drawn core the pairs switch, and they deliver 8 to 12 % more fundamental current
+       than an ideal switch of the tail current.
+     - The pair's line is its driven fundamental less that of an ideal switch, a negative resistance
+       near -2.7 kohm, so the amplitude is (4/pi) I R of the ledger.
+     - tests/test_analysis_drawn.py (the pair's line for an ideal, a stronger and a weaker pair, the
+       balance of a current-limited stand-in core), and the comparison of finding 1.
+   * - 3
+     - The tile note gave the coupling capacitors as 12 units of 30 um (21.8 pF). The schematic has
+       24 units a side (43.6 pF at tt). The note also gave the one-shot's resistor and pulse of an
+       earlier drawing.
+     - The note gives 24 units and 43.6 pF a side, 287 kohm and about 141 ns for the one-shot, and
+       about 12 us for the gates' time constant. The analysis's sizing table is written from the
+       netlist.
+     - An AC and operating-point run at tt of each instance that the note quotes, as netlisted (run
+       once, not kept as a test). The report's sizing table cannot differ from the netlist.
+   * - 4
+     - The kit's cap_mim_m3_1 model has no bottom plate, so the schematic misses the coupling
+       capacitors' met3 plate to substrate, which sits on the varactor's gates (VP and VN) and holds
+       391 fF a side at tt.
+     - The ledger carries the plates from Magic's technology file (met3 over substrate, area and
+       perimeter at the capacitor corner) as a part of their own, beside the schematic's figures.
+     - tests/test_analysis_drawn.py::test_bottom_plate_against_a_hand_calculation and the plate
+       section of ``make analysis``, where the least range at ss falls from 10.82 % to 9.85 %. The
+       extracted tile is not built yet.
+   * - 5
+     - nemo_tiles.analysis imported nemo_tiles.studies (the resistor's temperature factor and
+       ngspice's run statistics), so the library's layers no longer ran one way.
+     - Both moved below both, beside the resistor figures and the ngspice runner.
+     - tests/test_layers.py, which reads every import of the analysis modules.
+   * - 6
+     - A case of the ideal-element check imitated xschem's sch_path line with a path of one machine.
+     - The case gives the path relative to the project.
+     - tests/test_ideal.py.

@@ -17,8 +17,8 @@ primitives can draw, with m=N for parallel units, except the varactor array, whi
 of the varactor_w2_u1536 primitive.
 
 - An nfet_01v8_lvt pair (42 units of 4 um, l 0.15 um) and a pfet_01v8_lvt pair (42 units of 8 um,
-  l 0.35 um, its well on the common source CS) are cross-coupled across TANKP and TANKN. These are
-  the hand analysis's sizes. The inductor is off the tile.
+  l 0.35 um, its well on the common source CS) are cross-coupled across TANKP and TANKN. The first
+  hand analysis sized them for its start-up margin. The inductor is off the tile.
 - A pfet_01v8_lvt mirror of 8 um units at l 0.5 um keeps the 50:150:200 ratio of M6, M5 and M7 of
   that paper (section III): 16 units in the diode-connected reference leg on IREF, 48 in the tail
   and 32 in each buffer leg. The tail therefore carries three times the reference current.
@@ -46,7 +46,7 @@ slowed the tail's settling and gave a smaller range (5.5 % against 7.2 % at code
 runs). Note that the tuning therefore happens in the upper 0.8 V of VTUNE, and that supply noise
 reaches the varactor directly.
 
-The hand analysis chose 1 um varactor units for their Q. On the schematic, with the array simulated
+The first hand analysis chose 1 um varactor units for their Q. On the schematic, with the array simulated
 as its signed-off reduced extraction, varactor_u2048 (1 um units) left the least range at 7.32 % at
 ss, because its wiring adds about as much fixed capacitance as the units tune. varactor_w2_u1536
 tunes about twice the capacitance for the same wiring and gives 10.88 % there (the study "Tuning
