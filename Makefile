@@ -66,8 +66,8 @@ pytest: cells netlist reduced signoff
 test: signoff pytest checks
 
 # HAND ANALYSIS, WRITTEN TO doc/analysis.md
-analysis: reduced signoff
-	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md
+analysis: reduced netlist signoff
+	$(PYTHON) -m nemo_tiles.analysis.report --out build/analysis --report doc/analysis.md --workers $(STUDY_WORKERS)
 
 # STUDIES, OUTSIDE CI
 studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-tuning \

@@ -1,13 +1,11 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
-from nemo_tiles.analysis import core, report, tank
+from nemo_tiles.analysis import corners, drawn, report, tank
 
-
-def _ledger(resistance, frequency=2.4e9):
-    line = tank.Line("tank part", 2.8e-12, resistance)
-    return tank.Ledger(frequency, "ss_125C_1v62", (line,), 1.53e-9)
+CORNERS = {corner.name: corner for corner in corners.locked_corners()}
 
 
 # MARGINS
@@ -21,54 +19,63 @@ def test_range_margin_just_past_a_tenth(value, noted):
     assert (report.margin_note("Range", value, 8.0, "min", "cause") is not None) is noted
 
 
+@pytest.mark.parametrize("ledger, schematic, outside", [(1.319, 1.2, False), (1.321, 1.2, True),
+                                                       (1.081, 1.2, False), (1.079, 1.2, True)])
+def test_agreement_with_the_schematic_just_past_a_tenth_either_way(ledger, schematic, outside):
+    assert bool(report.agreement(report.share(ledger, schematic))) is outside
+
+
 # PICKS
-class _Design:
-    pass
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_best_code_takes_the_greater_worst_edge_in_either_order(monkeypatch, order):
-    edges = {0: {2.40e9: _ledger(240.0), 2.48e9: _ledger(210.0)},
-             1: {2.40e9: _ledger(230.0), 2.48e9: _ledger(225.0)}}
-    monkeypatch.setattr(report, "band_edges", lambda design, corner, code: edges[code])
-
-    class Tuning:
-        band_codes = list(order)
-
-    worst, code, _ = report.best_code(_Design(), "ss_125C_1v62", Tuning())
-    assert (code, worst) == (1, 225.0)
-
-
-def _pairs(negative, output, capacitance):
-    return core.Pairs(0.0, 0.0, negative, output, capacitance, 2e-3)
+def _code(code, fmin, fmax):
+    return report.Code(code, SimpleNamespace(frequency=fmin), SimpleNamespace(frequency=fmax))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_pairs_of_greatest_margin_inside_the_budget_when_none_meets(monkeypatch, tmp_path, reverse):
-    sweep = [(2, _pairs(4e-3, 0.2e-3, 0.1e-12)), (4, _pairs(6e-3, 0.4e-3, 0.3e-12)),
-             (6, _pairs(9e-3, 0.6e-3, 0.9e-12))]
-    if reverse:
-        sweep = sweep[::-1]
-    monkeypatch.setattr(core, "pair_sweep", lambda *args, **kwargs: list(sweep))
-    monkeypatch.setattr(core, "cross_coupled", lambda *args, **kwargs: sweep[0][1])
-    chosen = report.choose_pairs(4e-3, 2e-3, tmp_path)
-    assert (chosen.fingers, chosen.met) == (4, False)
-    assert chosen.margin == pytest.approx(6e-3 / 4.4e-3)
+def test_least_range_and_band_margin_in_either_order(reverse):
+    codes = [_code(0, 2380e6, 2650e6), _code(1, 2340e6, 2560e6)]
+    codes = codes[::-1] if reverse else codes
+    assert report.least_range(codes).code == 1
+    # code 0: min(20, 170) MHz; code 1: min(60, 80) MHz
+    assert report.band_margin_hz(codes) == pytest.approx(60e6)
 
 
-def test_least_pairs_that_meet_the_margin(monkeypatch, tmp_path):
-    sweep = [(2, _pairs(4e-3, 0.2e-3, 0.1e-12)), (4, _pairs(12e-3, 0.4e-3, 0.3e-12)),
-             (6, _pairs(20e-3, 0.6e-3, 0.5e-12))]
-    monkeypatch.setattr(core, "pair_sweep", lambda *args, **kwargs: list(sweep))
-    monkeypatch.setattr(core, "cross_coupled", lambda *args, **kwargs: sweep[0][1])
-    chosen = report.choose_pairs(4e-3, 2e-3, tmp_path)
-    assert (chosen.fingers, chosen.met) == (4, True)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_edge_needs_the_most_tail_in_either_order(reverse):
+    edges = [SimpleNamespace(tail_a=1.71e-3, name="2400"), SimpleNamespace(tail_a=1.63e-3, name="2480")]
+    edges = edges[::-1] if reverse else edges
+    assert report.worst_edge(edges).name == "2400"
 
 
-def test_no_pairs_inside_the_budget_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(core, "pair_sweep", lambda *args, **kwargs: [(2, _pairs(4e-3, 0.2e-3, 0.8e-12))])
-    with pytest.raises(report.AnalysisError, match="fits"):
-        report.choose_pairs(4e-3, 2e-3, tmp_path)
+def test_picks_over_nothing_fail():
+    for pick in (report.least_range, report.band_margin_hz, report.worst_edge):
+        with pytest.raises(report.AnalysisError):
+            pick([])
+
+
+# SCHEMATIC FIGURES
+def test_schematic_figures_read():
+    figures = report.schematic_figures()
+    assert len(figures["startup"]["point"]) == 6
+    assert {entry["corner"] for entry in figures["tuning"]["corner"]} == set(CORNERS)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("swing_vpp = 1.592", "swing_vpp = \"1,592\""),
+    lambda text: text.replace("corner = \"ss_125C_1v62\"", "corner = \"nokit_125C_1v62\"", 1),
+    lambda text: text.replace("fmin_mhz = [2428.1, 2384.0, 2341.8, 2301.9]", "fmin_mhz = [2428.1]"),
+    lambda text: text.replace("current_at_1v2_ma = 1.367\n", ""),
+    lambda text: text + "\n[[broken\n",
+])
+def test_garbled_schematic_figures_fail(tmp_path, change):
+    path = tmp_path / "figures.toml"
+    path.write_text(change(report.SCHEMATIC_FIGURES.read_text()))
+    with pytest.raises(report.AnalysisError):
+        report.schematic_figures(path)
+
+
+def test_missing_schematic_figures_fail(tmp_path):
+    with pytest.raises(report.AnalysisError):
+        report.schematic_figures(tmp_path / "none.toml")
 
 
 # SECOND SIMULATION OF THE CURRENT
@@ -79,11 +86,20 @@ def test_idealised_core_swings_as_four_over_pi_i_r(tmp_path):
     assert tank.core_current_a(swing, 248.0) == pytest.approx(2e-3, rel=0.03)
 
 
-def test_search_fails_when_no_design_meets_the_range(tmp_path):
-    units = {corner: tank.varactor_units([1.0], corner, tmp_path / corner)[1.0] for corner in report.CORNERS}
-    figures = tank.primitive_figures()
-    banks = {corner: {count: tank.bank(count, corner, figures) for count in report.BANK_UNITS}
-             for corner in report.CORNERS}
-    pairs = {corner: tank.shunt(0.7e-12, 1700.0) for corner in report.CORNERS}
-    with pytest.raises(report.AnalysisError, match="range row"):
-        report.search(units, banks, pairs, 50.0)
+# LEDGER AGAINST THE SCHEMATIC
+def test_ledger_predicts_the_schematic_at_tt(tmp_path):
+    """At tt, the ledger's swing at the start-up study's 2400 MHz point and its current for 1.2 Vpp at the
+    swing study's tune voltage, each within 10 % of those studies' schematic runs."""
+    figures = report.schematic_figures()
+    corner = CORNERS["tt_27C_1v80"]
+    start = next(entry for entry in figures["startup"]["point"]
+                 if entry["corner"] == corner.name and entry["target_mhz"] == 2400)
+    sweep = next(entry for entry in figures["swing"]["point"] if entry["corner"] == corner.name)
+    core = drawn.read_core()
+    found = drawn.solve_all(core, [
+        ("swing", corner, start["code"], dict(i_ref=figures["startup"]["i_ref_ma"] * 1e-3,
+                                              frequency=start["frequency_mhz"] * 1e6, start_tune=start["v_tune"])),
+        ("current", corner, sweep["code"], dict(vpp=1.2, v_tune=sweep["v_tune"]))], tmp_path, workers=2)
+    assert found["swing"].swing_vpp == pytest.approx(start["swing_vpp"], rel=report.AGREEMENT)
+    assert found["swing"].tail_a * 1e3 == pytest.approx(start["core_ma"], rel=report.AGREEMENT)
+    assert found["current"].tail_a * 1e3 == pytest.approx(sweep["current_at_1v2_ma"], rel=report.AGREEMENT)

@@ -1,146 +1,199 @@
-"""The tile's sizing from the kit's models and the primitives' signed-off figures, written by `make analysis`."""
+"""The VCO core's ledger as drawn, against its schematic studies, written by `make analysis`."""
 
 import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass, replace
+import tomllib
+from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
 from .. import ac, kit, resistance
-from . import bias, core, cost, noise, tank
+from . import bias, core, cost, drawn, noise, tank
+from .corners import locked_corners
 
 COMMAND = "make analysis"
-CORNERS = ("tt_27C_1v80", "ss_125C_1v62", "ff_n40C_1v98")
+ROOT = Path(__file__).resolve().parents[2]
+SCHEMATIC_FIGURES = ROOT / "doc" / "studies" / "core_schematic_figures.toml"
 SLOW = "ss_125C_1v62"
 CROSSING = "ss_n40C_1v62"
 BAND_HZ = (2.40e9, 2.48e9)
 OFFSET_HZ = 600e3
 NOISE_FACTOR = 2.0
 MARGIN_SHARE = 0.10             # a row with less margin than this is explained in the report
-
-# SEARCH
-VARACTOR_WIDTH_UM = 1.0
-VARACTOR_UNITS = range(1408, 2817, 32)
-BANK_UNITS = (1, 2)
-BUFFER_F = 30e-15               # buffer input across the tank, until the buffer is drawn
+AGREEMENT = 0.10                # ledger against schematic
+TRIM_BOUND = 0.5                # share of the reference that the amplitude control can take out
 MIRROR_RATIO = 3                # tail over reference, M5 over M6
 BIAS_UNITS = (2, 3, 4)          # res_xhigh_po units of 550 ohm in the VBE/R resistor
 PTAT_RESISTOR = (1, 5.73, 1.1)  # units, width and length of the PTAT leg's resistor
 SEED_A = 3e-6
+WORKERS = 4
 
 
 class AnalysisError(ValueError):
     pass
 
 
-# TANK SEARCH
-@dataclass
-class Choice:
-    varactor_units: int
-    bank_units: int
-    code: int                   # the coarse code that holds both band edges at ss
-    tunings: dict               # corner -> tank.Tuning
-    edges: dict                 # corner -> {frequency: Ledger at the band code}
+# SCHEMATIC FIGURES
+def schematic_figures(path=SCHEMATIC_FIGURES):
+    """The core's schematic figures quoted from its studies: start-up points, the current at 1.2 Vpp and
+    the code ranges, each list non-empty and every corner a locked one."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise AnalysisError(f"cannot read {path} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise AnalysisError(f"{path}: not TOML ({error})") from None
+    names = {corner.name for corner in locked_corners()}
+    try:
+        lists = (data["startup"]["point"], data["swing"]["point"], data["tuning"]["corner"])
+        for entries in lists:
+            if not entries:
+                raise AnalysisError(f"{path}: an empty list of points")
+            for entry in entries:
+                if entry["corner"] not in names:
+                    raise AnalysisError(f"{path}: corner {entry['corner']} is not a locked corner")
+        for entry in data["startup"]["point"]:
+            float(entry["swing_vpp"]), float(entry["core_ma"]), float(entry["frequency_mhz"]), int(entry["code"])
+        for entry in data["swing"]["point"]:
+            float(entry["current_at_1v2_ma"]), float(entry["v_tune"]), int(entry["code"])
+        for entry in data["tuning"]["corner"]:
+            if len(entry["fmin_mhz"]) != 4 or len(entry["fmax_mhz"]) != 4:
+                raise AnalysisError(f"{path}: {entry['corner']} needs fmin_mhz and fmax_mhz for codes 0 to 3")
+            float(entry["least_range_pct"]), float(entry["band_margin_mhz"]), int(entry["band_code"])
+        float(data["startup"]["i_ref_ma"]), float(data["tuning"]["i_ref_ma"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise AnalysisError(f"{path}: a point lacks a field or a number ({error})") from None
+    return data
 
 
-def designs(units, banks, pairs, varactor_units, bank_units):
-    return {corner: tank.Design(varactor_units, units[corner], banks[corner][bank_units], pair=pairs[corner],
-                                buffer=tank.shunt(BUFFER_F))
-            for corner in CORNERS}
+def share(ledger_value, schematic_value):
+    return ledger_value / schematic_value - 1
 
 
-def band_edges(design, corner, code):
-    edges = {}
-    for frequency in BAND_HZ:
-        found = tank.ledger_at(design, corner, code, frequency)
-        if found is None:
-            return None
-        edges[frequency] = found
-    return edges
+# CODE RANGES
+@dataclass(frozen=True)
+class Code(tank.CodeRange):
+    """A code's ends as drawn.Operating points, VTUNE at 0 V (low) and at VDD (high)."""
+
+    def plated(self):
+        """fmin and fmax with the coupling capacitors' bottom plates."""
+        return self.low.plated.resonance, self.high.plated.resonance
 
 
-def best_code(design, corner, tuning):
-    """Of the codes that hold the band, the one whose lossier edge has the most tank resistance."""
-    found = None
-    for code in tuning.band_codes:
-        edges = band_edges(design, corner, code)
-        if edges is None:
-            continue
-        worst = min(ledger.resistance for ledger in edges.values())
-        if found is None or worst > found[0]:
-            found = (worst, code, edges)
+def band_margin_hz(codes, band_hz=BAND_HZ):
+    """The tune bench's band margin: largest over codes of the smaller of the two edge margins."""
+    if not codes:
+        raise AnalysisError("no code to take a band margin over")
+    low, high = band_hz
+    return max(min(low - code.fmin, code.fmax - high) for code in codes)
+
+
+def least_range(codes):
+    if not codes:
+        raise AnalysisError("no code to take a range over")
+    return tank.least_range(codes)
+
+
+def worst_edge(operatings):
+    """Of the band edges' operating points, the one that needs the most tail current."""
+    if not operatings:
+        raise AnalysisError("no band edge given")
+    return max(operatings, key=lambda operating: operating.tail_a)
+
+
+# RUNS
+def jobs(figures, corners):
+    found = []
+    startup_ref = figures["startup"]["i_ref_ma"] * 1e-3
+    for entry in figures["startup"]["point"]:
+        corner = corners[entry["corner"]]
+        found.append((f"startup_{corner.name}_{entry['target_mhz']}", corner, entry["code"],
+                      dict(i_ref=startup_ref, frequency=entry["frequency_mhz"] * 1e6, start_tune=entry["v_tune"])))
+    for entry in figures["swing"]["point"]:
+        corner = corners[entry["corner"]]
+        found.append((f"current_{corner.name}", corner, entry["code"],
+                      dict(vpp=1.2, v_tune=entry["v_tune"], start_frequency=2.44e9)))
+    tuning_ref = figures["tuning"]["i_ref_ma"] * 1e-3
+    for entry in figures["tuning"]["corner"]:
+        corner = corners[entry["corner"]]
+        for code in range(4):
+            for end, v_tune in (("low", 0.0), ("high", corner.vdd)):
+                start = (entry["fmin_mhz"] if end == "low" else entry["fmax_mhz"])[code] * 1e6
+                found.append((f"tune_{corner.name}_{code}_{end}", corner, code,
+                              dict(i_ref=tuning_ref, v_tune=v_tune, start_frequency=start)))
     return found
 
 
-def search(units, banks, pairs, range_min_pct):
-    """The varactor count and bank size whose least code range meets the row at every corner, whose
-    codes hold the band at every corner, and which leave the most tank resistance at the lossier band
-    edge of the worst corner."""
-    best = None
-    for bank_units in BANK_UNITS:
-        for varactor_units in VARACTOR_UNITS:
-            trial = designs(units, banks, pairs, varactor_units, bank_units)
-            tunings = {corner: tank.code_frequencies(trial[corner], corner) for corner in CORNERS}
-            if any(tuning.least.range_pct < range_min_pct or not tuning.band_codes for tuning in tunings.values()):
-                continue
-            picks = {corner: best_code(trial[corner], corner, tunings[corner]) for corner in CORNERS}
-            if any(pick is None for pick in picks.values()):
-                continue
-            score = min(pick[0] for pick in picks.values())
-            if best is None or score > best[0]:
-                best = (score, Choice(varactor_units, bank_units, picks[SLOW][1], tunings,
-                                      {corner: pick[2] for corner, pick in picks.items()}))
-    if best is None:
-        raise AnalysisError(f"no varactor count in {VARACTOR_UNITS.start} to {VARACTOR_UNITS.stop} and bank of "
-                            f"{BANK_UNITS} units meets the range row and holds the band at every corner")
-    return best[1]
+def target_jobs(figures, corners, vpps):
+    """At the band code and both band edges of each corner, the reference current for each swing."""
+    found = []
+    for entry in figures["startup"]["point"]:
+        corner = corners[entry["corner"]]
+        for label, vpp in vpps.items():
+            found.append((f"{label}_{corner.name}_{entry['target_mhz']}", corner, entry["code"],
+                          dict(vpp=vpp, frequency=entry["target_mhz"] * 1e6, start_tune=entry["v_tune"])))
+    return found
 
 
-# PAIRS
-PAIR_FINGERS = range(2, 81, 2)
-PAIR_CAPACITANCE_BUDGET_F = 0.7e-12     # the pairs' share of the tank in the plan's capacitance split
-TAIL_UNITS = 48                         # pfet_01v8_lvt units of 8 um at l 0.5 in the tail leg
-TAIL_UNIT_WIDTH_UM = 8.0
-TAIL_LENGTH_UM = 0.5
+def analyse(out, workers=WORKERS, figures_path=SCHEMATIC_FIGURES):
+    out = Path(out)
+    rows = tank.limits()
+    figures = schematic_figures(figures_path)
+    corners = {corner.name: corner for corner in locked_corners()}
+    netlist = drawn.read_core()
+    plates = {name: drawn.coupling_plates(netlist, drawn.plate_rules(corner.cap)) for name, corner in corners.items()}
 
+    # THE DRAWN CORE AT THE STUDIES' POINTS AND AT THE SWING ROW AND TARGET
+    target = rows.swing_min_vpp * (1 + tank.SWING_ALLOWANCE)
+    found = {}
+    for corner_name, corner in corners.items():
+        corner_jobs = [job for job in jobs(figures, corners) + target_jobs(figures, corners, {
+            "row": rows.swing_min_vpp, "target": target}) if job[1].name == corner_name]
+        found.update(drawn.solve_all(netlist, corner_jobs, out / corner_name, workers, plates[corner_name]))
+    codes = {name: [Code(code, found[f"tune_{name}_{code}_low"], found[f"tune_{name}_{code}_high"])
+                     for code in range(4)] for name in corners}
 
-@dataclass
-class PairChoice:
-    fingers: int
-    margin: float               # at ss, against the tank without the pairs
-    met: bool                   # the start-up margin of 2.5 is reached
-    by_corner: dict             # corner -> core.Pairs at the chosen size
+    # START-UP, HEADROOM, BIAS, COST
+    instances = {name: (device, width, length, count) for _, name, device, width, length, count in drawn.sizes(netlist)}
+    width_n = instances["XMN1"][1] * instances["XMN1"][3]
+    width_p = instances["XMP1"][1] * instances["XMP1"][3]
+    length_n, length_p = instances["XMN1"][2], instances["XMP1"][2]
+    tail_width = instances["XMTAIL"][1] * instances["XMTAIL"][3]
+    tail_length = instances["XMTAIL"][2]
+    slow_target = worst_edge([found[f"target_{SLOW}_{int(edge / 1e6)}"] for edge in BAND_HZ])
+    tail = slow_target.tail_a
+    vdsat = core.tail_vdsat("pfet_01v8_lvt", tail_width, tail_length, tail, CROSSING, out / "tail")
+    room = core.headroom("nfet_01v8_lvt", "pfet_01v8_lvt", width_n, width_p, length_n, length_p, tail, vdsat,
+                         CROSSING, out / "headroom")
+    slow_pairs = core.cross_coupled("nfet_01v8_lvt", "pfet_01v8_lvt", width_n, width_p, length_n, length_p, tail,
+                                    SLOW, out / "pairs")
+    loss = 1 / passive_resistance(slow_target.ledger)
+    growth = core.growth_time(slow_pairs.negative_conductance_s, loss + slow_pairs.output_conductance_s,
+                              slow_target.ledger.capacitance, SEED_A, target, 1 / loss)
+    bias_units, bias_ohm, bias_points = choose_bias(tail, out / "bias")
+    slice_sizes = cost.Slice(nfet_width_um=width_n, pfet_width_um=width_p, tail_width_um=tail_width,
+                             tail_current_a=tail, varactor=drawn.VARACTOR_NETLIST.stem)
+    estimate = cost.estimate(out / "cost", sizes=slice_sizes)
 
-
-def choose_pairs(tank_conductance_s, tail_current_a, folder):
-    """The least size that reaches the start-up margin at ss, or, where none does within the pairs'
-    capacitance budget, the size of greatest margin inside that budget."""
-    sweep = core.pair_sweep(tail_current_a, SLOW, Path(folder) / "sweep", list(PAIR_FINGERS))
-    fitting = [(count, pairs) for count, pairs in sweep if pairs.capacitance_f <= PAIR_CAPACITANCE_BUDGET_F]
-    if not fitting:
-        raise AnalysisError(f"no pair size of {PAIR_FINGERS.start} fingers or more fits "
-                            f"{PAIR_CAPACITANCE_BUDGET_F * 1e12:.2f} pF")
-    meeting = [(count, pairs) for count, pairs in fitting if core.margin_of(pairs, tank_conductance_s) > core.MARGIN]
-    if meeting:
-        count, _ = meeting[0]
-    else:
-        count, _ = max(fitting, key=lambda entry: (core.margin_of(entry[1], tank_conductance_s), -entry[0]))
-    margin = core.margin_of(dict(sweep)[count], tank_conductance_s)
-    width_n, width_p = count * core.UNIT_FINGER_WIDTH, 2 * count * core.UNIT_FINGER_WIDTH
-    by_corner = {name: core.cross_coupled("nfet_01v8_lvt", "pfet_01v8_lvt", width_n, width_p, 0.15, 0.35,
-                                          tail_current_a, name, Path(folder) / name)
-                 for name in CORNERS}
-    return PairChoice(count, margin, bool(meeting), by_corner)
-
-
-def pair_element(pairs):
-    return tank.shunt(pairs.capacitance_f, 1 / pairs.output_conductance_s)
+    # SECOND SIMULATIONS
+    point = slow_target.point
+    whole = drawn.drive(netlist, point, out / "whole", plates[SLOW], parts=[drawn.WHOLE])
+    ideal_vpp = idealised_swing(slow_target.ledger.resistance, slow_target.ledger.capacitance,
+                                tank.core_current_a(target, slow_target.ledger.resistance), out / "idealised")
+    loop = bias.vbe_r(1100.0, "tt_27C_1v80", out / "vbe_r")
+    cells = bias.vbe_r_cells(ROOT / "build" / "spice", "tt_27C_1v80", out / "vbe_r_cells")
+    return dict(rows=rows, figures=figures, corners=corners, netlist=netlist, plates=plates, found=found,
+                codes=codes, target=target, width_n=width_n, width_p=width_p, tail=tail, room=room,
+                slow_pairs=slow_pairs, loss=loss, growth=growth, slow_target=slow_target, bias_units=bias_units,
+                bias_ohm=bias_ohm, bias_points=bias_points, estimate=estimate, whole=whole, ideal_vpp=ideal_vpp,
+                loop=loop, cells=cells)
 
 
 # IDEALISED CORE
-def idealised_swing(resistance, capacitance, current_a, folder, corner="ss"):
+def idealised_swing(resistance, capacitance, current_a, folder):
     """Differential peak-to-peak swing of the tank driven by a current-limited negative conductance of
     tail current_a, from a transient: a second figure for (4/pi) I R."""
     inductance = 1 / ((2 * math.pi * 2.4e9) ** 2 * capacitance)
@@ -179,239 +232,276 @@ def choose_bias(tail_current_a, folder):
         points = bias.bias_currents(ohm, ptat, Path(folder) / f"units_{count}")
         tried[count] = (ohm, points)
         if MIRROR_RATIO * points[SLOW].sum_kit >= tail_current_a:
-            return count, ohm, points, tried
+            return count, ohm, points
     count = min(BIAS_UNITS)
-    return count, tried[count][0], tried[count][1], tried
+    return count, tried[count][0], tried[count][1]
 
 
 # REPORT
 def margin_note(name, value, limit, kind, cause):
-    share = (limit - value) / limit if kind == "max" else (value - limit) / limit
-    if share >= MARGIN_SHARE:
+    share_left = (limit - value) / limit if kind == "max" else (value - limit) / limit
+    if share_left >= MARGIN_SHARE:
         return None
-    return f"- {name}: {100 * share:.1f} % of margin. {cause}"
+    return f"- {name}: {100 * share_left:.1f} % of margin. {cause}"
 
 
 def largest_losses(ledger, count=3):
-    """The lines of least parallel resistance, which set the tank's loss, in words."""
-    lossy = sorted((line for line in ledger.lines if not math.isinf(line.resistance)), key=lambda line: line.resistance)
+    """The lines of least positive parallel resistance, which set the tank's loss, in words."""
+    lossy = sorted((line for line in ledger.lines if 0 < line.resistance < math.inf), key=lambda line: line.resistance)
     return ", ".join(f"{line.name} {line.resistance:.0f} ohm" for line in lossy[:count])
 
 
-def analyse(out):
-    out = Path(out)
-    rows = tank.limits()
-    figures = tank.primitive_figures()
+def passive_resistance(ledger):
+    """The tank's parallel resistance without the pair's line, which sets its Q."""
+    return 1 / sum(1 / line.resistance for line in ledger.lines if line.name != drawn.PAIR_LINE)
 
-    # KIT RUNS OF THE TANK PARTS
-    widths = [1, 2, 3, 4, 5]
-    width_table = tank.varactor_units(widths, "ss", out / "units_widths")
-    units = {corner: tank.varactor_units([VARACTOR_WIDTH_UM], corner, out / corner / "units")[VARACTOR_WIDTH_UM]
-             for corner in CORNERS}
-    off_q = {corner: tank.bank_off_q(corner, out / corner / "bank_off") for corner in CORNERS}
-    banks = {corner: {count: tank.bank(count, corner, figures, off_q[corner]) for count in BANK_UNITS}
-             for corner in CORNERS}
 
-    # TANK AND PAIRS, TWICE
-    pairs = {corner: tank.shunt(0.7e-12, 1700.0) for corner in CORNERS}
-    target = rows.swing_min_vpp * (1 + tank.SWING_ALLOWANCE)
-    for rounds in range(2):
-        choice = search(units, banks, pairs, rows.range_min_pct)
-        slow = choice.edges[SLOW]
-        worst = min(ledger.resistance for ledger in slow.values())
-        tail = tank.core_current_a(target, worst)
-        pair_line = min(slow.values(), key=lambda ledger: ledger.resistance).line("pair")
-        without_pairs = 1 / worst - 1 / pair_line.resistance
-        chosen = choose_pairs(without_pairs, tail, out / f"pairs_{rounds}")
-        pairs = {corner: pair_element(chosen.by_corner[corner]) for corner in CORNERS}
-    choice = search(units, banks, pairs, rows.range_min_pct)
-    trial = designs(units, banks, pairs, choice.varactor_units, choice.bank_units)
-    resistances = {corner: min(ledger.resistance for ledger in choice.edges[corner].values()) for corner in CORNERS}
-    swing = tank.target_swing(resistances)
-    tail = swing.current_a
+def agreement(value):
+    return "" if abs(value) <= AGREEMENT else " (outside 10 %)"
 
-    # START-UP, HEADROOM, BIAS, NOISE, COST
-    fingers = chosen.fingers
-    width_n, width_p = fingers * core.UNIT_FINGER_WIDTH, 2 * fingers * core.UNIT_FINGER_WIDTH
-    tail_width = TAIL_UNITS * TAIL_UNIT_WIDTH_UM
-    vdsat = core.tail_vdsat("pfet_01v8_lvt", tail_width, TAIL_LENGTH_UM, tail, CROSSING, out / "tail")
-    room = core.headroom("nfet_01v8_lvt", "pfet_01v8_lvt", width_n, width_p, 0.15, 0.35, tail, vdsat, CROSSING,
-                         out / "headroom")
-    regular = core.headroom("nfet_01v8", "pfet_01v8", width_n, width_p, 0.15, 0.35, tail, vdsat, CROSSING,
-                            out / "headroom_regular")
-    slow_pairs = core.cross_coupled("nfet_01v8_lvt", "pfet_01v8_lvt", width_n, width_p, 0.15, 0.35, tail, SLOW,
-                                    out / "pairs_final")
-    slow_edge = min(choice.edges[SLOW].values(), key=lambda ledger: ledger.resistance)
-    tank_conductance = 1 / slow_edge.resistance - slow_pairs.output_conductance_s
-    growth = core.growth_time(slow_pairs.negative_conductance_s, 1 / slow_edge.resistance, slow_edge.capacitance,
-                              SEED_A, target, slow_edge.resistance)
-    bias_units, bias_ohm, bias_points, bias_tried = choose_bias(tail, out / "bias")
-    spreads = {kind: bias.spread({name: getattr(point, kind) for name, point in bias_points.items()})
-               for kind in ("vbe_r_ngspice", "sum_ngspice", "vbe_r_kit", "sum_kit")}
-    trim = bias.trim_range({name: point.sum_kit for name, point in bias_points.items()})
-    trim_ngspice = bias.trim_range({name: point.sum_ngspice for name, point in bias_points.items()})
-    slice_sizes = cost.Slice(nfet_width_um=width_n, pfet_width_um=width_p, tail_width_um=tail_width,
-                             tail_current_a=tail)
-    estimate = cost.estimate(out / "cost", sizes=slice_sizes)
 
-    # SECOND SIMULATIONS
-    check = tank.ac_check(out / "tank_check", "ss", 2.4e9)
-    ideal_vpp = idealised_swing(slow_edge.resistance, slow_edge.capacitance, tank.core_current_a(target,
-                                slow_edge.resistance), out / "idealised")
-    loop = bias.vbe_r(1100.0, "tt_27C_1v80", out / "vbe_r")
-    cells = bias.vbe_r_cells(Path("build/spice"), "tt_27C_1v80", out / "vbe_r_cells")
-
-    return locals()
+def _sizing_lines(netlist):
+    lines = ["| Part | Instance | Device | W (um) | L (um) | m |", "|---|---|---|---|---|---|"]
+    for part, name, device, width, length, count in drawn.sizes(netlist):
+        size = lambda value: "" if value is None else f"{value:g}"
+        lines.append(f"| {part} | {name[1:]} | {device} | {size(width)} | {size(length)} | {count} |")
+    return lines
 
 
 def write(found, path, today=None):
-    rows = tank.limits()
-    choice, swing, chosen = found["choice"], found["swing"], found["chosen"]
+    rows, figures, corners, results = found["rows"], found["figures"], found["corners"], found["found"]
+    codes, target = found["codes"], found["target"]
+    limit_ma = rows.current_max_a * 1e3
     lines = [
         "# Hand analysis of the VCO tile",
         "",
-        f"Generated by nemo_tiles.analysis.report (`{COMMAND}`) on {today or date.today()}. Device figures come "
-        "from ngspice runs of the kit's models at the locked corners, the primitives' figures from signoff's "
-        "report of `signoff run signoff/primitives.toml` on the extracted netlists, and the resistor's "
-        "temperature drift from the kit's coefficients. The inductor is 1.53 nH with Q 18.2 at 2.44 GHz. The "
-        f"buffer is not drawn yet and stands in as {BUFFER_F * 1e15:.0f} fF across the tank.",
+        f"Generated by nemo_tiles.analysis.report (`{COMMAND}`) on {today or date.today()}. The ledger models the "
+        "core as drawn: it reads the instances of the core's netlist (build/xschem/vco_core.spice, written by "
+        "`make netlist` from xschem/vco_core.sch) and splits them into the tank's parts, the cross-coupled pairs "
+        "with the tail, the varactor array with its coupling capacitors and bias, the coarse bank with its "
+        "switches, and the buffer. varactor_w2_u1536 is its signed-off reduced extraction. Each part is driven "
+        "in ngspice by a differential sine of the operating point's amplitude and frequency, with the kit's "
+        "models at the locked corner and a free common mode, and its line is the fundamental of the current "
+        "that it draws (its describing function). The inductor is 1.53 nH with Q 18.2 at 2.44 GHz.",
         "",
-        "## Sizing",
+        "The pair's line is what the pairs give beyond an ideal switch that steers the tail current from side "
+        "to side (a square wave of the tail current, whose fundamental is 4/pi of it). The differential "
+        "amplitude is then (4/pi) I R with R the ledger's parallel resistance, and the operating point is "
+        "found where that amplitude is the one the parts were driven at. The pairs give more than an ideal "
+        "switch, so their line is a negative resistance. The small-signal output conductance of the pairs, "
+        "which the earlier ledger counted as a loss, is no loss of a core whose pairs switch.",
         "",
-        "| Part | Size |",
-        "|---|---|",
-        f"| nMOS pair | nfet_01v8_lvt, {found['width_n']:g} um a side ({chosen.fingers} unit fingers), l 0.15 um |",
-        f"| pMOS pair | pfet_01v8_lvt, {found['width_p']:g} um a side, l 0.35 um |",
-        f"| Tail | pfet_01v8_lvt, {TAIL_UNITS} units of {TAIL_UNIT_WIDTH_UM:g} um at l {TAIL_LENGTH_UM:g} um "
-        f"({found['tail_width']:g} um), reference leg a third of it |",
-        f"| Tail current | {found['tail'] * 1e3:.2f} mA, set for the target swing at the least tank resistance |",
-        f"| Varactor | {choice.varactor_units} units of cap_var_lvt, w {VARACTOR_WIDTH_UM:g} um, l 0.18 um, in "
-        "the varactor grid, no coupling capacitor in this sizing |",
-        f"| Bank | {choice.bank_units} unit(s) of 12 um cap_mim_m3_1 a side a code step, switches 28 fingers of "
-        "7 um a unit |",
-        f"| Buffer input | {BUFFER_F * 1e15:.0f} fF (stand-in) |",
-        f"| Bias resistor | {found['bias_units']} res_xhigh_po units of 5.73 x 1.47 um ({found['bias_ohm']:.0f} ohm "
-        "at tt) |",
-        f"| PTAT leg | pnp_05v5 1:8 (pnp_u9), {PTAT_RESISTOR[0]} res_xhigh_po unit of {PTAT_RESISTOR[1]:g} x "
-        f"{PTAT_RESISTOR[2]:g} um |",
+        "## Sizing as drawn",
         "",
-        "## Expected figures",
-        "",
-        "| Corner | Band code | Tank at 2400 / 2480 MHz (ohm) | Current for 1.2 Vpp (mA) | Margin to "
-        f"{rows.current_max_a * 1e3:.1f} mA | Least code range (%) | Band margin (MHz) | Tank Q | "
-        f"Phase noise at 600 kHz (dBc/Hz) | FOM (dB) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
     ]
+    lines += _sizing_lines(found["netlist"])
+    plates = found["plates"]
+    typical = plates["tt_27C_1v80"][0]
+    lines += ["", f"The coupling capacitors' met3 bottom plates (c1 of the kit device) sit on the varactor's gates "
+              f"(VP and VN). From Magic's technology file, met3 over substrate, each plate of {typical.units} units "
+              f"holds {typical.capacitance * 1e15:.0f} fF at tt, "
+              + ", ".join(f"{plates[name][0].capacitance * 1e15:.0f} fF at {name}" for name in corners
+                          if name != "tt_27C_1v80")
+              + ". The kit's cap_mim_m3_1 model has no bottom-plate capacitance, so the schematic does not "
+              "see them, and the comparison with the schematic below leaves them out. The layout will add them "
+              "(section on the bottom plates).", ""]
+
+    # AGAINST THE SCHEMATIC
+    lines += ["## Against the schematic", "",
+              f"Swing at the start-up study's points ({figures['startup']['run']}, IREF "
+              f"{figures['startup']['i_ref_ma']:g} mA): the ledger at the simulated frequency and the same "
+              "reference current.", "",
+              "| Corner | Target (MHz) | Code | VTUNE, schematic / ledger (V) | Tail, schematic / ledger (mA) | "
+              "Swing, schematic / ledger (Vpp) | Swing error |",
+              "|---|---|---|---|---|---|---|"]
+    misses = []
+    for entry in figures["startup"]["point"]:
+        operating = results[f"startup_{entry['corner']}_{entry['target_mhz']}"]
+        error = share(operating.swing_vpp, entry["swing_vpp"])
+        if abs(error) > AGREEMENT:
+            misses.append(f"swing at {entry['corner']}, {entry['target_mhz']} MHz")
+        lines.append(f"| {entry['corner']} | {entry['target_mhz']} | {entry['code']} | {entry['v_tune']:.4f} / "
+                     f"{operating.point.v_tune:.4f} | {entry['core_ma']:.4f} / {operating.tail_a * 1e3:.4f} | "
+                     f"{entry['swing_vpp']:.3f} / {operating.swing_vpp:.3f} | {100 * error:+.1f} %"
+                     f"{agreement(error)} |")
+    lines += ["", f"Core current for 1.2 Vpp at the swing study's tune voltage ({figures['swing']['run']}), "
+              "the frequency left free as in the sweep.", "",
+              "| Corner | Code | VTUNE (V) | Schematic (mA) | Ledger (mA) | Error | Ledger frequency (MHz) |",
+              "|---|---|---|---|---|---|---|"]
+    for entry in figures["swing"]["point"]:
+        operating = results[f"current_{entry['corner']}"]
+        error = share(operating.tail_a * 1e3, entry["current_at_1v2_ma"])
+        if abs(error) > AGREEMENT:
+            misses.append(f"current for 1.2 Vpp at {entry['corner']}")
+        lines.append(f"| {entry['corner']} | {entry['code']} | {entry['v_tune']:.3f} | "
+                     f"{entry['current_at_1v2_ma']:.3f} | {operating.tail_a * 1e3:.3f} | {100 * error:+.1f} %"
+                     f"{agreement(error)} | {operating.frequency / 1e6:.1f} |")
+    lines += ["", f"Code ranges at IREF {figures['tuning']['i_ref_ma']:g} mA, VTUNE at 0 V and at VDD "
+              f"({figures['tuning']['run']}).", "",
+              "| Corner | Least range, schematic / ledger (%) | Error | Band margin, schematic / ledger (MHz) | "
+              "fmin of code 3, schematic / ledger (MHz) | fmax of code 0, schematic / ledger (MHz) |",
+              "|---|---|---|---|---|---|"]
+    for entry in figures["tuning"]["corner"]:
+        name = entry["corner"]
+        least = least_range(codes[name])
+        error = share(least.range_pct, entry["least_range_pct"])
+        if abs(error) > AGREEMENT:
+            misses.append(f"least range at {name}")
+        lines.append(f"| {name} | {entry['least_range_pct']:.2f} / {least.range_pct:.2f} (code {least.code}) | "
+                     f"{100 * error:+.1f} %{agreement(error)} | {entry['band_margin_mhz']:+.1f} / "
+                     f"{band_margin_hz(codes[name]) / 1e6:+.1f} | {entry['fmin_mhz'][3]:.1f} / "
+                     f"{codes[name][3].fmin / 1e6:.1f} | {entry['fmax_mhz'][0]:.1f} / {codes[name][0].fmax / 1e6:.1f} |")
+    lines += ["", "Every swing, current and range lies within 10 % of the schematic's." if not misses else
+              "Outside 10 % of the schematic: " + ", ".join(misses) + ".", ""]
+
+    # EXPECTED FIGURES
+    lines += ["## Expected figures", "",
+              f"At each corner's band code (the tuning study's) and both band edges, the ledger finds the tune "
+              f"voltage and the reference current for 1.2 Vpp and for the amplitude control's target of "
+              f"{target:.3f} Vpp (1.2 Vpp with {100 * tank.SWING_ALLOWANCE:.0f} % for the detector's offset, "
+              "mismatch and the loop's error).", "",
+              f"| Corner | Band code | Least range (%) | Band margin (MHz) | Tank at 2400 / 2480 MHz (ohm) | "
+              f"Current for 1.2 Vpp at 2400 / 2480 MHz (mA) | Margin to {limit_ma:.1f} mA | Tank Q at 2400 MHz | "
+              "Phase noise at 600 kHz (dBc/Hz) | FOM (dB) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     notes = []
-    for corner in CORNERS:
-        edges = choice.edges[corner]
-        low, high = edges[BAND_HZ[0]], edges[BAND_HZ[1]]
-        worst = min(low.resistance, high.resistance)
-        current = tank.core_current_a(rows.swing_min_vpp, worst)
-        tuning = choice.tunings[corner]
-        q = worst * 2 * math.pi * BAND_HZ[0] * low.capacitance
-        point = tank.corner_named(corner)
-        temperature = point.temp + 273.15
-        phase = noise.leeson_dbc(OFFSET_HZ, 2.44e9, q, swing_vpp=swing.target_vpp, tank_resistance_ohm=worst,
-                                 noise_factor=NOISE_FACTOR, temperature_k=temperature)
-        power_mw = point.vdd * found["tail"] * 1e3
-        fom = noise.fom_db(phase, OFFSET_HZ, 2.44e9, power_mw)
-        code = best_code(found["trial"][corner], corner, tuning)[1]
-        lines.append(f"| {corner} | {code} | {low.resistance:.1f} / {high.resistance:.1f} | {current * 1e3:.3f} | "
-                     f"{(rows.current_max_a - current) * 1e3:.3f} | {tuning.least.range_pct:.2f} | "
-                     f"{tuning.band_margin_hz / 1e6:.1f} | {q:.1f} | {phase:.1f} | {fom:.1f} |")
-        lossy = min(edges.values(), key=lambda ledger: ledger.resistance)
-        losses = (f"The tank at {lossy.frequency / 1e6:.0f} MHz sets it, and its largest losses are "
-                  f"{largest_losses(lossy)}.")
-        for note in (margin_note(f"Current at {corner}", current, rows.current_max_a, "max", losses),
-                     margin_note(f"Range at {corner}", tuning.least.range_pct, rows.range_min_pct, "min",
-                                 "The varactor wiring's fixed capacitance sets it; a wider unit or fewer fixed "
-                                 "femtofarads would buy margin."),
-                     margin_note(f"Phase noise at {corner} (stretch row)", -phase, -noise.limit(noise.PHASE_NOISE)[1],
-                                 "min", f"The tank Q of {q:.1f} sets it. {losses}"),
-                     margin_note(f"FOM at {corner}", fom, noise.limit(noise.FOM)[0], "min",
-                                 f"The phase noise and the core current set it. {losses}")):
+    reference = {}
+    for entry in figures["tuning"]["corner"]:
+        name = entry["corner"]
+        edges = [results[f"row_{name}_{int(edge / 1e6)}"] for edge in BAND_HZ]
+        aims = [results[f"target_{name}_{int(edge / 1e6)}"] for edge in BAND_HZ]
+        worst = worst_edge(edges)
+        least = least_range(codes[name])
+        margin_band = band_margin_hz(codes[name])
+        low = edges[0].ledger
+        passive = passive_resistance(low)
+        q = passive * 2 * math.pi * low.frequency * low.capacitance
+        point = corners[name]
+        phase = noise.leeson_dbc(OFFSET_HZ, 2.44e9, q, swing_vpp=target, tank_resistance_ohm=passive,
+                                 noise_factor=NOISE_FACTOR, temperature_k=point.temp + 273.15)
+        fom = noise.fom_db(phase, OFFSET_HZ, 2.44e9, point.vdd * worst_edge(aims).tail_a * 1e3)
+        lines.append(f"| {name} | {entry['band_code']} | {least.range_pct:.2f} | {margin_band / 1e6:+.1f} | "
+                     f"{edges[0].ledger.resistance:.1f} / {edges[1].ledger.resistance:.1f} | "
+                     f"{edges[0].tail_a * 1e3:.3f} / {edges[1].tail_a * 1e3:.3f} | "
+                     f"{(rows.current_max_a - worst.tail_a) * 1e3:+.3f} | {q:.1f} | {phase:.1f} | {fom:.1f} |")
+        reference[name] = (worst_edge(aims), max(aim.point.i_ref for aim in aims))
+        losses = (f"The tank at {worst.ledger.frequency / 1e6:.0f} MHz sets it, and its largest losses are "
+                  f"{largest_losses(worst.ledger)}.")
+        for note in (margin_note(f"Current for 1.2 Vpp at {name}", worst.tail_a, rows.current_max_a, "max", losses),
+                     margin_note(f"Current for the target at {name}", worst_edge(aims).tail_a, rows.current_max_a,
+                                 "max", losses),
+                     margin_note(f"Range at {name}", least.range_pct, rows.range_min_pct, "min",
+                                 "The varactor wiring's fixed capacitance and the coupling capacitors set it."),
+                     margin_note(f"Phase noise at {name} (stretch row)", -phase, -noise.limit(noise.PHASE_NOISE)[1],
+                                 "min", f"The tank Q of {q:.1f} sets it."),
+                     margin_note(f"FOM at {name}", fom, noise.limit(noise.FOM)[0], "min",
+                                 "The phase noise and the core current set it.")):
             if note:
                 notes.append(note)
-    lines += ["", f"The amplitude control's target is {swing.target_vpp:.3f} Vpp (1.2 Vpp with "
-              f"{100 * tank.SWING_ALLOWANCE:.0f} % for the detector and loop), which takes "
-              f"{swing.current_a * 1e3:.3f} mA at {swing.corner} ({swing.resistance:.1f} ohm), "
-              f"{swing.margin_a * 1e3:.3f} mA under the {rows.current_max_a * 1e3:.1f} mA row. The core current at "
-              f"1.2 Vpp at ss is {tank.core_current_a(rows.swing_min_vpp, found['resistances'][SLOW]) * 1e3:.3f} mA, "
-              f"a margin of {(rows.current_max_a - tank.core_current_a(rows.swing_min_vpp, found['resistances'][SLOW])) * 1e3:.3f} mA. "
-              f"Phase noise uses Leeson's expression with a noise factor of {NOISE_FACTOR:g}, and the FOM the core's "
-              "supply power, as expression (1) of \"A Low-Power Low-Phase-Noise LC VCO With MEMS Cu Inductors\" "
-              "takes it.", ""]
-    at_floor = choice.edges[SLOW][BAND_HZ[0]]
-    lines += ["## Tank at ss, 2400 MHz", "", at_floor.table(), "",
-              f"The sizing floor is {tank.SIZING_FLOOR_OHM:g} ohm here and the aim {tank.SIZING_AIM_OHM:g} ohm. "
-              f"The tank reaches {at_floor.resistance:.1f} ohm, "
-              + ("so the floor holds." if tank.floor_holds(at_floor.resistance) else
-                 f"short of the floor. Its largest losses are {largest_losses(at_floor)}. The pairs are sized "
-                 "for the start-up margin, and their output conductance is one of the largest losses, so the "
-                 "margin and the current row pull against each other at ss."), ""]
-    lines += ["## Varactor unit at ss", "",
-              "| w (um) | Cmin (fF) | Cmax (fF) | Q mid | Fixed (fF) | Tuning over Cmin plus fixed |",
+    lines += ["", "## Amplitude target and reference current", "",
+              f"The amplitude control holds the swing at {target:.3f} Vpp. The table gives, at the band edge that "
+              "needs more, the tail current for the target and the reference current at IREF that gives it "
+              "through the drawn mirror.", "",
+              f"| Corner | Tail for {target:.3f} Vpp (mA) | Margin to {limit_ma:.1f} mA | IREF for the target (mA) | "
+              "Tail over IREF | Reference that the bias must deliver (mA) |",
               "|---|---|---|---|---|---|"]
-    for width, unit in found["width_table"].items():
-        lines.append(f"| {width:g} | {unit.cmin.capacitance * 1e15:.3f} | {unit.cmax.capacitance * 1e15:.3f} | "
-                     f"{unit.cmid.q:.1f} | {unit.fixed * 1e15:.3f} | {unit.figure:.3f} |")
-    lines += ["", f"The search over the tank takes w {VARACTOR_WIDTH_UM:g} um: its Q at ss outweighs its larger "
-              "share of fixed capacitance in the tank resistance.", ""]
-    pairs = found["slow_pairs"]
-    margin = pairs.negative_conductance_s / (found["tank_conductance"] + pairs.output_conductance_s)
+    for name, (aim, i_ref) in reference.items():
+        lines.append(f"| {name} | {aim.tail_a * 1e3:.3f} | {(rows.current_max_a - aim.tail_a) * 1e3:+.3f} | "
+                     f"{i_ref * 1e3:.3f} | {aim.tail_a / aim.point.i_ref:.2f} | {i_ref * 1e3:.3f} to "
+                     f"{i_ref / (1 - TRIM_BOUND) * 1e3:.3f} |")
+    slow_ref = reference[SLOW][1]
+    lines += ["", f"The bias must deliver at least the reference of the last column's lower end at every corner, "
+              f"and at most twice it, because the control takes out at most about half of the reference. The "
+              f"reference is sized at ss, where the target needs {slow_ref * 1e3:.3f} mA; a bias that gives that at "
+              "ss and spreads by no more than the control's range over the corners holds the swing and current "
+              "rows at every corner.", ""]
+
+    # TANK AT SS
+    slow = results[f"target_{SLOW}_2400"]
+    lines += ["## Tank at ss, 2400 MHz", "",
+              f"At the target swing ({slow.swing_vpp:.3f} Vpp), code {slow.point.code}, VTUNE {slow.point.v_tune:.4f} V "
+              f"and a tail of {slow.tail_a * 1e3:.3f} mA.", "",
+              slow.ledger.table(), "",
+              f"The sizing floor of {tank.SIZING_FLOOR_OHM:g} ohm (1.2 Vpp at 2.0 mA) is "
+              + ("met" if slow.ledger.resistance >= tank.SIZING_FLOOR_OHM else "missed")
+              + f" with {slow.ledger.resistance:.1f} ohm. The largest losses are {largest_losses(slow.ledger)}.", ""]
+
+    # BOTTOM PLATES
+    lines += ["## The coupling capacitors' bottom plates", "",
+              "With each coupling capacitor's met3 plate to substrate added on its varactor gate, each code's ends "
+              "move as follows (the same runs, the plates as a further part).", "",
+              "| Corner | Plate a side (fF) | Added across the tank at code 3, VTUNE at VDD (fF) | Least range without / "
+              "with (%) | Band margin without / with (MHz) |",
+              "|---|---|---|---|---|"]
+    for name in corners:
+        plated_codes = [code.plated() for code in codes[name]]
+        least_with = min(tank.range_pct(*ends) for ends in plated_codes)
+        band_with = max(min(BAND_HZ[0] - low, high - BAND_HZ[1]) for low, high in plated_codes)
+        added = codes[name][3].high.plated.line("coupling bottom plates").capacitance
+        lines.append(f"| {name} | {plates[name][0].capacitance * 1e15:.0f} | {added * 1e15:.0f} | "
+                     f"{least_range(codes[name]).range_pct:.2f} / {least_with:.2f} | "
+                     f"{band_margin_hz(codes[name]) / 1e6:+.1f} / {band_with / 1e6:+.1f} |")
+    lines += ["", "The plates add fixed capacitance behind the coupling, which costs range and moves every code "
+              "down. The layout's extraction brings them, so the range row must be rechecked on the extracted tile.", ""]
+
+    # START-UP AND HEADROOM
+    pairs, room = found["slow_pairs"], found["room"]
+    margin = pairs.negative_conductance_s / (found["loss"] + pairs.output_conductance_s)
     lines += ["## Start-up and headroom", "",
-              f"- The pairs give {pairs.negative_conductance_s * 1e3:.2f} mS of negative conductance at ss against "
-              f"{found['tank_conductance'] * 1e3:.2f} mS of tank loss and {pairs.output_conductance_s * 1e3:.2f} mS "
-              f"of their own, a start-up margin of {margin:.2f} against the plan's {core.MARGIN:g}"
-              + ("." if chosen.met else ". No size inside the pairs' 0.7 pF share reaches it, so the size of "
-                 "greatest margin is taken; a larger tail current or a lossless tank would buy margin."),
+              f"- At the ss target's tail ({found['tail'] * 1e3:.3f} mA) the drawn pairs give "
+              f"{pairs.negative_conductance_s * 1e3:.2f} mS of small-signal negative conductance against "
+              f"{found['loss'] * 1e3:.2f} mS of tank loss (the ledger's lines less the pair's) and "
+              f"{pairs.output_conductance_s * 1e3:.2f} mS of their own, a start-up margin of {margin:.2f} against "
+              f"the plan's {core.MARGIN:g}.",
               f"- The oscillation grows from a {SEED_A * 1e6:g} uA seed to 90 % of the target swing in "
               f"{found['growth'] * 1e9:.1f} ns against the 30 ns budget.",
-              f"- At ss, -40 C and 1.62 V, nMOS VGS {found['room'].vgs_n:.3f} V, pMOS VSG {found['room'].vsg_p:.3f} V "
-              f"and tail saturation {found['room'].vdsat_tail:.3f} V sum to {found['room'].total:.3f} V "
-              f"(margin {found['room'].margin:+.3f} V). Regular devices of the same size give "
-              f"{found['regular'].total:.3f} V.", ""]
+              f"- At ss, -40 C and 1.62 V, nMOS VGS {room.vgs_n:.3f} V, pMOS VSG {room.vsg_p:.3f} V and tail "
+              f"saturation {room.vdsat_tail:.3f} V sum to {room.total:.3f} V (margin {room.margin:+.3f} V).", ""]
+
+    # BIAS
     points = found["bias_points"]
     lines += ["## Bias", "",
+              "An ideal loop of the kit's pnp and res_xhigh_po, before the bias is drawn.", "",
               "| Corner | VBE/R, ngspice (mA) | Sum, ngspice (mA) | VBE/R, kit drift (mA) | Sum, kit drift (mA) | "
               "Tail from the sum (mA) |",
               "|---|---|---|---|---|---|"]
-    for corner, point in points.items():
-        lines.append(f"| {corner} | {point.vbe_r_ngspice * 1e3:.3f} | {point.sum_ngspice * 1e3:.3f} | "
+    for name, point in points.items():
+        lines.append(f"| {name} | {point.vbe_r_ngspice * 1e3:.3f} | {point.sum_ngspice * 1e3:.3f} | "
                      f"{point.vbe_r_kit * 1e3:.3f} | {point.sum_kit * 1e3:.3f} | "
                      f"{MIRROR_RATIO * point.sum_kit * 1e3:.3f} |")
-    spreads = found["spreads"]
-    lines += ["", f"- VBE/R spreads {spreads['vbe_r_kit'].ratio:.3f} times over the corners with the kit's drift "
-              f"and {spreads['vbe_r_ngspice'].ratio:.3f} times in ngspice, which drops the body's temperature "
-              f"coefficient. With the PTAT leg the sum spreads {spreads['sum_kit'].ratio:.3f} and "
-              f"{spreads['sum_ngspice'].ratio:.3f} times.",
-              f"- The amplitude control must take {100 * found['trim'].fraction:.1f} % of the reference out at "
-              f"{found['trim'].greatest} with the kit's drift, and {100 * found['trim_ngspice'].fraction:.1f} % in "
-              "ngspice, inside its bound of half the reference.",
-              f"- The resistor of {found['bias_units']} units gives {MIRROR_RATIO * points[SLOW].sum_kit * 1e3:.2f} mA "
-              f"of tail at ss against the {found['tail'] * 1e3:.2f} mA that the target swing needs, so the control "
-              f"must also take {100 * (1 - found['tail'] / (MIRROR_RATIO * points[SLOW].sum_kit)):.1f} % out there; "
-              "one more unit would leave the tail short at ss.", ""]
+    lines += ["", f"- A VBE/R resistor of {found['bias_units']} units ({found['bias_ohm']:.0f} ohm at tt) with the PTAT "
+              f"leg gives {MIRROR_RATIO * points[SLOW].sum_kit * 1e3:.2f} mA of tail at ss with the kit's drift, "
+              f"against the {found['tail'] * 1e3:.2f} mA of the target.", ""]
+
+    # COST
     estimate = found["estimate"]
     lines += ["## Simulation cost", "",
-              f"- The reduced netlist of the core and tank simulates {estimate.instances} device instances for "
-              f"{estimate.units} drawn units.",
-              f"- A timed slice ran {estimate.steps} steps at {estimate.ms_per_step:.3f} ms a step on one thread, so "
-              f"a start-up run of {cost.RUN_NS:g} ns at {cost.POINTS_PER_PERIOD} points a period ({estimate.run_steps} "
-              f"steps) takes about {estimate.core_seconds:.0f} core-seconds against the plan's "
-              f"{cost.BUDGET_CORE_S:g}. The bias, op-amp and buffer are not in the slice yet.", ""]
-    check, loop, cells = found["check"], found["loop"], found["cells"]
-    errors = check.errors
+              f"- A timed slice of the core and tank ({estimate.instances} device instances for {estimate.units} "
+              f"drawn units) ran {estimate.steps} steps at {estimate.ms_per_step:.3f} ms a step on one thread, so a "
+              f"start-up run of {cost.RUN_NS:g} ns at {cost.POINTS_PER_PERIOD} points a period takes about "
+              f"{estimate.core_seconds:.0f} core-seconds against the plan's {cost.BUDGET_CORE_S:g}.", ""]
+
+    # SECOND SIMULATIONS
+    whole = found["whole"].parts[drawn.WHOLE]
+    slow_target = found["slow_target"]
+    summed = sum(1 / line.resistance for line in slow_target.ledger.lines if line.name != "inductor") - \
+        drawn.ideal_conductance(slow_target.tail_a, slow_target.point.amplitude)
+    inductor = 1 / tank.PLAN_INDUCTOR.parallel_ohm(slow_target.point.frequency)
     lines += ["## Second simulations", "",
-              f"- Tank at ss and 2400 MHz against an AC run of the reduced extracted primitives: resonance "
-              f"{100 * errors['resonance']:+.2f} %, parallel resistance {100 * errors['resistance']:+.2f} %, "
-              f"capacitance {100 * errors['capacitance']:+.2f} %.",
+              f"- The whole core driven at the ss target's point ({slow_target.swing_vpp:.3f} Vpp, "
+              f"{slow_target.point.frequency / 1e6:.1f} MHz) in one deck draws {whole.conductance * 1e3:.4f} mS against "
+              f"the parts' {summed * 1e3:.4f} mS ({100 * share(whole.conductance, summed):+.1f} %) and the "
+              f"{-inductor * 1e3:.4f} mS that balances the inductor. Its capacitance is {whole.capacitance * 1e15:.0f} fF "
+              f"against the parts' {slow_target.ledger.capacitance * 1e15:.0f} fF "
+              f"({100 * share(whole.capacitance, slow_target.ledger.capacitance):+.1f} %). The parts' sum is the one "
+              "that gives the start-up study's tune voltages and the tuning study's code ends (the section against "
+              "the schematic); the whole core's lower capacitance is not explained yet.",
               f"- Current: a transient of an idealised core (a current-limited negative conductance on the ss "
               f"tank at 2400 MHz) swings {found['ideal_vpp']:.3f} Vpp at the current the ledger gives for "
-              f"{found['target']:.3f} Vpp.",
-              f"- VBE/R at tt: {loop.ngspice_a * 1e3:.4f} mA in the analysis loop against {cells * 1e3:.4f} mA on the "
-              "pnp_u1 and res_xhigh_u2 netlists.", ""]
+              f"{target:.3f} Vpp.",
+              f"- VBE/R at tt: {found['loop'].ngspice_a * 1e3:.4f} mA in the analysis loop against "
+              f"{found['cells'] * 1e3:.4f} mA on the pnp_u1 and res_xhigh_u2 netlists.",
+              "- The swing, current and range against the schematic studies are the section above.", ""]
     lines += ["## Rows with less than 10 % margin", ""]
     lines += notes or ["- None."]
     lines.append("")
@@ -422,9 +512,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nemo_tiles.analysis.report", description=__doc__)
     parser.add_argument("--out", default="build/analysis")
     parser.add_argument("--report", default="doc/analysis.md")
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     try:
-        found = analyse(args.out)
+        found = analyse(args.out, args.workers)
         write(found, args.report)
     except (AnalysisError, tank.TankError, core.CoreError, bias.BiasError, noise.NoiseError, cost.CostError,
             ac.SimulationError) as error:

@@ -522,29 +522,54 @@ layout are not built, and no signoff bench runs them yet.
 
 ## Hand analysis
 
-`make analysis` sizes the tile and writes doc/analysis.md, which is generated and committed with
-its generator (`nemo_tiles.analysis.report`, about three minutes on one core after signoff). It
-takes device figures from ngspice runs of the kit's models and the primitives' figures from
-signoff's report, and it writes the sizing table, the figures at each corner with their margins,
-the tank ledger at ss and 2400 MHz, the start-up margin and headroom, the bias spread, the
-simulation cost, and a second simulation of each kind of figure.
+`make analysis` writes doc/analysis.md, which is generated and committed with its generator
+(`nemo_tiles.analysis.report`, about ten minutes with seven ngspice runs at a time). Its ledger is
+the core as drawn. `nemo_tiles.analysis.drawn` reads the instances of build/xschem/vco_core.spice,
+splits them into the tank's parts (the pairs with the tail, the varactor array with its coupling
+capacitors and bias, the bank with its switches, the buffer) and drives each part in ngspice by a
+differential sine at the operating point's amplitude and frequency, with a free common mode. Each
+ledger line is the fundamental of the current that the part draws, its describing function. The
+pair's line is what the pairs give beyond an ideal switch steering the tail current, so the
+differential amplitude is (4/pi) I R of the ledger's R. A counted search of such runs (at most 14)
+finds the amplitude, or the reference current, and the tune voltage or frequency where the core
+balances. An instance of the core that belongs to no part stops the analysis.
 
 | Module | Role |
 |---|---|
-| `analysis.tank` | inductor, varactor unit and bank figures, the loss and capacitance ledger, code ranges, current and swing target, and an AC run of the reduced primitives as a second figure |
-| `analysis.core` | the pairs' gm, output conductance and capacitance from kit runs, their sizing for a start-up margin, headroom at the crossing, growth time |
+| `analysis.drawn` | the core's netlist split into parts, the driven runs and their fundamentals, the ledger of the drawn core, the coupling capacitors' bottom plates from Magic's technology file, and the balance search |
+| `analysis.report` | the ledger against the schematic studies, the figures at each corner, the amplitude target and the reference current, and the report |
+| `analysis.tank` | the inductor, the ledger's lines and sums, the current for a swing, and the earlier ledger built from kit units and the primitives' signed-off figures |
+| `analysis.core` | the pairs' gm, output conductance and capacitance from kit runs, headroom at the crossing, growth time |
 | `analysis.bias` | VBE/R and PTAT currents of an ideal loop at the corners, with ngspice's resistor and with the kit's body drift, and the trim range |
 | `analysis.noise` | Leeson's expression and the FOM of expression (1) |
 | `analysis.cost` | the core-seconds of a start-up run from a timed slice of the reduced netlist |
-| `analysis.report` | the search over varactor count, bank size and pair size, and the report |
 
-The analysis of 2026-12-25 does not close the budget, and says where. With the pairs sized for a
-start-up margin of 2.5 at ss (168 um and 336 um a side), the tank at ss and 2400 MHz is 214.9 ohm
-against the 235 ohm floor, and 1.2 Vpp needs 2.19 mA at ss against the 2.1 mA row. The largest
-losses there are the inductor, the varactor and the pairs' own output conductance. The varactor
-wiring's fixed capacitance (about 0.45 fF a unit) takes a third of the tank. With the kit's body
-drift the VBE/R current spreads only 1.16 times over the corners, but ngspice drops that drift
-and shows 1.73, which the benches will see.
+The analysis of 2026-12-25 predicts the schematic within 2.5 % in swing and 4 % in current. The
+figures below are its comparison with the core studies of the same day (doc/studies holds them
+as core_schematic_figures.toml, copied from their reports).
+
+| Corner | Swing at 2400 MHz, schematic / ledger (Vpp) | Current for 1.2 Vpp, schematic / ledger (mA) | Least range, schematic / ledger (%) |
+|---|---|---|---|
+| tt_27C_1v80 | 1.592 / 1.605 | 1.367 / 1.362 | 11.59 / 11.50 |
+| ss_125C_1v62 | 1.342 / 1.346 | 1.671 / 1.673 | 10.88 / 10.82 |
+| ff_n40C_1v98 | 1.731 / 1.759 | 1.188 / 1.235 | 11.13 / 11.25 |
+
+The earlier ledger gave 1.29 to 1.47 times less swing, chiefly because it counted the pairs'
+small-signal output conductance as a loss (1251 ohm at ss). The switching pairs instead deliver 8
+to 12 % more fundamental current than an ideal switch, a line of about -2.7 kohm. It also sized
+another varactor (2496 units of 1 um) with no coupling capacitors. tests/test_analysis_report.py
+holds the swing and current comparison at tt.
+
+The amplitude control's target is 1.248 Vpp (1.2 Vpp with 4 % for the detector's offset, mismatch
+and the loop's error). At the band edge that needs more, the target takes a tail of 1.426 mA at
+tt, 1.740 mA at ss and 1.294 mA at ff (margins +0.674, +0.360 and +0.806 mA to 2.1 mA), which the
+drawn mirror gives from an IREF of 0.435, 0.569 and 0.354 mA. The bias must deliver at least
+those currents and at most twice them, because the control takes out at most about half.
+
+The coupling capacitors' met3 bottom plates sit on the varactor's gates. The kit's cap_mim_m3_1
+model leaves them out, so the schematic does not see them. From Magic's technology file they hold
+391 fF a side at tt (496 fF at ss), which would cut the least range from 10.82 % to 9.85 % at ss.
+The extracted tile will carry them.
 
 ## Studies
 
