@@ -15,7 +15,7 @@ STUDY_FLAGS ?=
 
 .PHONY: all cells netlist checks reduced signoff test pytest analysis schematic-figures studies study-mim-plate study-reduction study-varactor-wiring \
 	study-res-temperature study-core-tuning study-core-swing study-core-startup study-core-faults study-core-powerdown study-core-settling study-gate-bias \
-	study-bias-reference study-bias-startup study-bias-mismatch study-bias-topology clean
+	study-bias-reference study-bias-startup study-bias-mismatch study-bias-topology study-tile-startup clean
 
 all: cells netlist checks reduced signoff
 
@@ -89,7 +89,7 @@ analysis: reduced netlist signoff
 # STUDIES, OUTSIDE CI
 studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-tuning \
 	study-core-swing study-core-startup study-core-faults study-core-powerdown study-core-settling study-gate-bias \
-	study-bias-reference study-bias-startup study-bias-mismatch study-bias-topology
+	study-bias-reference study-bias-startup study-bias-mismatch study-bias-topology study-tile-startup
 
 study-mim-plate: cells
 	$(PYTHON) -m nemo_tiles.studies.mim_plate --out build/studies/mim_plate --report doc/studies/mim_plate.md
@@ -168,6 +168,11 @@ study-bias-mismatch: netlist
 		--workers $(BIAS_WORKERS) --report doc/studies/bias_mismatch.md
 	$(PYTHON) -m nemo_tiles.studies.bias_mismatch --bias $(BIAS_NETLIST) --out build/studies/bias_mismatch_ss \
 		--corner ss_125C_1v62 --workers $(BIAS_WORKERS) --report doc/studies/bias_mismatch_ss.md
+# The core on the drawn bias from an EN edge, at cold and high supply and at the locked corners.
+study-tile-startup: cells reduced netlist
+	$(PYTHON) -m nemo_tiles.studies.tile_startup --bias $(BIAS_NETLIST) --out build/studies/tile_startup \
+		--workers $(STUDY_WORKERS) --report doc/studies/tile_startup.md
+
 # The two forms of the bias reference with ideal op-amps, on the kit's devices alone.
 study-bias-topology: $(VENV)/installed
 	$(PYTHON) -m nemo_tiles.studies.bias_topology --out build/studies/bias_topology --workers $(STUDY_WORKERS) \

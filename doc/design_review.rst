@@ -231,13 +231,19 @@ control and the start-up, which worked from the core's schematic studies.
        threshold, and with the reference sized at ss the tail is 1.47 mA and the swing 1.05 Vpp. At
        tt the amplitude loop still regulates, so the 10 samples at tt cannot show it.
      - high
-     - The start-up senses each loop that has a zero state and injects until that loop's own current
-       is above about half of its least running value.
+     - The start-up senses each loop that has a zero state and injects into it, fading as that
+       loop's own current reaches its running value.
      - The bias is a current-mode reference, so one equality sets both parts and there is one loop
        to sense. The study "Start-up of the bias" (make study-bias-startup) starts it from its
        zero-current state forced by .ic at tt, ss and ff, printing the PTAT resistor's voltage from its
-       inner net (55.8, 74.9 and 43.2 mV at the end), and it reaches 1 % of final in 47.9, 74.7 and
-       46.0 ns.
+       inner net (55.8, 74.9 and 43.2 mV at the end), and it reaches 1 % of final in 56.2, 80.5 and
+       44.0 ns.
+   * - 22
+     - At -40 C and 1.98 V the loop's undershoot crossed the start-up threshold, fired the injector
+       again and the reference relaxed.
+     - high
+     - SU drives the injector, whose pull fades as the current rises.
+     - The study "Start-up of the bias".
 
 Second review
 -------------
@@ -280,14 +286,15 @@ nemo:block:vco row of signoff/pending.
    * - 3
      - A start-up circuit built as a one-shot on the EN edge leaves the tile dead when EN is high
        while VDD ramps, or after a supply dip.
-     - Start-up by level: it pulls while EN is high and any loop of the bias with a zero-current
-       state carries under about half of its least running current. The core itself holds nothing
-       at wake. One run ramps VDD with EN high, and one dips it during a burst.
+     - Start-up by level: while EN is high it pulls on any loop of the bias with a zero-current
+       state, fading as that loop reaches its running current. The core itself holds nothing at
+       wake. One run ramps VDD with EN high, and one dips it during a burst.
      - The core's ramp and dip with an ideal reference at tt and ff, in the study "Final frequency
        of the VCO core". The bias's start-up acts on the branch current's level; the study "Start-up
        of the bias" runs the EN edge, the ramp with EN high, a shallow and a deep dip and the
-       zero-current state at tt, ss and ff, and each reaches 1 % of its final current (at most 27.9 ns
-       after VDD is valid on the ramp and 105.4 ns after the deep dip). Step 8 (the runs on the tile)
+       zero-current state at tt, ss and ff and at -40 C and 1.98 V, and each reaches 1 % of its final
+       current and holds (at most 27.9 ns after VDD is valid on the ramp and 106.5 ns after the deep
+       dip). Step 8 (the runs on the tile)
        is not built yet.
    * - 4
      - The startup search may pick a different coarse code for each band edge and never run the

@@ -136,18 +136,21 @@ edge whether or not the loop does. A first version biased the op-amp from the lo
 That put the output stage's load current in a second, slower loop around VG, which left a
 pole-zero pair near 5 MHz and a settling tail of about 20 ns a time constant.
 
-Start-up acts on a level. A pFET copy of the branch (2 units from VG) drives a node W against
-about 250 kohm (four res_xhigh_po_0p69 units of 20 um) switched to VSS by EN. Two inverters square
-W into SU, and while SU is low a pfet_01v8 of 1 um by 0.5 um, switched by EN, pulls the op-amp's
-first-stage output up, so the second stage pulls VG down and the branches conduct. Once the branch
-current passes the threshold, SU rises and the injector is off. One equality sets both parts, so
-the PTAT part cannot stay at zero under a running VBE/R part (design review finding 21). The loop
-has one zero-current state, and near it a region where the pnps barely conduct and each branch is
-little more than its R2, where A and B differ by less than an op-amp offset. Both lie under the
-threshold, so the start-up holds the loop out of them.
+Start-up acts on a level. A pFET copy of the branch (2 units from VG) drives the node SU against
+about 250 kohm (four res_xhigh_po_0p69 units of 20 um) switched to VSS by EN. SU is the gate of the
+injector, a pfet_01v8 of 1 um by 0.5 um switched by EN, which pulls the op-amp's first-stage output
+up, so the second stage pulls VG down and the branches conduct. The injection is strongest with no
+current and fades as the branch current lifts SU; with the loop running SU lies 0.11 to 0.30 V
+under VDD (the study "Start-up of the bias") and the injector is off. Because it fades rather than
+switches, the loop's own overshoot and undershoot cannot fire it again, while a loss of current
+turns it back on. One
+equality sets both parts, so the PTAT part cannot stay at zero under a running VBE/R part (design
+review finding 21). The loop has one zero-current state, and near it a region where the pnps barely
+conduct and each branch is little more than its R2, where A and B differ by less than an op-amp
+offset. The injector pulls hardest there, so the start-up holds the loop out of both.
 
 With EN low every path is cut: VG and PB are pulled to VDD, the sink's gate, the first-stage output
-and W to VSS, and the PB and W resistors are switched off. IREF is then released, and the core's own
+and SU to VSS, and the PB and SU resistors are switched off. IREF is then released, and the core's own
 pull-up turns its mirror off.
 
 .. list-table::
@@ -188,19 +191,19 @@ stand-in of the core's reference diode.
      - 0.500 to 1.000
      - 71.1
      - 71.8
-     - 48.0
+     - 56.2
    * - ss_125C_1v62
      - 0.706
      - 0.656 to 1.312
      - 69.0
      - 73.2
-     - 75.3
+     - 80.8
    * - ff_n40C_1v98
      - 0.768
      - 0.410 to 0.820
      - 71.3
-     - 68.4
-     - 46.0
+     - 68.3
+     - 44.0
 
 IREF is the mean over the last 20 ns of opamp_step. The margins inside the window are thin at ss
 (+0.050 mA over the floor) and at ff (0.052 mA under the ceiling), because the reference still
@@ -213,9 +216,19 @@ study-bias-mismatch, runs of 2026-12-25) give the following.
   and +0.125 V at the second, where the input pair does.
 - From the EN edge, with EN high through a 1 us ramp of VDD, after a dip of 0.5 V for 1 us and after
   a dip to 1.0 V for 200 ns, and from the zero-current state, the reference reaches 1 % of its final
-  value at tt, ss and ff. The slowest case is the deep dip at ss, 105.4 ns after VDD returns.
-- With EN low the bias draws 1.5 nA at tt and 0.3 nA at ff, against its share of 0.3 uA and 5 uA of
+  value and holds there (peak to peak under 0.01 % over the last 200 ns of runs of at least 1 us,
+  with a largest step of 20 ps) at tt, ss and ff and at -40 C and 1.98 V, ff with res and cap high
+  and tt. The slowest case is the deep dip at ss, 106.5 ns after VDD returns; from the EN edge the
+  slowest is ss, 80.5 ns.
+- Over 40 mismatch samples at tt, -25 C and 1.98 V every sample settles from the EN edge within
+  49.5 ns and holds.
+- With EN low the bias draws 1.2 nA at tt and 0.2 nA at ff, against its share of 0.3 uA and 5 uA of
   the power-down rows.
+- The core on the drawn bias, with EN from a logic buffer and VTUNE from 1 kohm (the study "Start-up
+  of the tile on the drawn bias", make study-tile-startup, run of 2026-12-25), meets the start-up row
+  from the EN edge in 50.1 to 96.8 ns at the three locked corners and at -40 C and 1.98 V (ff with
+  res and cap high, and tt). Its core current is 2.324 mA at ff, over the 2.1 mA row until the
+  amplitude control is built.
 - Over 40 mismatch samples at tt the reference spreads by 8.5 % one sigma (a hand estimate from the
   devices' areas gives 9.6 %), mostly from the op-amp's input pair and loads and the R2 taps, and
   every sample lies inside the tt window. At ss (the study's second run) it spreads by 7.3 % (hand
@@ -229,7 +242,7 @@ Parts of the bias that no primitive draws yet, which the layout step must add:
 - the op-amp's pMOS input pair and its nMOS mirror load, and the nMOS second stage;
 - nMOS mirrors (the sink of 40 units with its diode of 2);
 - the compensation MIM with its nulling resistor;
-- the start-up's sense, its inverters and the switches of power-down.
+- the start-up's sense and injector and the switches of power-down.
 
 Output load and swing
 ---------------------
@@ -302,9 +315,9 @@ Start-up by level
 
 The tile must start whenever EN is high and VDD is valid, including when EN is tied high while VDD
 ramps and after a supply dip during a burst. The start-up circuit therefore acts on a level: while
-EN is high and any loop of the bias that has a zero-current state carries less than about half of
-its least running current, it injects into that loop (design review finding 21). It never depends on
-an EN edge after VDD is valid. The core itself holds nothing at wake, so once the reference runs it
+EN is high it injects into each loop of the bias that has a zero-current state, hardest while that
+loop carries no current and fading to nothing as the loop reaches its running current (design review
+finding 21). It never depends on an EN edge after VDD is valid. The core itself holds nothing at wake, so once the reference runs it
 needs no edge either.
 
 - One run ramps VDD from 0 V to 1.8 V in 1 us with EN already high, and one dips VDD by 0.5 V for

@@ -42,7 +42,7 @@ def devices(path, name):
 def test_bias_netlist_has_no_ideal_element():
     ok, lines = ideal.check(BIAS)
     assert ok, lines
-    assert lines == [f"{BIAS}: 45 instances in bias bias_ref bias_opamp"]
+    assert lines == [f"{BIAS}: 41 instances in bias bias_ref bias_opamp"]
 
 
 @pytest.mark.parametrize("name", PORTS)
@@ -51,7 +51,7 @@ def test_ports_in_order(name):
     assert subcircuits(HAND)[name].ports == PORTS[name]
 
 
-@pytest.mark.parametrize("name, count", [("bias", 2), ("bias_ref", 31), ("bias_opamp", 12)])
+@pytest.mark.parametrize("name, count", [("bias", 2), ("bias_ref", 27), ("bias_opamp", 12)])
 def test_devices_match_the_hand_netlist(name, count):
     netlist, hand = devices(BIAS, name), devices(HAND, name)
     assert netlist == hand, (sorted(netlist - hand, key=str), sorted(hand - netlist, key=str))

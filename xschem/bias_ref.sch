@@ -248,7 +248,7 @@ nrd='0.14/W' nrs='0.14/W'
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-N 20 1930 20 1950 {lab=W}
+N 20 1930 20 1950 {lab=SU}
 N -20 1900 -40 1900 {lab=VG}
 N 20 1870 20 1850 {lab=VDD}
 N 20 1900 40 1900 {lab=VDD}
@@ -257,7 +257,7 @@ L=20
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
-N 200 1870 200 1850 {lab=W}
+N 200 1870 200 1850 {lab=SU}
 N 200 1930 200 1950 {lab=WR1}
 N 180 1900 160 1900 {lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1900 0 0 {name=RW2
@@ -301,74 +301,6 @@ N 1020 1870 1020 1850 {lab=WD}
 N 980 1900 960 1900 {lab=EN}
 N 1020 1930 1020 1950 {lab=VSS}
 N 1020 1900 1040 1900 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2120 0 0 {name=INV1P
-L=0.15
-W=1
-nf=1
-mult=1
-ad=0
-pd=0
-as=0
-ps=0
-nrd='0.14/W' nrs='0.14/W'
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-N 20 2150 20 2170 {lab=W1}
-N -20 2120 -40 2120 {lab=W}
-N 20 2090 20 2070 {lab=VDD}
-N 20 2120 40 2120 {lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2120 0 0 {name=INV1N
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad=0
-pd=0
-as=0
-ps=0
-nrd='0.14/W' nrs='0.14/W'
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-N 220 2090 220 2070 {lab=W1}
-N 180 2120 160 2120 {lab=W}
-N 220 2150 220 2170 {lab=VSS}
-N 220 2120 240 2120 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2120 0 0 {name=INV2P
-L=0.15
-W=1
-nf=1
-mult=1
-ad=0
-pd=0
-as=0
-ps=0
-nrd='0.14/W' nrs='0.14/W'
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-N 420 2150 420 2170 {lab=SU}
-N 380 2120 360 2120 {lab=W1}
-N 420 2090 420 2070 {lab=VDD}
-N 420 2120 440 2120 {lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2120 0 0 {name=INV2N
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad=0
-pd=0
-as=0
-ps=0
-nrd='0.14/W' nrs='0.14/W'
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-N 620 2090 620 2070 {lab=SU}
-N 580 2120 560 2120 {lab=W1}
-N 620 2150 620 2170 {lab=VSS}
-N 620 2120 640 2120 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2120 0 0 {name=MWU
 L=0.15
 W=1
@@ -382,7 +314,7 @@ nrd='0.14/W' nrs='0.14/W'
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 820 2090 820 2070 {lab=W}
+N 820 2090 820 2070 {lab=SU}
 N 780 2120 760 2120 {lab=ENB}
 N 820 2150 820 2170 {lab=VSS}
 N 820 2120 840 2120 {lab=VSS}
@@ -498,11 +430,11 @@ C {lab_pin.sym} 420 1450 0 0 {name=l57 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 360 1500 0 0 {name=l58 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 1550 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1500 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1950 0 0 {name=l61 sig_type=std_logic lab=W}
+C {lab_pin.sym} 20 1950 0 0 {name=l61 sig_type=std_logic lab=SU}
 C {lab_pin.sym} -40 1900 0 0 {name=l62 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 20 1850 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 40 1900 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 200 1850 0 0 {name=l65 sig_type=std_logic lab=W}
+C {lab_pin.sym} 200 1850 0 0 {name=l65 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 200 1950 0 0 {name=l66 sig_type=std_logic lab=WR1}
 C {lab_pin.sym} 160 1900 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 1850 0 0 {name=l68 sig_type=std_logic lab=WR1}
@@ -518,23 +450,7 @@ C {lab_pin.sym} 1020 1850 0 0 {name=l77 sig_type=std_logic lab=WD}
 C {lab_pin.sym} 960 1900 0 0 {name=l78 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1020 1950 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 1900 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2170 0 0 {name=l81 sig_type=std_logic lab=W1}
-C {lab_pin.sym} -40 2120 0 0 {name=l82 sig_type=std_logic lab=W}
-C {lab_pin.sym} 20 2070 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 40 2120 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 2070 0 0 {name=l85 sig_type=std_logic lab=W1}
-C {lab_pin.sym} 160 2120 0 0 {name=l86 sig_type=std_logic lab=W}
-C {lab_pin.sym} 220 2170 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 2120 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2170 0 0 {name=l89 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 360 2120 0 0 {name=l90 sig_type=std_logic lab=W1}
-C {lab_pin.sym} 420 2070 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 2120 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 2070 0 0 {name=l93 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 560 2120 0 0 {name=l94 sig_type=std_logic lab=W1}
-C {lab_pin.sym} 620 2170 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 2120 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2070 0 0 {name=l97 sig_type=std_logic lab=W}
+C {lab_pin.sym} 820 2070 0 0 {name=l97 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 760 2120 0 0 {name=l98 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 820 2170 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 2120 0 1 {name=l100 sig_type=std_logic lab=VSS}

@@ -95,7 +95,7 @@ only_toplevel=false
 value="
 .option gmin=1e-10
 .nodeset v(vg)=\{vdd-0.65\} v(out)=\{vdd-0.65\} v(xref.a)=0.75 v(xref.b)=0.75 v(xref.e8)=0.7 v(inm)=0.56 v(inp)=0.56
-.nodeset v(xref.vo)=0.75 v(xref.w)=\{vdd\} v(su)=\{vdd\} v(xref.w1)=0 v(pb)=\{vdd-0.8\} v(enb)=0
+.nodeset v(xref.vo)=0.75 v(su)=\{vdd\} v(pb)=\{vdd-0.8\} v(enb)=0
 .nodeset v(xopa.o1)=0.6 v(xopa.d1)=0.6 v(xopa.ts)=\{vdd-0.5\}
 .control
 * OPERATING POINT

@@ -55,7 +55,8 @@ simulator=ngspice
 only_toplevel=false
 value="
 .control
-tran 0.05n 400n
+* a largest step of 20 ps: 0.1 ns has hidden a relaxation of the start-up at -40 C and 1.98 V
+tran 0.02n 400n 0 0.02n
 wrdata opamp_step.data v(en) i(vsense)
 .endc
 "}

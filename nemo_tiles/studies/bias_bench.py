@@ -38,6 +38,11 @@ LEAST_RUNNING_A = 10e-6         # a final current under this is the zero-current
 # The crossings of the slow and fast corners with the other temperature at 1.62 V, not locked corners.
 CROSSINGS = (corners.Corner("ss_n40C_1v62", "ss", 1.62, -40, "high", "high"),
              corners.Corner("ff_125C_1v62", "ff", 1.62, 125, "low", "low"))
+# Cold and high supply, where the start-up first drawn relaxed against the loop: ff with res and cap high,
+# tt with typical passives, and tt at -25 C for mismatch samples.
+COLD_CROSSINGS = (corners.Corner("ff_n40C_1v98_rc_high", "ff", 1.98, -40, "high", "high"),
+                  corners.Corner("tt_n40C_1v98", "tt", 1.98, -40),
+                  corners.Corner("tt_n25C_1v98", "tt", 1.98, -25))
 CURRENT = "i(vsense)"
 SUPPLY = "i(vbias)"
 
@@ -61,9 +66,9 @@ def corner(name):
     except corners.CornerError as error:
         raise BenchError(str(error)) from None
     found = [entry for entry in locked if name in (entry.name, entry.process)]
-    found += [entry for entry in CROSSINGS if name == entry.name]
+    found += [entry for entry in (*CROSSINGS, *COLD_CROSSINGS) if name == entry.name]
     if len(found) != 1:
-        known = ", ".join([entry.name for entry in locked] + [entry.name for entry in CROSSINGS])
+        known = ", ".join([entry.name for entry in locked] + [entry.name for entry in (*CROSSINGS, *COLD_CROSSINGS)])
         raise BenchError(f"corner '{name}' is none of {known}")
     return found[0]
 

@@ -94,16 +94,24 @@ def run(folder, point, core=CORE_NETLIST, view="extracted", timeout=TIMEOUT_S):
     return run_written(write_run(folder, point, core, view), timeout)
 
 
-def run_written(folder, timeout=TIMEOUT_S):
-    """The waveform file and wall time of the deck that write_run left in folder, perhaps edited since."""
+def error_line(output):
+    """The first error line of ngspice's output, or None."""
+    found = re.search(r"^\s*Error.*$", output, re.M | re.I)
+    return None if found is None else found.group(0).strip()
+
+
+def run_written(folder, timeout=TIMEOUT_S, errors=error_line):
+    """The waveform file and wall time of the deck that write_run left in folder, perhaps edited since; errors
+    finds the error line in ngspice's output that fails the run."""
     folder = Path(folder)
     started = time.monotonic()
     code, output = ac.run_ngspice(folder, "run", (folder / "core_tran.spice").read_text(), timeout=timeout)
     seconds = time.monotonic() - started
     if code != 0:
         raise ac.SimulationError(f"ngspice: exit {code} in {folder}; see run.log")
-    if re.search(r"^\s*Error", output, re.M | re.I):
-        raise ac.SimulationError(f"ngspice: an error in {folder}; see run.log")
+    found = errors(output)
+    if found is not None:
+        raise ac.SimulationError(f"ngspice: '{found}' in {folder}; see run.log")
     wave = folder / "wave.txt"
     if not wave.is_file() or wave.stat().st_size == 0:
         raise ac.SimulationError(f"ngspice: no waveform written in {folder}")

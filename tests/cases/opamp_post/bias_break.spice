@@ -19,10 +19,10 @@ XLOAD vdd 0 en iref2 out loadta loadtb loadpb loadenb loadsu bias_ref
 * ngspice has settled this loop at -143 V on a tap with the default gmin; 1e-10 S finds the live point.
 .option gmin=1e-10
 .nodeset v(vg)={vdd-0.65} v(xref.a)=0.75 v(xref.b)=0.75 v(xref.e8)=0.7 v(inm)=0.56 v(inp)=0.56
-.nodeset v(xref.vo)=0.75 v(xref.w)={vdd} v(su)={vdd} v(xref.w1)=0 v(pb)={vdd-0.8} v(enb)=0
+.nodeset v(xref.vo)=0.75 v(su)={vdd} v(pb)={vdd-0.8} v(enb)=0
 .nodeset v(xopa.o1)=0.6 v(xopa.d1)=0.6 v(xopa.ts)={vdd-0.5}
 .nodeset v(out)={vdd-0.65} v(xload.a)=0.75 v(xload.b)=0.75 v(xload.e8)=0.7 v(loadta)=0.56 v(loadtb)=0.56
-.nodeset v(xload.vo)=0.75 v(xload.w)={vdd} v(loadsu)={vdd} v(xload.w1)=0 v(loadpb)={vdd-0.8} v(loadenb)=0
+.nodeset v(xload.vo)=0.75 v(loadsu)={vdd} v(loadpb)={vdd-0.8} v(loadenb)=0
 
 .control
 op

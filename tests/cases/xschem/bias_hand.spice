@@ -1,5 +1,6 @@
-* bias, bias_ref and bias_opamp as sized in ngspice before they were drawn in xschem, kept to compare
-* with xschem's netlist (every MOSFET's ad, as, pd and ps are 0 in both and are left out here)
+* bias, bias_ref and bias_opamp in SPICE, as sized in ngspice before they were drawn in xschem, with the
+* start-up's sense SU driving the injector directly; kept to compare with xschem's netlist (every MOSFET's
+* ad, as, pd and ps are 0 in both and are left out here)
 .subckt bias_opamp VDD VSS INP INM OUT PB ENB SU
 XMT TS PB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=16
 XM1 D1 INM TS TS sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 m=4
@@ -32,17 +33,13 @@ XMNS IREF VO VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=40
 XRPB PB NB VSS sky130_fd_pr__res_xhigh_po_0p69 L=17.5 mult=1 m=1
 XMNB NB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=8
-XMSP W VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 m=2
-XRW1 W WR1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
+XMSP SU VG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 m=2
+XRW1 SU WR1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
 XRW2 WR1 WR2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
 XRW3 WR2 WR3 VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
 XRW4 WR3 WD VSS sky130_fd_pr__res_xhigh_po_0p69 L=20 mult=1 m=1
 XMWD WD EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 m=1
-XINV1P W1 W VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XINV1N W1 W VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XINV2P SU W1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XINV2N SU W1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XMWU W ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+XMWU SU ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XPD1 VG EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XPD2 PB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XPD3 VO ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1

@@ -556,7 +556,7 @@ degrees high, an expected failure kept in the suite), and the reference current 
 the VBE difference over R1 from the same run (-2.1 %, the rest being the sink mirror's drain
 voltages). In the signoff run of 2026-12-25 (`make signoff`)
 the op-amp rows (stretch rows opamp_gain, opamp_phase_margin and opamp_settling) are met at the
-three corners: 69.0 to 71.3 dB, 68.4 to 73.2 degrees and 46.0 to 75.3 ns.
+three corners: 69.0 to 71.3 dB, 68.3 to 73.2 degrees and 44.0 to 80.8 ns.
 
 ## Hand analysis
 
@@ -629,7 +629,8 @@ Studies run outside CI, each by its own make target, and write a short report in
 | `make study-core-settling` | a 3 us run at each corner's 2400 MHz start-up point against the 340 ns run's final frequency and its projected drift, the projection against the real drift of a core whose gates settle in about 130 ns, and a VDD ramp with EN high and a 0.5 V dip during a burst at tt and ff (about 20 minutes on three cores) |
 | `make study-gate-bias` | the varactor's gate bias options (DC coupling with and without the common-mode lift, small coupling capacitors with a fast bias) as variant netlists of the core, each with a tuning study of its own and power-down operating points (about an hour on three cores) |
 | `make study-bias-reference` | the bias's reference current with its VBE/R and PTAT parts from an EN edge at the three locked corners and the crossings ss_n40C_1v62 and ff_125C_1v62, against the hand analysis's loop and the amplitude control's window, with the op-amp's input headroom (seconds on four cores) |
-| `make study-bias-startup` | the bias's start-up from an EN edge, a 1 us VDD ramp, a shallow and a deep VDD dip and the zero-current state forced by .ic at the three locked corners, and its supply current with EN low (under a minute on four cores) |
+| `make study-bias-startup` | the bias's start-up from an EN edge, a 1 us VDD ramp, a shallow and a deep VDD dip and the zero-current state forced by .ic, each run to 1 us after its last event with a largest step of 20 ps, at the three locked corners and at ff_n40C_1v98 with res and cap high and tt_n40C_1v98; the edge case over 40 fixed-seed mismatch samples at tt_n25C_1v98; its supply current with EN low (about 15 minutes on six cores) |
+| `make study-tile-startup` | the core on its schematic with the drawn bias sinking IREF, EN from a logic buffer and VTUNE from 1 kohm, from the EN edge for 350 ns at ff_n40C_1v98 with res and cap high, tt_n40C_1v98 and the three locked corners, against the start-up row (about 10 minutes on two cores) |
 | `make study-bias-mismatch` | 40 fixed-seed mismatch samples of the reference current at tt, and 40 more at ss, each against a hand estimate of its spread from the devices' areas (about a minute on four cores) |
 | `make study-bias-topology` | the bias reference as one current-mode loop and as a VBE/R leg and a PTAT leg built apart, both with ideal op-amps on the kit's pnp, resistor and pMOS devices, at the three locked corners and the two crossings: IREF against its window, the sensitivity to 1 mV of op-amp offset, the loops left at zero from a zero initial condition and the device count (seconds on three cores) |
 
