@@ -32,8 +32,8 @@ VIEW = "extracted"              # the varactor array's signed-off reduced extrac
 
 # The points: (corner, band code, VTUNE in V). The two crossings at cold and high supply are those where the
 # start-up first drawn relaxed, at the codes of the runs that found it and VTUNE 0.3 V; the locked corners take
-# the code and VTUNE of their 2400 MHz start-up runs (the study "Start-up of the VCO core"). None of them is
-# refined to a target here.
+# the band code and the tuning study's VTUNE for 2400 MHz, as the study "Start-up of the VCO core" gives them.
+# None of them is refined to a target here.
 POINTS = (("ff_n40C_1v98_rc_high", 1, 0.3), ("tt_n40C_1v98", 3, 0.3), ("tt_27C_1v80", 1, 0.1976),
           ("ss_125C_1v62", 2, 0.168), ("ff_n40C_1v98", 0, 0.3344))
 
