@@ -14,7 +14,7 @@ STUDY_WORKERS ?= 3
 STUDY_FLAGS ?=
 
 .PHONY: all cells netlist checks reduced signoff test pytest analysis schematic-figures studies study-mim-plate study-reduction study-varactor-wiring \
-	study-res-temperature study-core-tuning study-core-swing study-core-startup study-core-faults study-core-powerdown study-core-settling study-gate-bias \
+	study-res-temperature study-core-tuning study-core-swing study-core-startup study-core-startup-vtune study-core-faults study-core-powerdown study-core-settling study-gate-bias \
 	study-bias-reference study-bias-startup study-bias-mismatch study-bias-topology study-tile-startup clean
 
 all: cells netlist checks reduced signoff
@@ -88,7 +88,7 @@ analysis: reduced netlist signoff
 
 # STUDIES, OUTSIDE CI
 studies: study-mim-plate study-reduction study-varactor-wiring study-res-temperature study-core-tuning \
-	study-core-swing study-core-startup study-core-faults study-core-powerdown study-core-settling study-gate-bias \
+	study-core-swing study-core-startup study-core-startup-vtune study-core-faults study-core-powerdown study-core-settling study-gate-bias \
 	study-bias-reference study-bias-startup study-bias-mismatch study-bias-topology study-tile-startup
 
 study-mim-plate: cells
@@ -126,6 +126,12 @@ study-core-startup: reduced netlist $(TUNING_JSON)
 
 $(CORE_STARTUP_RUNS):
 	$(MAKE) study-core-startup
+
+# The core's start-up at 2400 MHz with VTUNE driven through 1 kohm, the source the tile note states.
+study-core-startup-vtune: reduced netlist $(TUNING_JSON)
+	$(PYTHON) -m nemo_tiles.studies.core_startup --tuning $(TUNING_JSON) --out build/studies/core_startup_vtune_1k \
+		--targets 2400 --vtune-ohm 1000 --workers $(STUDY_WORKERS) --report doc/studies/core_startup_vtune_1k.md \
+		$(STUDY_FLAGS)
 
 study-core-faults: reduced netlist $(CORE_STARTUP_RUNS)
 	$(PYTHON) -m nemo_tiles.studies.core_faults --startup $(CORE_STARTUP_RUNS) --out build/studies/core_faults \

@@ -88,7 +88,7 @@ Parts that no primitive draws yet, which the layout step must add:
      - coarse code, B1 the larger capacitor
    * - VTUNE
      - input
-     - fine tuning, 0 V to VDD
+     - fine tuning, 0 V to VDD, from a source of at most 1 kohm
    * - TANKP, TANKN
      - analog
      - inductor pins
@@ -317,8 +317,14 @@ The tile must start whenever EN is high and VDD is valid, including when EN is t
 ramps and after a supply dip during a burst. The start-up circuit therefore acts on a level: while
 EN is high it injects into each loop of the bias that has a zero-current state, hardest while that
 loop carries no current and fading to nothing as the loop reaches its running current (design review
-finding 21). It never depends on an EN edge after VDD is valid. The core itself holds nothing at wake, so once the reference runs it
-needs no edge either.
+finding 21). It never depends on an EN edge after VDD is valid. The core itself holds nothing at
+wake, so once the reference runs it needs no edge either. The varactor's wells sit on VTUNE and take
+a step of charge when the core starts, because the tank's common mode rises by about 0.7 V, and they
+settle through VTUNE's source and move the frequency while they do, so a source of more resistance
+lengthens the start-up: through 1 kohm the core starts at 2400 MHz in 29.2, 19.6 and 35.1 ns at tt,
+ss and ff, against 15.0, 19.5 and 10.5 ns from an ideal source (the studies "Start-up of the VCO
+core with VTUNE through 1000 ohm", make study-core-startup-vtune, and "Start-up of the VCO core",
+runs of 2026-12-25, both with an ideal IREF).
 
 - One run ramps VDD from 0 V to 1.8 V in 1 us with EN already high, and one dips VDD by 0.5 V for
   1 us during a burst, and each must reach the startup and swing rows' conditions, and a frequency

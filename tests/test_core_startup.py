@@ -604,3 +604,32 @@ def test_output_condition_no_value_low_and_late_in_turn():
     assert "- The projected drift stays under 0.05 % in magnitude in every run." in good
     over = "\n".join(core_startup.verdict_lines([run_of(drift=0.05), run_of(target=2480, drift=-0.0499)], rows(), 300))
     assert "- The projected drift reaches 0.05 % in magnitude at tt_27C_1v80 2400 MHz (+0.05 %)." in over
+
+
+# VTUNE'S SOURCE RESISTANCE
+def test_vtune_through_its_source_resistance():
+    deck = core_bench.DECK.read_text()
+    assert core_bench.vtune_source(deck, 0.0) == deck
+    edited = core_bench.vtune_source(deck, 1000.0)
+    assert "Vtune vtsrc 0 {v_tune}\nRtune vtsrc vtune {r_tune}" in edited and "Vtune vtune 0" not in edited
+    with pytest.raises(core_bench.ac.SimulationError, match="no single line"):
+        core_bench.vtune_source(deck.replace("Vtune vtune 0 {v_tune}", "Vtune vtune 0 0.3"), 1000.0)
+
+
+def test_vtune_source_resistance_in_the_parameters():
+    ideal = core_bench.Point(core_bench.corner("tt"), 1, 0.17, 0.62e-3, 340e-9)
+    driven = core_bench.Point(core_bench.corner("tt"), 1, 0.17, 0.62e-3, 340e-9, vtune_ohm=1000.0)
+    assert "r_tune" not in ideal.params()
+    assert driven.params().rstrip().endswith(" r_tune=1000")
+    with pytest.raises(core_bench.ac.SimulationError, match="must not be negative"):
+        core_bench.Point(core_bench.corner("tt"), 1, 0.17, 0.62e-3, 340e-9, vtune_ohm=-1.0).params()
+
+
+def test_a_point_of_a_run_keeps_its_vtune_source():
+    run = core_startup.Run("tt_27C_1v80", 2400, 1, 0.17, 3e-6, 340e-9, "f", 1.0, {}, vtune_ohm=1000.0)
+    assert core_startup.point_of(run).vtune_ohm == 1000.0
+
+
+def test_study_refuses_an_unknown_target(tmp_path):
+    with pytest.raises(StudyError, match="targets"):
+        core_startup.study(tmp_path, targets=(2440,))

@@ -36,6 +36,7 @@ class Point:
     i_seed: float = SEED_A      # A rms, noise across the tank for the whole run
     t_edge: float = EDGE_S
     t_step: float = STEP_S      # s, largest time step
+    vtune_ohm: float = 0.0      # ohm in series with VTUNE's source; 0 for an ideal source
 
     def params(self):
         if self.code not in CODES:
@@ -44,9 +45,12 @@ class Point:
             raise ac.SimulationError(f"VTUNE {self.v_tune} V lies outside 0 V to VDD ({self.corner.vdd} V)")
         if not 0 < self.t_step <= self.t_stop:
             raise ac.SimulationError(f"time step {self.t_step} s must be positive and no longer than the run")
+        if not self.vtune_ohm >= 0:
+            raise ac.SimulationError(f"VTUNE's source resistance {self.vtune_ohm} ohm must not be negative")
+        source = f" r_tune={self.vtune_ohm:.6g}" if self.vtune_ohm else ""
         return (f".param t_edge={self.t_edge:.6g} t_stop={self.t_stop:.6g} t_step={self.t_step:.6g} "
                 f"i_ref={self.i_ref:.6g} v_tune={self.v_tune:.6g} b0={self.code & 1} b1={self.code >> 1} "
-                f"i_seed={self.i_seed:.6g}\n")
+                f"i_seed={self.i_seed:.6g}{source}\n")
 
 
 def corner(name):
@@ -85,8 +89,20 @@ def write_run(folder, point, core=CORE_NETLIST, view="extracted"):
     varactor_view(folder, view)
     shutil.copyfile(core, folder / "core.spice")
     (folder / "params.spice").write_text(point.params())
-    shutil.copyfile(DECK, folder / "core_tran.spice")
+    (folder / "core_tran.spice").write_text(vtune_source(DECK.read_text(), point.vtune_ohm))
     return folder
+
+
+VTUNE_LINE = re.compile(r"^Vtune vtune 0 \{v_tune\}$", re.M)
+
+
+def vtune_source(deck, ohm):
+    """The deck with VTUNE driven through r_tune (ohm) from its source; the deck itself where ohm is 0."""
+    if not ohm:
+        return deck
+    if len(VTUNE_LINE.findall(deck)) != 1:
+        raise ac.SimulationError("the core's deck holds no single line 'Vtune vtune 0 {v_tune}'")
+    return VTUNE_LINE.sub("Vtune vtsrc 0 {v_tune}\nRtune vtsrc vtune {r_tune}", deck)
 
 
 def run(folder, point, core=CORE_NETLIST, view="extracted", timeout=TIMEOUT_S):

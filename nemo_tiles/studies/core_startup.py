@@ -377,6 +377,7 @@ class Run:
     steady_mhz: float | None = None     # measure.steady over the last 20 ns, the lifted runs' reference
     sensitivity: dict = field(default_factory=dict)     # plate column to 1/V
     drift: dict = field(default_factory=dict)           # measure.Drift of the four plates as a table
+    vtune_ohm: float = 0.0              # in series with VTUNE's source; 0 for an ideal source
 
     @property
     def valid(self):
@@ -395,7 +396,7 @@ def analyse(wave, point, folder, seconds, target_mhz):
     edge = point.t_edge
     startup = measure.startup(waveform, edge, current=core_bench.CURRENT)
     run = Run(point.corner.name, target_mhz, point.code, point.v_tune, point.i_seed, point.t_stop, str(folder),
-              seconds, asdict(startup))
+              seconds, asdict(startup), vtune_ohm=point.vtune_ohm)
     differential, times = tank_crossings(waveform)
     times = times[times >= edge]
     try:
@@ -444,7 +445,8 @@ def simulate(folder, point, target_mhz, core, reuse=False):
 
 
 def point_of(run):
-    return core_bench.Point(core_bench.corner(run.corner), run.code, run.v_tune, I_REF, run.t_stop, i_seed=run.i_seed)
+    return core_bench.Point(core_bench.corner(run.corner), run.code, run.v_tune, I_REF, run.t_stop, i_seed=run.i_seed,
+                            vtune_ohm=run.vtune_ohm)
 
 
 # PLATE LIFT
@@ -550,12 +552,13 @@ class Chain:
         return len(self.runs) - 1
 
 
-def refine(out, corner, tuning, target_mhz, core, reuse=False, log=print, t_stop=T_STOP):
-    """Start-up runs at one target, refining VTUNE while the run's final frequency is off the target."""
+def refine(out, corner, tuning, target_mhz, core, reuse=False, log=print, t_stop=T_STOP, vtune_ohm=0.0):
+    """Start-up runs at one target, refining VTUNE while the run's final frequency is off the target; vtune_ohm
+    lies in series with VTUNE's source."""
     v_tune = tuning.v_tune[target_mhz]
     runs, tries = [], []
     for attempt in range(REFINEMENTS + 1):
-        point = core_bench.Point(corner, tuning.code, round(v_tune, 6), I_REF, t_stop)
+        point = core_bench.Point(corner, tuning.code, round(v_tune, 6), I_REF, t_stop, vtune_ohm=vtune_ohm)
         run = simulate(Path(out) / corner.name / f"{target_mhz}_{attempt}", point, target_mhz, core, reuse)
         log(describe(run))
         runs.append(run)
@@ -599,10 +602,15 @@ class Study:
     workers: int
     core: str = str(core_bench.CORE_NETLIST)
     load: float | None = None           # one-minute load average at the end of the first run
+    vtune_ohm: float = 0.0              # in series with VTUNE's source
 
 
 def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CORE_NETLIST, workers=WORKERS,
-          reuse=False, log=print):
+          reuse=False, log=print, targets=TARGETS_MHZ, vtune_ohm=0.0):
+    """The start-up chains at each corner and target, with vtune_ohm in series with VTUNE's source."""
+    unknown = [target for target in targets if target not in TARGETS_MHZ]
+    if unknown or not targets:
+        raise StudyError(f"targets {list(targets)}; the study runs {' and '.join(map(str, TARGETS_MHZ))} MHz")
     started = time.monotonic()
     tuning = read_tuning(tuning_path)
     jobs, skipped = [], []
@@ -614,7 +622,7 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
         if entry.code is None:
             skipped.append((corner.name, "no code holds the band in the tuning study"))
             continue
-        jobs += [(corner, entry, target) for target in TARGETS_MHZ]
+        jobs += [(corner, entry, target) for target in targets]
     if not jobs:
         raise StudyError("no corner has a band code, so there is nothing to run")
 
@@ -629,7 +637,7 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
     source, core = core, frozen
 
     # the first chain runs alone, so that its first run's wall time is that of one thread
-    first = refine(out, *jobs[0], core, reuse, log)
+    first = refine(out, *jobs[0], core, reuse, log, vtune_ohm=vtune_ohm)
     load = os.getloadavg()[0]
     chains = [first]
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -641,13 +649,13 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
                                 point_of(base), bit, core, reuse) for bit in PLATE_RESISTORS]
 
         lifting = [lift(first)]
-        pending = [pool.submit(refine, out, *job, core, reuse, log) for job in jobs[1:]]
+        pending = [pool.submit(refine, out, *job, core, reuse, log, vtune_ohm=vtune_ohm) for job in jobs[1:]]
         seeded = []
         if first.corner == core_bench.corner(SEED_CORNER).name and first.target_mhz == SEED_TARGET:
             base = first.reported
             for seed in SEEDS_A:
                 point = core_bench.Point(core_bench.corner(SEED_CORNER), base.code, base.v_tune, I_REF, T_STOP,
-                                         i_seed=seed)
+                                         i_seed=seed, vtune_ohm=vtune_ohm)
                 seeded.append(pool.submit(simulate, Path(out) / first.corner / f"{SEED_TARGET}_seed_{seed * 1e6:g}u",
                                           point, SEED_TARGET, core, reuse))
         for job in pending:
@@ -659,7 +667,7 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
             if base.valid:
                 continue
             point = core_bench.Point(core_bench.corner(base.corner), base.code, base.v_tune, I_REF, T_STOP,
-                                     i_seed=UNSEEDED_A)
+                                     i_seed=UNSEEDED_A, vtune_ohm=vtune_ohm)
             again.append(pool.submit(simulate, Path(out) / base.corner / f"{chain.target_mhz}_unseeded", point,
                                      chain.target_mhz, core, reuse))
         seeds = [job.result() for job in seeded]
@@ -672,7 +680,7 @@ def study(out, tuning_path=TUNING_JSON, corner_names=CORNERS, core=core_bench.CO
         for run in unseeded:
             log(describe(run))
     return Study(chains, seeds, unseeded, first.runs[0], skipped, time.monotonic() - started, workers, str(source),
-                 load)
+                 load, vtune_ohm)
 
 
 def record(result, day):
@@ -686,7 +694,7 @@ def record(result, day):
             "seeds": [asdict(run) for run in result.seeds],
             "unseeded": [asdict(run) for run in result.unseeded],
             "timed": None if result.timed is None else asdict(result.timed), "load": result.load,
-            "skipped": [list(item) for item in result.skipped]}
+            "skipped": [list(item) for item in result.skipped], "vtune_ohm": result.vtune_ohm}
 
 
 # REPORT
@@ -743,10 +751,10 @@ def _spread(run):
     return _value(run.wobble_pct, 4)
 
 
-def report(result, rows, folder, tuning_path, day):
+def report(result, rows, folder, tuning_path, day, command=COMMAND):
     runs = [chain.reported for chain in result.chains]
     lines = [
-        "# Start-up of the VCO core",
+        "# Start-up of the VCO core" + (f" with VTUNE through {result.vtune_ohm:g} ohm" if result.vtune_ohm else ""),
         "",
         "The core starts from its EN edge. The edge turns off the pull-up on the mirror gate and steps IREF, so the "
         "tail comes up at about three times IREF. The varactor's gates sit on TANKP and TANKN, the nMOS pair's "
@@ -754,7 +762,7 @@ def report(result, rows, folder, tuning_path, day):
         "BN1) returns to VSS through about 12 kohm. No node is held at the edge and let go later, so the start-up "
         "is the growth of the oscillation from the lasting seed and the settling of each node to its own bias.",
         "",
-        f"Written by nemo_tiles.studies.core_startup (`{COMMAND}`) from its runs of {day} in {folder}. We ran "
+        f"Written by nemo_tiles.studies.core_startup (`{command}`) from its runs of {day} in {folder}. We ran "
         f"the core's transient bench on the netlist {_relative(result.core)}, copied once into the study's folder "
         f"at its start: {T_STOP * 1e9:g} ns, EN and IREF "
         f"({I_REF * 1e3:g} mA) stepped at "
@@ -769,7 +777,9 @@ def report(result, rows, folder, tuning_path, day):
         f"tuning curve, then through the last two runs) and repeated the run, at most {REFINEMENTS} times. For the "
         "projected drift, we ran each reported point twice more with the same seed, once with the B0 plates' "
         f"resistors returned to {LIFT_V:g} V instead of VSS and once with the B1 plates'. Each ngspice run has one "
-        f"thread and its own folder, with {result.workers} runs at a time, {run_count(result)} runs in all.",
+        f"thread and its own folder, with {result.workers} runs at a time, {run_count(result)} runs in all."
+        + (f" VTUNE comes through {result.vtune_ohm:g} ohm in series with its source in every run of this study, "
+           "so the varactor's well settles through that resistance." if result.vtune_ohm else ""),
         "",
         "## Code and frequency",
         "",
@@ -1099,18 +1109,24 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--reuse", action="store_true", help="read runs whose folder holds the same point again")
+    parser.add_argument("--targets", nargs="+", type=int, default=list(TARGETS_MHZ), help="target frequencies, MHz")
+    parser.add_argument("--vtune-ohm", type=float, default=0.0,
+                        help="resistance in series with VTUNE's source, ohm (0 for an ideal source)")
     args = parser.parse_args(argv)
     try:
         rows = [spec_rows.row(name) for name in ROWS]
         result = study(args.out, args.tuning, args.corners, args.core, workers=args.workers, reuse=args.reuse,
-                       log=lambda text: print(text, file=sys.stderr, flush=True))
+                       log=lambda text: print(text, file=sys.stderr, flush=True), targets=tuple(args.targets),
+                       vtune_ohm=args.vtune_ohm)
     except (StudyError, spec_rows.RowError, ac.SimulationError, measure.MeasureError) as error:
         print(f"core_startup: {error}", file=sys.stderr)
         return 1
     day = date.today().isoformat()
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / RUNS_JSON).write_text(json.dumps(record(result, day), indent=1) + "\n")
-    text = report(result, rows, args.out, args.tuning, day)
+    command = COMMAND if not args.vtune_ohm and tuple(args.targets) == TARGETS_MHZ else \
+        "python -m nemo_tiles.studies.core_startup " + " ".join(sys.argv[1:] if argv is None else argv)
+    text = report(result, rows, args.out, args.tuning, day, command)
     print(text, end="")
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)

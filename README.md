@@ -525,8 +525,10 @@ settling is the growth of the oscillation and the settling of the tail. At ss th
 leaves the swing at 1.184 Vpp, under the 1.2 Vpp row, because the common-mode lift takes about
 0.24 V of the tail's headroom; at 0.66 mA the core meets the row there (the study "Final frequency
 of the VCO core"). One 340 ns run takes about 40 s on one thread. With EN low the core draws
-38 nA at tt and 2 nA at ff. These are schematic figures of the core alone: the bias, the
-amplitude control and the layout are not built, and no signoff bench runs them yet.
+38 nA at tt and 2 nA at ff. These are schematic figures of the core alone with an ideal IREF.
+The drawn bias sinks more (0.768 mA at ff), so the core on it misses the 2.1 mA row at ff until the
+amplitude control is built (the tile note, section Bias, gives the figure on the drawn bias). The
+amplitude control and the layout are not built, and no signoff bench runs the core yet.
 
 ### The bias on the schematic
 
@@ -624,6 +626,7 @@ Studies run outside CI, each by its own make target, and write a short report in
 | `make study-core-tuning` | the core's frequency and swing at every code and seven tune voltages at the three locked corners, the range of each code, the band margin and the code that holds both band edges (about 30 minutes on three cores) |
 | `make study-core-swing` | the core's swing against its current through IREF at the band code and 2400 MHz at each corner, the saturation point and the current at 1.2 Vpp (about 15 minutes on three cores) |
 | `make study-core-startup` | the core's start-up from its EN edge at 2400 and 2480 MHz at the three locked corners, with the code and VTUNE of the tuning study, the bias nodes' settling, two seed cases and the wall time of one run (about 5 minutes on three cores) |
+| `make study-core-startup-vtune` | the same start-up study at 2400 MHz only, with VTUNE driven through 1 kohm from its source, the source that the tile note states (about 5 minutes on six cores) |
 | `make study-core-faults` | the pair_quartered and tail_doubled patches of tests/faults applied to a copy of the core's schematic, netlisted by xschem and run from the EN edge at the good core's points (about 5 minutes on three cores) |
 | `make study-core-powerdown` | the core's supply current with EN low and no reference current, operating points at the three corners, codes 0 and 3 and both ends of VTUNE (seconds) |
 | `make study-core-settling` | a 3 us run at each corner's 2400 MHz start-up point against the 340 ns run's final frequency and its projected drift, the projection against the real drift of a core whose gates settle in about 130 ns, and a VDD ramp with EN high and a 0.5 V dip during a burst at tt and ff (about 20 minutes on three cores) |
