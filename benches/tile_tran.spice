@@ -1,7 +1,7 @@
 VCO core on the drawn bias, from an EN edge, on the schematic
 * Run folder files: header.spice (models, .temp, vdd), varactor.spice (the array's view),
-* core.spice (the core's netlist), bias.spice (the bias's netlist) and params.spice (the point;
-* its i_ref is not used, because the bias sinks IREF).
+* core.spice (the core's netlist), bias.spice (the bias's netlist) and params.spice (the point,
+* with r_tune; its i_ref is not used, because the bias sinks IREF).
 .include "header.spice"
 .include "varactor.spice"
 .include "core.spice"
@@ -21,9 +21,9 @@ XBUF2P en enb0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XBUF2N en enb0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 Vb0 b0 0 {b0 * vdd}
 Vb1 b1 0 {b1 * vdd}
-* VTUNE from a source of 1 kohm
+* VTUNE through r_tune (ohm) from its source
 Vtune vtsrc 0 {v_tune}
-Rtune vtsrc vtune 1k
+Rtune vtsrc vtune {r_tune}
 
 * BIAS: IREF through an ammeter
 Xbias vddb 0 en irefb bias

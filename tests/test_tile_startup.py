@@ -47,6 +47,7 @@ def test_points_run_on_the_bias():
     found = tile_startup.point("ff_n40C_1v98_rc_high", 1, 0.3)
     assert (found.corner.res, found.corner.cap, found.corner.temp) == ("high", "high", -40)
     assert found.v_tune == 0.3 and found.i_ref == 0.0 and found.t_step == 4e-12
+    assert found.vtune_ohm == 1000.0 and found.params().rstrip().endswith(" r_tune=1000")
     assert found.t_stop == pytest.approx(tile_startup.EDGE_S + 350e-9)
     assert [entry[0] for entry in tile_startup.POINTS[:2]] == ["ff_n40C_1v98_rc_high", "tt_n40C_1v98"]
 
@@ -83,6 +84,7 @@ def result(corner, settle_ns, core_ma, reason=None):
 
 def record(results):
     return {"date": "2026-01-01", "core": "core.spice", "bias": "bias.spice", "workers": 2, "wall_s": 10.0,
+            "vtune_ohm": 1000.0,
             "ngspice_s": 200.0, "command": "python -m nemo_tiles.studies.tile_startup",
             "results": [asdict(item) for item in results]}
 
@@ -92,6 +94,7 @@ def test_report_of_points_that_start():
     assert "| tt_n40C_1v98 | 1 | 0.990 | 62.4 | +237.6 | 2440.0 | 0.010 | 1.400 | 0.700 | 1.900 | 0.5700 | 55.5 | 0.02 |" \
         in text
     assert "- The start-up row holds at 1 of 1 points." in text and "Miss" not in text
+    assert "VTUNE through 1000 ohm from its source" in text
     assert "exceeds its row" not in text
 
 

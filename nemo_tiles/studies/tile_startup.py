@@ -28,6 +28,7 @@ STARTUP_ROW = "startup"
 CURRENT_ROW = "core_current"
 
 STEP_S = 4e-12                  # 80 points a period up to 3.1 GHz
+VTUNE_OHM = 1000.0              # VTUNE's source, the most that the tile note allows
 VIEW = "extracted"              # the varactor array's signed-off reduced extraction, as in the core's studies
 
 # The points: (corner, band code, VTUNE in V). The two crossings at cold and high supply are those where the
@@ -46,7 +47,7 @@ def point(name, code, v_tune):
     corner = bias_bench.corner(name)
     t_stop = EDGE_S + RUN_AFTER_S
     # i_ref is written to the run's parameters and not used: the bias sinks IREF.
-    return core_bench.Point(corner, code, v_tune, 0.0, t_stop, t_step=STEP_S)
+    return core_bench.Point(corner, code, v_tune, 0.0, t_stop, t_step=STEP_S, vtune_ohm=VTUNE_OHM)
 
 
 def write_run(folder, tile_point, core, bias):
@@ -149,6 +150,7 @@ def study(out, core=core_bench.CORE_NETLIST, bias=bias_bench.BIAS_NETLIST, worke
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, points))
     return {"date": date.today().isoformat(), "core": _relative(core), "bias": _relative(bias), "workers": workers,
+            "vtune_ohm": VTUNE_OHM,
             "wall_s": time.monotonic() - started, "ngspice_s": sum(item.seconds for item in results),
             "results": [asdict(item) for item in results]}
 
@@ -170,8 +172,8 @@ def report(data, folder):
     lines = ["# Start-up of the tile on the drawn bias", "",
              "The VCO core on its schematic, with the varactor array's signed-off reduced extraction, and the drawn "
              "bias sinking IREF. EN comes from a logic buffer (two inverters of kit devices driven "
-             "by an edge of 100 ps), VTUNE from a source of 1 kohm, the tank is 1.53 nH in series with 1.29 ohm, "
-             "and each output carries 100 fF. The tank carries fixed-seed noise for the whole run, as in the "
+             f"by an edge of 100 ps), VTUNE through {data['vtune_ohm']:g} ohm from its source, the tank is 1.53 nH "
+             "in series with 1.29 ohm, and each output carries 100 fF. The tank carries fixed-seed noise for the whole run, as in the "
              "core's start-up bench.", "",
              f"Written by nemo_tiles.studies.tile_startup (`{data['command']}`, the recipe of `{COMMAND}`) from its "
              f"runs of {data['date']} in {folder}, on {data['core']} and {data['bias']}. Each point is one "

@@ -1,8 +1,8 @@
 # Start-up of the tile on the drawn bias
 
-The VCO core on its schematic, with the varactor array's signed-off reduced extraction, and the drawn bias sinking IREF. EN comes from a logic buffer (two inverters of kit devices driven by an edge of 100 ps), VTUNE from a source of 1 kohm, the tank is 1.53 nH in series with 1.29 ohm, and each output carries 100 fF. The tank carries fixed-seed noise for the whole run, as in the core's start-up bench.
+The VCO core on its schematic, with the varactor array's signed-off reduced extraction, and the drawn bias sinking IREF. EN comes from a logic buffer (two inverters of kit devices driven by an edge of 100 ps), VTUNE through 1000 ohm from its source, the tank is 1.53 nH in series with 1.29 ohm, and each output carries 100 fF. The tank carries fixed-seed noise for the whole run, as in the core's start-up bench.
 
-Written by nemo_tiles.studies.tile_startup (`python -m nemo_tiles.studies.tile_startup --bias build/xschem/bias.spice --out build/studies/tile_startup --workers 3 --report doc/studies/tile_startup.md`, the recipe of `make study-tile-startup`) from its runs of 2026-12-25 in build/studies/tile_startup, on build/xschem/vco_core.spice and build/xschem/bias.spice. Each point is one transient of 350 ns from the EN edge with a largest step of 4 ps and the kit's models as signoff composes them. 5 transients, 3 at a time, one thread each, took 559 core-seconds.
+Written by nemo_tiles.studies.tile_startup (`python -m nemo_tiles.studies.tile_startup --bias build/xschem/bias.spice --out build/studies/tile_startup --workers 5 --report doc/studies/tile_startup.md`, the recipe of `make study-tile-startup`) from its runs of 2026-12-25 in build/studies/tile_startup, on build/xschem/vco_core.spice and build/xschem/bias.spice. Each point is one transient of 350 ns from the EN edge with a largest step of 4 ps and the kit's models as signoff composes them. 5 transients, 5 at a time, one thread each, took 451 core-seconds.
 
 The start-up time is the specification's: from the EN edge until the swing stays at or above 90 % of its final value and the ten-cycle frequency within 0.1 % of its final value, measured by nemo_tiles.measure.startup as signoff's startup measurement takes it. The row startup allows max 300 ns; core_current allows max 2.1 mA. The frequency's move is that over the last 20 ns against the 20 ns that end 100 ns earlier. IREF settles when it stays within 1 % of its mean over the last 20 ns.
 
@@ -10,7 +10,7 @@ The start-up time is the specification's: from the EN edge until the swing stays
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ff_n40C_1v98_rc_high | 1 | 0.300 | 62.0 | +238.0 | 2336.1 | -0.000 | 1.338 | 0.754 | 1.794 | 0.5737 | 64.3 | 0.12 |
 | tt_n40C_1v98 | 3 | 0.300 | 50.1 | +249.9 | 2394.5 | -0.000 | 1.747 | 0.937 | 1.916 | 0.6500 | 47.6 | 0.14 |
-| tt_27C_1v80 | 1 | 0.198 | 52.6 | +247.4 | 2400.3 | -0.000 | 1.590 | 0.802 | 2.046 | 0.7122 | 56.3 | 0.10 |
+| tt_27C_1v80 | 1 | 0.198 | 54.4 | +245.6 | 2400.3 | -0.000 | 1.590 | 0.802 | 2.046 | 0.7122 | 56.3 | 0.10 |
 | ss_125C_1v62 | 2 | 0.168 | 96.8 | +203.2 | 2401.3 | -0.000 | 1.303 | 0.597 | 1.881 | 0.7060 | 80.8 | 0.07 |
 | ff_n40C_1v98 | 0 | 0.334 | 62.3 | +237.7 | 2387.0 | 0.000 | 1.808 | 0.961 | 2.324 | 0.7674 | 44.1 | 0.13 |
 
